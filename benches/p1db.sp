@@ -1,0 +1,21 @@
+Zarquad p1db: conversion gain against available RF power
+.include cells/zq_lo_core.spice
+.include cells/zq_mixer.spice
+.include benches/harness.inc
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach power -40 -24 -18 -15 -12 -9 -6
+  alterparam prf_dbm = $power
+  reset
+  tran 1p 15n 0 2p
+  let vi = v(ifip) - v(ifin)
+  let vq = v(ifqp) - v(ifqn)
+  let vrf = v(rfp) - v(rfn)
+  wrdata p1db_$power.dat vi vq vrf
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+"""Turn an ngspice wrdata dump of the chain into I/Q records and figures."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from zarquad import iq  # noqa: E402
+
+IF_HZ = 200e6
+SETTLE_S = 5e-9
+RECORD_S = 20e-9
+IF_STEP_S = 25e-12
+
+
+def run_folder():
+    """The folder the simulator wrote in: signoff's run folder, or here when run by hand."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def load_dump(path):
+    path = run_folder() / path
+    if not path.is_file():
+        raise iq.RecordError(f"no simulator dump at {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise iq.RecordError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def window(columns, start=SETTLE_S, span=RECORD_S, step=IF_STEP_S):
+    """Resample the window onto an exact grid of whole IF periods."""
+    time = columns["time"]
+    grid = start + np.arange(int(round(span / step))) * step
+    if time[0] > grid[0] + 1e-15 or time[-1] < grid[-1] - 1e-15:
+        raise iq.RecordError(f"dump covers {time[0]:.3g} to {time[-1]:.3g} s, short of the record window")
+    return grid, {name: np.interp(grid, time, values) for name, values in columns.items() if name != "time"}
+
+
+def if_record(columns, start=SETTLE_S, span=RECORD_S):
+    grid, values = window(columns, start, span)
+    return iq.make_record(grid, values["vi"], values["vq"])
+
+
+def rf_amplitude(columns, frequency, start=SETTLE_S, span=5e-9, step=1e-12):
+    grid, values = window(columns, start, span, step)
+    record = iq.make_record(grid, values["vrf"], values["vrf"])
+    iq.check_coherent(record, frequency)
+    return iq.fit_tone(record.i, record, frequency).amplitude

@@ -1,0 +1,73 @@
+* GTRIM sweep of the IF loads and followers, small signal at the IF
+.param aif=0.5m
+
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+ibias vcc ibias 100u
+rbias vcc ibias 1meg
+xbias vcc 0 ibias vbn vrf vlo vtop vcasp zq_bias
+
+vgt0 gtrim0 0 dc 0
+vgt1 gtrim1 0 dc 0
+vgt2 gtrim2 0 dc 0
+vgt3 gtrim3 0 dc 0
+xls0 vddl 0 vtop vcasp gtrim0 gh0 gl0 zq_ls
+xls1 vddl 0 vtop vcasp gtrim1 gh1 gl1 zq_ls
+xls2 vddl 0 vtop vcasp gtrim2 gh2 gl2 zq_ls
+xls3 vddl 0 vtop vcasp gtrim3 gh3 gl3 zq_ls
+xlsf vddl 0 vtop vcasp vddl ghf glf zq_ls
+
+* one conducting quad half per output, driven alike in both channels
+vbhi bhi 0 dc {vdd-0.55}
+vsp sp bhi dc 0 ac {aif}
+vsn sn bhi dc 0 ac {aif} 180
+rsp sp bp 50
+rsn sn bn 50
+xqi1 iip bp ei 0 npn13G2 Nx=1
+xqi2 iin bn ei 0 npn13G2 Nx=1
+xti ei vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
+xqq1 iqp bp eq 0 npn13G2 Nx=1
+xqq2 iqn bn eq 0 npn13G2 Nx=1
+xtq eq vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
+
+xloadi vcc 0 iip iin gh0 gh1 gh2 gh3 glf zq_ifload
+xloadq vcc 0 iqp iqn gl0 gl1 gl2 gl3 ghf zq_ifload
+xsfip vcc 0 iip ifip vbn zq_sf
+xsfin vcc 0 iin ifin vbn zq_sf
+xsfqp vcc 0 iqp ifqp vbn zq_sf
+xsfqn vcc 0 iqn ifqn vbn zq_sf
+cifip ifip 0 1p
+cifin ifin 0 1p
+cifqp ifqp 0 1p
+cifqn ifqn 0 1p
+rifip ifip 0 10k
+rifin ifin 0 10k
+rifqp ifqp 0 10k
+rifqn ifqn 0 10k
+
+.control
+op
+let supply = v(vddl)
+set high = "$&supply"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let word = $code
+  let level = $high*floor(word/8)
+  alter vgt3 dc = $&level
+  let word = word - 8*floor(word/8)
+  let level = $high*floor(word/4)
+  alter vgt2 dc = $&level
+  let word = word - 4*floor(word/4)
+  let level = $high*floor(word/2)
+  alter vgt1 dc = $&level
+  let word = word - 2*floor(word/2)
+  let level = $high*word
+  alter vgt0 dc = $&level
+  op
+  ac lin 1 200e6 200e6
+  let ratio = (v(ifqp) - v(ifqn))/(v(ifip) - v(ifin))
+  let gain = db(ratio)
+  let lag = -cph(ratio)*180/pi
+  echo "gtrim $code gain_db = $&gain"
+  echo "gtrim $code lag_deg = $&lag"
+end
+.endc

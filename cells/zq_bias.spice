@@ -1,0 +1,36 @@
+* bias reference and VCC-referenced levels
+.subckt zq_bias vcc gnd ibias vbn vrf vlo vtop vfloor vcasp
+
+* reference mirror
+* 750 ohm lifts the pin to about 0.9 V at 100 uA
+xrin ibias vbn gnd rppd w=2u l=5.4u
+* 5 uA/um, the tail density, Vgs 0.82 V at 100 uA (sweep1)
+xmref vbn vbn gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4
+xcbn vbn gnd cap_cmim w=20u l=20u
+
+* vrf and vlo string, 240 uA
+xr1 vcc vrf gnd rppd w=2u l=45.2u
+xr2 vrf vlo gnd rppd w=2u l=4.6u
+* 200 uA at 5 uA/um, 234 uA at its 1.7 V drain
+xmrf vlo vbn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8
+xcrf vcc vrf cap_cmim w=30u l=30u
+xclo vcc vlo cap_cmim w=30u l=30u
+
+* level shifter rails, 40 uA
+* vtop sits 0.45 V under VCC so the shifter's cascode drains stay under 3.3 V
+xra vcc vtop gnd rppd w=0.5u l=21.9u
+xrb1 vtop vfloor gnd rppd w=0.5u l=44.03u
+xrb2 vfloor vcasp gnd rppd w=0.5u l=53.88u
+* 40 uA at 5 uA/um
+xmls vcasp vbn gnd gnd sg13_hv_nmos w=8u l=0.5u ng=2
+* the shifters draw their switching charge from these two
+xctop vcc vtop cap_cmim w=60u l=60u
+xccp vcc vcasp cap_cmim w=35u l=35u
+xcfl vcc vfloor cap_cmim w=20u l=20u
+
+* wire load estimates
+xwbn vbn gnd cparasitic c=60f
+xwrf vrf gnd cparasitic c=20f
+xwlo vlo gnd cparasitic c=20f
+xwtop vtop gnd cparasitic c=20f
+.ends zq_bias

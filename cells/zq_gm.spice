@@ -1,0 +1,29 @@
+* Emitter-degenerated RF transconductor
+.subckt zq_gm bp bn cp cn vbn gnd
+
+* pair, 0.8 mA each
+* Nx=2 at 0.8 mA: 1/gm 53 ohm, fT 220 GHz (tables), rE 14 ohm
+xq1 cp bp e1 gnd npn13G2 Nx=2
+xq2 cn bn e2 gnd npn13G2 Nx=2
+
+* RE = 30 ohm on each side, five 150 ohm units in parallel
+* The unit is the one the 750 ohm IF load strings five of, so the gain ratio tracks the rppd corners.
+xre1a e1 tail gnd rppd w=2u l=0.89u
+xre1b e1 tail gnd rppd w=2u l=0.89u
+xre1c e1 tail gnd rppd w=2u l=0.89u
+xre1d e1 tail gnd rppd w=2u l=0.89u
+xre1e e1 tail gnd rppd w=2u l=0.89u
+xre2a e2 tail gnd rppd w=2u l=0.89u
+xre2b e2 tail gnd rppd w=2u l=0.89u
+xre2c e2 tail gnd rppd w=2u l=0.89u
+xre2d e2 tail gnd rppd w=2u l=0.89u
+xre2e e2 tail gnd rppd w=2u l=0.89u
+
+* tail, 1.6 mA at 5 uA/um from vbn
+xmt tail vbn gnd gnd sg13_hv_nmos w=320u l=0.5u ng=64
+
+* wire estimates
+xwe1 e1 gnd cparasitic c=3f
+xwe2 e2 gnd cparasitic c=3f
+xwt tail gnd cparasitic c=8f
+.ends zq_gm

@@ -1,0 +1,40 @@
+* LO path: input coupling, polyphase filter, phase trim and limiters
+.subckt zq_lo_core vcc vddl gnd lop lon ptrim0 ptrim1 ptrim2 ptrim3 vbn vlo loip loin loqp loqn
+
+* input coupling and common-mode bias
+xcinp lop ap cap_cmim w=20u l=20u
+xcinn lon an cap_cmim w=20u l=20u
+xrbp vlo ap gnd rppd w=1u l=7.47u
+xrbn vlo an gnd rppd w=1u l=7.47u
+
+* quadrature split
+* The Q inputs of stage 1 go straight to vlo. They carry no differential current, so the
+* tie point is an AC ground by symmetry and the outputs stay in exact quadrature.
+xppf ap vlo an vlo fip fqp fin fqn gnd zq_ppf
+
+* phase trim, I bank on PTRIM and Q bank on its complement plus a fixed unit
+xtrimi fip fin ptrim0 ptrim1 ptrim2 ptrim3 gnd vddl gnd zq_ptrim
+xtrimq fqp fqn pbar0 pbar1 pbar2 pbar3 vddl vddl gnd zq_ptrim
+
+* trim word inverters
+xip0 pbar0 ptrim0 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xin0 pbar0 ptrim0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xip1 pbar1 ptrim1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xin1 pbar1 ptrim1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xip2 pbar2 ptrim2 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xin2 pbar2 ptrim2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+xip3 pbar3 ptrim3 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xin3 pbar3 ptrim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* limiters
+xbufi vcc gnd fip fin loip loin vbn zq_lobuf
+xbufq vcc gnd fqp fqn loqp loqn vbn zq_lobuf
+
+* wire estimates
+xwap ap gnd cparasitic c=5f
+xwan an gnd cparasitic c=5f
+xwip fip gnd cparasitic c=5f
+xwin fin gnd cparasitic c=5f
+xwqp fqp gnd cparasitic c=5f
+xwqn fqn gnd cparasitic c=5f
+.ends zq_lo_core

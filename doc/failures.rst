@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures are from the block testbenches under benches/blocks at tt unless an entry says otherwise.
+
+LO path
+-------
+
+Uneven phase-trim steps
+   The first bank scaled its keepers and multi-finger switches with the bit weight, and the steps came out between 0.53 and 0.81 degrees. The devices did not scale linearly with width. Every bit is now built from identical unit cells, one floating switch and two keepers each.
+
+Code 8 off quadrature
+   Code 8 sat at 90.2 degrees because the I bank had one unit fewer than the Q bank, so the two phases were loaded unequally. The I bank now carries one dummy unit that is always off, and both banks hold 8 units on and 8 off at code 8.
+
+Larger trim caps did not widen the span
+   The standing load of the bank dominated the filter output, so larger units moved the phase less than expected. The unit and switch were resized together instead (next entry).
+
+Phase span collapsed at ss_cold
+   At ss_cold with VDDL at 1.08 V the switches were too resistive, and the span fell to -4.4/+3.9 degrees. The switches were widened from 0.9 to 1.4 um and the unit capacitor trimmed to 1.5 um square, which restored -6.1/+5.4 degrees at ss_cold.
+
+Limiter Vce above 1.3 V at ss_cold
+   With Nx=1 in every limiter stage the collector-emitter voltage reached 1.36 V at ss_cold, because the stages are DC coupled from the LO common mode up to the quad base level. Stages 2 and 3 now use Nx=2, the quad-base high level sits at VCC - 0.59 V, and stages 1 and 2 swing less. The worst case is now 1.307 V at ss_cold and PTRIM 15, which is still 7 mV over the plan's limiter window and is listed.
+
+RF path
+-------
+
+RE as one short resistor
+   A 30 ohm rppd came out 0.19 um long, because the contact resistance alone is 17.5 ohm at 4 um width, and contact resistance has a different temperature coefficient from the body, so RE would not track the IF load. RE is now five 150 ohm units in parallel, the unit that the load strings in series.
+
+LO amplitude low at the quad bases
+   In the RF testbench the base load on the 100 ohm LO stand-in took 3 % of the swing. The stand-in source is 3 % high, and the testbench prints the amplitude it gets.
+
+A figure silently missing
+   After ``linearize`` a new plot is current, so printing a figure from the old plot gave nothing and no error. Figures are now printed before ``linearize``.
+
+Whole circuit
+-------------
+
+Tail currents above design
+   Every tail copies the 100 uA reference at 5 uA/um, but the reference diode sits at a drain voltage of about 0.8 V while the tails sit at 0.85 to 1.4 V, and channel-length modulation lifts the tails by 6 to 18 %. The first whole-chain run drew 48.7 mW at tt against 43.9 mW planned.
