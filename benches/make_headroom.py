@@ -115,7 +115,7 @@ def build(devices):
             for _, name, terminals in group:
                 for a, b in itertools.combinations(terminals, 2):
                     if a != b:
-                        lines += _keep(target, ">", f"vecmax(abs({difference(a, b)}))")
+                        lines += _keep(target, ">", f"vecmax(abs({difference(a, b)})*window)")
         for positive, negative, low, high in SWINGS:
             lines.append(f"let vd = {difference(positive, negative)}")
             lines.append("let swing = 0")

@@ -32,17 +32,17 @@ vgt1 gtrim1 0 dc 0
 vgt2 gtrim2 0 dc 0
 
 * macro without its LO core
-xbias vcc 0 ibias vbn vrf vlo vtop vcasp zq_bias
+xbias vcc 0 ibias vbn vrf vlo vtop vfloor vcasp zq_bias
 xrfin rfp rfn vrf bp bn 0 zq_rfin
 xgmi bp bn cip cin vbn 0 zq_gm
 xgmq bp bn cqp cqn vbn 0 zq_gm
 xquadi cip cin loip loin iip iin 0 zq_quad
 xquadq cqp cqn loqp loqn iqp iqn 0 zq_quad
-xls0 vddl 0 vtop vcasp gtrim0 gh0 gl0 zq_ls
-xls1 vddl 0 vtop vcasp gtrim1 gh1 gl1 zq_ls
-xls2 vddl 0 vtop vcasp gtrim2 gh2 gl2 zq_ls
-xls3 vddl 0 vtop vcasp gtrim3 gh3 gl3 zq_ls
-xlsf vddl 0 vtop vcasp vddl ghf glf zq_ls
+xls0 vddl 0 vtop vfloor vcasp gtrim0 gh0 gl0 zq_ls
+xls1 vddl 0 vtop vfloor vcasp gtrim1 gh1 gl1 zq_ls
+xls2 vddl 0 vtop vfloor vcasp gtrim2 gh2 gl2 zq_ls
+xls3 vddl 0 vtop vfloor vcasp gtrim3 gh3 gl3 zq_ls
+xlsf vddl 0 vtop vfloor vcasp vddl ghf glf zq_ls
 xloadi vcc 0 iip iin gh0 gh1 gh2 gh3 glf zq_ifload
 xloadq vcc 0 iqp iqn gl0 gl1 gl2 gl3 ghf zq_ifload
 xsfip vcc 0 iip ifip vbn zq_sf

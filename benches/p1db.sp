@@ -7,14 +7,14 @@ Zarquad p1db: conversion gain against available RF power
 .control
 set wr_singlescale
 set wr_vecnames
-foreach power -40 -24 -18 -15 -12 -9 -6
+foreach power -40 -20 -15 -12 -9 -6
   alterparam prf_dbm = $power
   reset
   tran 1p 15n 0 2p
   let vi = v(ifip) - v(ifin)
   let vq = v(ifqp) - v(ifqn)
   let vrf = v(rfp) - v(rfn)
-  wrdata p1db_$power.dat vi vq vrf
+  wrdata p1db_$power vi vq vrf
   destroy all
 end
 .endc

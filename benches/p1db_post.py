@@ -8,13 +8,13 @@ import record  # noqa: E402
 from record import iq  # noqa: E402
 from zarquad.figures import compression_point  # noqa: E402
 
-POWERS_DBM = (-40, -24, -18, -15, -12, -9, -6)
+POWERS_DBM = (-40, -20, -15, -12, -9, -6)
 RF_HZ = 24.2e9
 SPAN_S = 10e-9
 
 
 def gains(power):
-    columns = record.load_dump(f"p1db_{power}.dat")
+    columns = record.load_dump(f"p1db_{power}")
     result = iq.analyse(record.if_record(columns, span=SPAN_S), record.IF_HZ)
     rf = record.rf_amplitude(columns, RF_HZ)
     return 20 * math.log10(result.tone_i.amplitude / rf), 20 * math.log10(result.tone_q.amplitude / rf)

@@ -5,17 +5,17 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 ibias vcc ibias 100u
 rbias vcc ibias 1meg
-xbias vcc 0 ibias vbn vrf vlo vtop vcasp zq_bias
+xbias vcc 0 ibias vbn vrf vlo vtop vfloor vcasp zq_bias
 
 vgt0 gtrim0 0 dc 0
 vgt1 gtrim1 0 dc 0
 vgt2 gtrim2 0 dc 0
 vgt3 gtrim3 0 dc 0
-xls0 vddl 0 vtop vcasp gtrim0 gh0 gl0 zq_ls
-xls1 vddl 0 vtop vcasp gtrim1 gh1 gl1 zq_ls
-xls2 vddl 0 vtop vcasp gtrim2 gh2 gl2 zq_ls
-xls3 vddl 0 vtop vcasp gtrim3 gh3 gl3 zq_ls
-xlsf vddl 0 vtop vcasp vddl ghf glf zq_ls
+xls0 vddl 0 vtop vfloor vcasp gtrim0 gh0 gl0 zq_ls
+xls1 vddl 0 vtop vfloor vcasp gtrim1 gh1 gl1 zq_ls
+xls2 vddl 0 vtop vfloor vcasp gtrim2 gh2 gl2 zq_ls
+xls3 vddl 0 vtop vfloor vcasp gtrim3 gh3 gl3 zq_ls
+xlsf vddl 0 vtop vfloor vcasp vddl ghf glf zq_ls
 
 * one conducting quad half per output, driven alike in both channels
 vbhi bhi 0 dc {vdd-0.55}
@@ -23,11 +23,11 @@ vsp sp bhi dc 0 ac {aif}
 vsn sn bhi dc 0 ac {aif} 180
 rsp sp bp 50
 rsn sn bn 50
-xqi1 iip bp ei 0 npn13G2 Nx=1
-xqi2 iin bn ei 0 npn13G2 Nx=1
+xqi1 iip bp ei 0 npn13G2 Nx=1 selft=0
+xqi2 iin bn ei 0 npn13G2 Nx=1 selft=0
 xti ei vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
-xqq1 iqp bp eq 0 npn13G2 Nx=1
-xqq2 iqn bn eq 0 npn13G2 Nx=1
+xqq1 iqp bp eq 0 npn13G2 Nx=1 selft=0
+xqq2 iqn bn eq 0 npn13G2 Nx=1 selft=0
 xtq eq vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
 
 xloadi vcc 0 iip iin gh0 gh1 gh2 gh3 glf zq_ifload

@@ -9,7 +9,7 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 ibias vcc ibias 100u
 rbias vcc ibias 1meg
-xbias vcc 0 ibias vbn vrf vlo vtop vcasp zq_bias
+xbias vcc 0 ibias vbn vrf vlo vtop vfloor vcasp zq_bias
 
 vsp sp 0 dc 0 sin(0 {alo} {flo} 0 0 0)
 vsn sn 0 dc 0 sin(0 {alo} {flo} 0 0 180)

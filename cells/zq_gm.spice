@@ -1,10 +1,12 @@
 * Emitter-degenerated RF transconductor
 .subckt zq_gm bp bn cp cn vbn gnd
 
+* Self-heating is off in every npn13G2: the kit's thermal network gives NaN at the first
+* operating-point iteration, and the op then fails at some corners and mismatch samples.
 * pair, 0.8 mA each
 * Nx=2 at 0.8 mA: 1/gm 53 ohm, fT 220 GHz (tables), rE 14 ohm
-xq1 cp bp e1 gnd npn13G2 Nx=2
-xq2 cn bn e2 gnd npn13G2 Nx=2
+xq1 cp bp e1 gnd npn13G2 Nx=2 selft=0
+xq2 cn bn e2 gnd npn13G2 Nx=2 selft=0
 
 * RE = 30 ohm on each side, five 150 ohm units in parallel
 * The unit is the one the 750 ohm IF load strings five of, so the gain ratio tracks the rppd corners.

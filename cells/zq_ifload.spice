@@ -12,26 +12,26 @@ xrbn mn outn gnd rppd w=4u l=5.9u
 * trim legs, a unit is 19.2 kohm including 1.95 kohm of switch at Vgs = -2.2 V (sweep4)
 * switches sit on the m side, where the swing is half that at the IF node
 xsp0 ap0 g0 mp vcc sg13_hv_pmos w=2u l=0.45u ng=1
-xrp0 ap0 outp gnd rppd w=0.5u l=28.08u
+xrp0 ap0 outp gnd rppd w=0.5u l=23.72u
 xsp1 ap1 g1 mp vcc sg13_hv_pmos w=4u l=0.45u ng=2
-xrp1 ap1 outp gnd rppd w=0.5u l=13.92u
+xrp1 ap1 outp gnd rppd w=0.5u l=11.76u
 xsp2 ap2 g2 mp vcc sg13_hv_pmos w=8u l=0.45u ng=4
-xrp2 ap2 outp gnd rppd w=0.5u l=6.82u
+xrp2 ap2 outp gnd rppd w=0.5u l=5.76u
 xsp3 ap3 g3 mp vcc sg13_hv_pmos w=16u l=0.45u ng=8
-xrp3 ap3 outp gnd rppd w=0.5u l=3.27u
+xrp3 ap3 outp gnd rppd w=0.5u l=2.76u
 xspf apf gfix mp vcc sg13_hv_pmos w=2u l=0.45u ng=1
-xrpf apf outp gnd rppd w=0.5u l=28.08u
+xrpf apf outp gnd rppd w=0.5u l=23.72u
 
 xsn0 an0 g0 mn vcc sg13_hv_pmos w=2u l=0.45u ng=1
-xrn0 an0 outn gnd rppd w=0.5u l=28.08u
+xrn0 an0 outn gnd rppd w=0.5u l=23.72u
 xsn1 an1 g1 mn vcc sg13_hv_pmos w=4u l=0.45u ng=2
-xrn1 an1 outn gnd rppd w=0.5u l=13.92u
+xrn1 an1 outn gnd rppd w=0.5u l=11.76u
 xsn2 an2 g2 mn vcc sg13_hv_pmos w=8u l=0.45u ng=4
-xrn2 an2 outn gnd rppd w=0.5u l=6.82u
+xrn2 an2 outn gnd rppd w=0.5u l=5.76u
 xsn3 an3 g3 mn vcc sg13_hv_pmos w=16u l=0.45u ng=8
-xrn3 an3 outn gnd rppd w=0.5u l=3.27u
+xrn3 an3 outn gnd rppd w=0.5u l=2.76u
 xsnf anf gfix mn vcc sg13_hv_pmos w=2u l=0.45u ng=1
-xrnf anf outn gnd rppd w=0.5u l=28.08u
+xrnf anf outn gnd rppd w=0.5u l=23.72u
 
 * wire load estimates
 xwp outp gnd cparasitic c=15f

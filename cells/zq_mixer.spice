@@ -3,7 +3,7 @@
 + ptrim0 ptrim1 ptrim2 ptrim3 gtrim0 gtrim1 gtrim2 gtrim3
 
 * bias
-xbias vcc gnd ibias vbn vrf vlo vtop vcasp zq_bias
+xbias vcc gnd ibias vbn vrf vlo vtop vfloor vcasp zq_bias
 
 * LO core
 xlo vcc vddl gnd lop lon ptrim0 ptrim1 ptrim2 ptrim3 vbn vlo loip loin loqp loqn zq_lo_core
@@ -18,11 +18,11 @@ xquadi cip cin loip loin iip iin gnd zq_quad
 xquadq cqp cqn loqp loqn iqp iqn gnd zq_quad
 
 * gain trim shifters, plus one held high for the fixed unit
-xls0 vddl gnd vtop vcasp gtrim0 gh0 gl0 zq_ls
-xls1 vddl gnd vtop vcasp gtrim1 gh1 gl1 zq_ls
-xls2 vddl gnd vtop vcasp gtrim2 gh2 gl2 zq_ls
-xls3 vddl gnd vtop vcasp gtrim3 gh3 gl3 zq_ls
-xlsf vddl gnd vtop vcasp vddl ghf glf zq_ls
+xls0 vddl gnd vtop vfloor vcasp gtrim0 gh0 gl0 zq_ls
+xls1 vddl gnd vtop vfloor vcasp gtrim1 gh1 gl1 zq_ls
+xls2 vddl gnd vtop vfloor vcasp gtrim2 gh2 gl2 zq_ls
+xls3 vddl gnd vtop vfloor vcasp gtrim3 gh3 gl3 zq_ls
+xlsf vddl gnd vtop vfloor vcasp vddl ghf glf zq_ls
 
 * IF loads
 * A PMOS unit is on while its gate is low, so Q takes GTRIM from the low-going outputs

@@ -38,3 +38,12 @@ Whole circuit
 
 Tail currents above design
    Every tail copies the 100 uA reference at 5 uA/um, but the reference diode sits at a drain voltage of about 0.8 V while the tails sit at 0.85 to 1.4 V, and channel-length modulation lifts the tails by 6 to 18 %. The first whole-chain run drew 48.7 mW at tt against 43.9 mW planned.
+
+Operating point lost under mismatch
+   The whole-chain operating point failed in one of two mismatch samples at tt ("Transient op failed, timestep too small"), and again at ff_hot with both trim words at 15. Every failing run started with NaN from the npn13G2 self-heating network at the first Newton iteration, and gmin and source stepping could not recover from it. Self-heating is now switched off (selft=0) in every npn13G2 of the macro. At tt the chain moved by 0.05 dB in gain and under 0.01 degree in phase between the two settings (chain deck, reltol 1e-3, with and without self-heating). The sign-off options also carry rshunt=1e10, 100 Gohm from every node to ground, which let the first whole-chain operating point converge when the level shifters' internal nodes had no other DC path.
+
+Level shifter low output drifting to ground
+   The first shifter held a low output only by leakage, so it drifted toward GND and would have put the whole supply across the gain-trim switch gates. Each output now has a weak floor device from a rail about VCC - 2.3 V.
+
+Phase figure moved with the time step
+   The chain's phase error read 0.62 degree with a 2 ps step limit at reltol 1e-4, but 0.23 degree with 1 ps and 0.21 degree with 4 ps. reltol 1e-3 with a 2 ps limit gave 0.25 degree, within 0.02 degree of the 1 ps run, and ran 25 % faster, so the sign-off options use reltol 1e-3.
