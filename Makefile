@@ -9,7 +9,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 STAMP := build/.python-packages
 
-.PHONY: all setup chain bench tables blocks test signoff clean
+.PHONY: all setup chain bench nodeset tables blocks test clean
 
 all: test
 
@@ -25,6 +25,9 @@ chain: $(STAMP)
 
 bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+nodeset:
+	$(PYTHON) benches/make_nodeset.py
 
 tables: $(STAMP)
 	mkdir -p build/tables

@@ -57,3 +57,4 @@ rifqn ifqn 0 10k
 
 xdut vcc vddl 0 lop lon rfp rfn ibias ifip ifin ifqp ifqn
 + ptrim0 ptrim1 ptrim2 ptrim3 gtrim0 gtrim1 gtrim2 gtrim3 zq_mixer
+.include benches/nodeset_chain.inc

@@ -45,6 +45,8 @@ rifin ifin 0 10k
 rifqp ifqp 0 10k
 rifqn ifqn 0 10k
 
+.include benches/nodeset_gtrim.inc
+
 .control
 op
 let supply = v(vddl)

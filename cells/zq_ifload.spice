@@ -9,8 +9,9 @@ xrbp mp outp gnd rppd w=4u l=5.9u
 xran vcc mn gnd rppd w=4u l=6.01u
 xrbn mn outn gnd rppd w=4u l=5.9u
 
-* trim legs, a unit is 19.2 kohm including 1.95 kohm of switch at Vgs = -2.2 V (sweep4)
-* switches sit on the m side, where the swing is half that at the IF node
+* trim legs, binary, a unit is about 16 kohm of which a quarter is switch at Vgs = -1.8 V
+* Lengths were set by the GTRIM sweep in if_tb at 200 MHz. Small switches keep the
+* on-leg capacitance, and so the IF phase step, low. They sit on the m side, which swings half as much.
 xsp0 ap0 g0 mp vcc sg13_hv_pmos w=2u l=0.45u ng=1
 xrp0 ap0 outp gnd rppd w=0.5u l=23.72u
 xsp1 ap1 g1 mp vcc sg13_hv_pmos w=4u l=0.45u ng=2

@@ -47,3 +47,9 @@ Level shifter low output drifting to ground
 
 Phase figure moved with the time step
    The chain's phase error read 0.62 degree with a 2 ps step limit at reltol 1e-4, but 0.23 degree with 1 ps and 0.21 degree with 4 ps. reltol 1e-3 with a 2 ps limit gave 0.25 degree, within 0.02 degree of the 1 ps run, and ran 25 % faster, so the sign-off options use reltol 1e-3.
+
+Operating point lost in mismatch samples
+   With self-heating off, the whole-chain operating point still failed in six of eight mismatch samples at tt, with NaN spreading from the start. Swapping the sg13_lv mismatch models for typical ones let it converge, but so did several unrelated small changes, so the Newton start was the weak point rather than one device. Every bench that uses the harness now starts from the typical operating point through benches/nodeset_chain.inc, and all six failing samples converged. The nodesets are written by benches/make_nodeset.py (``make nodeset``).
+
+GTRIM level shifters at ss_cold and ff_hot
+   The trim bench's GTRIM sweep at ss_cold read codes 0 to 2 and 14 to 15 out of order, because at VDDL 1.08 V and -40 C the shifters' pull-downs no longer overpower the latch, so a shifter keeps its previous state. At ff_hot the sweep's operating point failed for some codes. Both are open and listed, with the trim rows they affect.
