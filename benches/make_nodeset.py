@@ -1,4 +1,4 @@
-"""Write benches/nodeset_chain.inc and benches/nodeset_gtrim.inc from typical operating points.
+"""Write benches/nodeset_chain.inc from the typical operating point of the harness.
 
 The whole-chain operating point does not converge from zero in most mismatch samples, so the
 benches start Newton from the typical solution. A nodeset is only a starting guess, so a stale
@@ -16,12 +16,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspi
 
 
 def circuits():
-    gtrim = (ROOT / "benches" / "trim_gtrim.inc").read_text().split(".control")[0]
-    gtrim = gtrim.replace(".include benches/nodeset_gtrim.inc", "")
     return {
         "chain": [".include cells/zq_lo_core.spice", ".include cells/zq_mixer.spice",
                   ".include benches/harness.inc"],
-        "gtrim": [gtrim],
     }
 
 

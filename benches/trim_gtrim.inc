@@ -7,15 +7,20 @@ ibias vcc ibias 100u
 rbias vcc ibias 1meg
 xbias vcc 0 ibias vbn vrf vlo vtop vfloor vcasp zq_bias
 
-vgt0 gtrim0 0 dc 0
-vgt1 gtrim1 0 dc 0
-vgt2 gtrim2 0 dc 0
-vgt3 gtrim3 0 dc 0
-xls0 vddl 0 vtop vfloor vcasp gtrim0 gh0 gl0 zq_ls
-xls1 vddl 0 vtop vfloor vcasp gtrim1 gh1 gl1 zq_ls
-xls2 vddl 0 vtop vfloor vcasp gtrim2 gh2 gl2 zq_ls
-xls3 vddl 0 vtop vfloor vcasp gtrim3 gh3 gl3 zq_ls
-xlsf vddl 0 vtop vfloor vcasp vddl ghf glf zq_ls
+* trim gates, set below VCC by the sweep
+* The sources stand in for the level shifters at their two levels (VCC - 0.48 V off,
+* VCC - 2.1 V on), because the shifters' latches make a code-by-code operating point
+* fragile. The after-trim chain run confirms the chosen codes through the real shifters.
+vgi0 vcc gi0 dc 0.48
+vgi1 vcc gi1 dc 0.48
+vgi2 vcc gi2 dc 0.48
+vgi3 vcc gi3 dc 0.48
+vgq0 vcc gq0 dc 0.48
+vgq1 vcc gq1 dc 0.48
+vgq2 vcc gq2 dc 0.48
+vgq3 vcc gq3 dc 0.48
+vgif vcc gif dc 2.1
+vgqf vcc gqf dc 0.48
 
 * one conducting quad half per output, driven alike in both channels
 vbhi bhi 0 dc {vdd-0.55}
@@ -30,8 +35,8 @@ xqq1 iqp bp eq 0 npn13G2 Nx=1 selft=0
 xqq2 iqn bn eq 0 npn13G2 Nx=1 selft=0
 xtq eq vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
 
-xloadi vcc 0 iip iin gh0 gh1 gh2 gh3 glf zq_ifload
-xloadq vcc 0 iqp iqn gl0 gl1 gl2 gl3 ghf zq_ifload
+xloadi vcc 0 iip iin gi0 gi1 gi2 gi3 gif zq_ifload
+xloadq vcc 0 iqp iqn gq0 gq1 gq2 gq3 gqf zq_ifload
 xsfip vcc 0 iip ifip vbn zq_sf
 xsfin vcc 0 iin ifin vbn zq_sf
 xsfqp vcc 0 iqp ifqp vbn zq_sf
@@ -45,25 +50,21 @@ rifin ifin 0 10k
 rifqp ifqp 0 10k
 rifqn ifqn 0 10k
 
-.include benches/nodeset_gtrim.inc
-
 .control
-op
-let supply = v(vddl)
-set high = "$&supply"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let word = $code
-  let level = $high*floor(word/8)
-  alter vgt3 dc = $&level
-  let word = word - 8*floor(word/8)
-  let level = $high*floor(word/4)
-  alter vgt2 dc = $&level
-  let word = word - 4*floor(word/4)
-  let level = $high*floor(word/2)
-  alter vgt1 dc = $&level
-  let word = word - 2*floor(word/2)
-  let level = $high*word
-  alter vgt0 dc = $&level
+  let weight = 8
+  let bit = 3
+  while bit ge 0
+    let set = floor(word/weight)
+    let word = word - set*weight
+    let qlevel = 0.48 + 1.62*set
+    let ilevel = 2.1 - 1.62*set
+    alter vgq$&bit dc = $&qlevel
+    alter vgi$&bit dc = $&ilevel
+    let weight = weight/2
+    let bit = bit - 1
+  end
   op
   ac lin 1 200e6 200e6
   let ratio = (v(ifqp) - v(ifqn))/(v(ifip) - v(ifin))

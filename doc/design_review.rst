@@ -35,7 +35,7 @@ The plan was reviewed twice before circuit work. Each finding below was shown wi
    * - R5
      - MOS stress at 3.6 V. A plain level shifter's off pull-down sees 3.6 V, and a gain-trim PMOS that is on sees 3.6 V from gate to source.
      - medium
-     - zq_ls is cascoded and its outputs swing from VCC to about VCC - 2 V.
+     - zq_ls is cascoded and its outputs swing from VCC - 0.48 V to about VCC - 2.1 V, so an on trim switch sees about 2.1 V from gate to source.
      - Project rows ``mos_hv_stress`` (3.3 V) and ``mos_lv_stress`` (1.5 V) on the headroom bench, every device and instant.
    * - R6
      - Simulation time. The 40 s estimate for a whole-chain run was scaled from 36 devices, while the macro has about 180.
@@ -45,7 +45,7 @@ The plan was reviewed twice before circuit work. Each finding below was shown wi
    * - S1
      - Follower and shifter NMOS see 3.6 V from drain to bulk: the follower's drain sits on VCC, and a shifter output that rests at VCC puts it across the pull-down's upper device. No row checked MOS stress.
      - medium
-     - Each follower drops about 0.5 V in an rppd in its drain. Each shifter output has a PMOS clamp, bulk tied to its own source, whose gate sits near VCC - 2.5 V, and the shifter's latch runs from a rail 0.45 V below VCC, so no pull-down drain comes near VCC. The MOS stress rows of R5 hold it.
+     - Each follower drops about 0.56 V in an rppd in its drain. A PMOS clamp under each shifter output cannot keep the cascode drain off VCC while that output is high, so the shifter's latch runs from a rail about 0.48 V below VCC (vtop) and a weak NMOS floor from a rail near VCC - 1.4 V holds the low output, which would otherwise drift toward GND on leakage. The outputs swing from VCC - 0.48 V to about VCC - 2.1 V. The MOS stress rows of R5 hold it.
      - ``mos_hv_stress`` and ``mos_lv_stress`` on the headroom bench.
    * - S2
      - Nothing brings the extracted LO core into the benches that judge the specification rows, so unequal layout capacitance on the I and Q filter outputs never reaches them.

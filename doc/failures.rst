@@ -33,6 +33,18 @@ LO amplitude low at the quad bases
 A figure silently missing
    After ``linearize`` a new plot is current, so printing a figure from the old plot gave nothing and no error. Figures are now printed before ``linearize``.
 
+IF load, level shifters and bias
+--------------------------------
+
+Trim legs from VCC
+   Trim legs from VCC to the IF node needed about 92 kohm each, and the rppd's own capacitance gave steps that alternated between 0.06 and 0.20 dB and 2.5 degrees of IF phase over the word. Each 750 ohm load is now split into 407 ohm from VCC and 400 ohm to the IF node, and the legs shunt only the lower part, which needs 16 to 24 um of rppd.
+
+Trim switches too large
+   Switches of 4 um per unit moved the IF phase by 1 degree over the word. At 2 um per unit it is 0.4 degree.
+
+Level shifter hung with both outputs low
+   vtop, then fed through 18 kohm with 1 pF, drooped by 0.6 V while a shifter switched, and both outputs stayed low. vtop now carries 40 uA and a 5.4 pF decoupling capacitor, and the latch is stronger. The rail still droops by about 0.3 V for tens of ns after a code change.
+
 Whole circuit
 -------------
 
@@ -51,5 +63,8 @@ Phase figure moved with the time step
 Operating point lost in mismatch samples
    With self-heating off, the whole-chain operating point still failed in six of eight mismatch samples at tt, with NaN spreading from the start. Swapping the sg13_lv mismatch models for typical ones let it converge, but so did several unrelated small changes, so the Newton start was the weak point rather than one device. Every bench that uses the harness now starts from the typical operating point through benches/nodeset_chain.inc, and all six failing samples converged. The nodesets are written by benches/make_nodeset.py (``make nodeset``).
 
-GTRIM level shifters at ss_cold and ff_hot
-   The trim bench's GTRIM sweep at ss_cold read codes 0 to 2 and 14 to 15 out of order, because at VDDL 1.08 V and -40 C the shifters' pull-downs no longer overpower the latch, so a shifter keeps its previous state. At ff_hot the sweep's operating point failed for some codes. Both are open and listed, with the trim rows they affect.
+GTRIM level shifters at ss_cold
+   The trim bench's GTRIM sweep at ss_cold read codes 0 to 2 and 14 to 15 out of order, because at VDDL 1.08 V and -40 C the shifters' pull-downs no longer overpower the latch, so a shifter keeps its previous state. This is open and listed with the trim row it affects.
+
+GTRIM sweep lost its operating point
+   The code-by-code GTRIM sweep changed the shifter inputs between operating points, and with latches in the circuit the operating point failed at ff_hot and in every mismatch sample. The sweep now drives the trim gates from sources at the shifters' two output levels, so it has no latch, and the after-trim chain run still sets the chosen codes through the real shifters.
