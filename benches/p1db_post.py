@@ -1,5 +1,4 @@
 """Input 1 dB compression of the worse channel, from the p1db bench's dumps."""
-import math
 import sys
 from pathlib import Path
 
@@ -14,10 +13,7 @@ SPAN_S = 10e-9
 
 
 def gains(power):
-    columns = record.load_dump(f"p1db_{power}")
-    result = iq.analyse(record.if_record(columns, span=SPAN_S), record.IF_HZ)
-    rf = record.rf_amplitude(columns, RF_HZ)
-    return 20 * math.log10(result.tone_i.amplitude / rf), 20 * math.log10(result.tone_q.amplitude / rf)
+    return record.conversion(record.load_dump(f"p1db_{power}"), RF_HZ, span=SPAN_S)[1]
 
 
 def main():
@@ -37,7 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except iq.RecordError as error:
-        sys.exit(f"p1db: {error}")
+    record.run(main, "p1db")

@@ -12,10 +12,7 @@ RIPPLE_HZ = 100e6
 
 
 def main():
-    gain_run = record.load_dump("psrr_gain.dat")
-    result = iq.analyse(record.if_record(gain_run), record.IF_HZ)
-    rf = record.rf_amplitude(gain_run, RF_HZ)
-    conversion = [20 * math.log10(tone.amplitude / rf) for tone in (result.tone_i, result.tone_q)]
+    _, conversion = record.conversion(record.load_dump("psrr_gain.dat"), RF_HZ)
 
     ripple_run = record.load_dump("psrr_ripple.dat")
     captured = record.if_record(ripple_run)
@@ -38,7 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except iq.RecordError as error:
-        sys.exit(f"psrr: {error}")
+    record.run(main, "psrr")

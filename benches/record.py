@@ -1,4 +1,5 @@
 """Turn an ngspice wrdata dump of the chain into I/Q records and figures."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -50,3 +51,18 @@ def rf_amplitude(columns, frequency, start=SETTLE_S, span=5e-9, step=1e-12):
     record = iq.make_record(grid, values["vrf"], values["vrf"])
     iq.check_coherent(record, frequency)
     return iq.fit_tone(record.i, record, frequency).amplitude
+
+
+def conversion(columns, rf_hz, span=RECORD_S):
+    """IF analysis and the conversion gain of each channel in dB, from one dump."""
+    result = iq.analyse(if_record(columns, span=span), IF_HZ)
+    rf = rf_amplitude(columns, rf_hz)
+    return result, [20 * math.log10(tone.amplitude / rf) for tone in (result.tone_i, result.tone_q)]
+
+
+def run(main, bench):
+    """Run a post script, turning a refused record into a failed run with its reason."""
+    try:
+        main()
+    except iq.RecordError as error:
+        sys.exit(f"{bench}: {error}")

@@ -26,7 +26,7 @@ The plan was reviewed twice before circuit work. Each finding below was shown wi
      - Gain trim. A binary bank about code 8 has seven steps on one side, so its largest step reaches 0.15 to 0.17 dB, and GTRIM moves the Q channel's IF pole, which a model with one shared pole cannot see.
      - medium
      - The I load takes 16 - GTRIM from the shifters' other outputs plus a fixed unit, so the steps are alike. The trim tables carry the IF phase for each GTRIM code.
-     - The trim bench runs a GTRIM sweep of the IF loads and prints ``gtrim_span_low_db``, ``gtrim_span_high_db`` and ``gtrim_step_max_db``. The model's own check comes with the model.
+     - The trim bench runs a GTRIM sweep of the IF loads at every corner and sample, with the trim gates driven at the level shifters' two output levels, and prints ``gtrim_span_low_db``, ``gtrim_span_high_db`` and ``gtrim_step_max_db``. The model's own check comes with the model.
    * - R4
      - Largest forward Vbc. The quad emitters dip at each LO crossing, which pushes the transconductor toward saturation, and the Q quad at the high-gain end of GTRIM goes further. A bench at code 8 alone misses both.
      - medium

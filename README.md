@@ -14,7 +14,38 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-@RESULTS@
+The figures below come from one clean-clone run of `.ci/run` (`signoff run signoff/zarquad.toml`, 2026-12-20), on the schematic with estimated wire loads, since the LO core is not drawn yet. Each row holds at every corner named, and the worst figure is shown with its corner. That run ended in SIGNOFF FAIL on one stale pending row (irr_trimmed, which it met), and the row was then removed with no other change to what runs. Every other miss of a specification row is a row that is not built yet, so the verdict is SIGNOFF OPEN.
+
+| Row | Limit | Worst figure (corner) | tt | Status |
+|---|---|---|---|---|
+| conv_gain_i, conv_gain_q | at least 8 dB | 12.86 / 12.87 dB (ff_hot) | 13.28 / 13.37 dB | met |
+| function_tt, function (sideband of I + jQ) | at least 20 dB | 28.3 dB (ss_cold) | 45.0 dB | met |
+| power | at most 50 mW at tt | 48.4 mW (tt) | 48.4 mW | met |
+| irr_trimmed | at least 30 dB | 33.0 dB (ss_cold) | 52.4 dB | met |
+| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 40.5 dB (sample 2) | | met |
+| phase_error | at most 3 deg | 0.17 deg (tt) | 0.17 deg | met |
+| p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -10.6 dBm | met |
+| psrr, 8 samples at tt | at least 40 dB | 49.8 dB (sample 5) | | met |
+| vce_max | at most 1.5 V | 1.357 V (ss_cold) | | met |
+| vbc_max | at most 0.4 V | 0.369 V (ff_hot) | | met |
+| mos_hv_stress (project row) | at most 3.3 V | 3.19 V (ff_hot) | | met |
+| mos_lv_stress (project row) | at most 1.5 V | 1.38 V (ff_hot) | | met |
+| irr_untrimmed (stretch) | at least 25 dB | 28.6 dB (ss_cold), 24.3 dB in sample 2 | 46.8 dB | printed only |
+| nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold) | 13.4 dB | missed, printed only |
+| model_gain | within 1 dB | | | not built yet |
+| trimreg rows (5) | | | | not built yet |
+
+Across the corners and samples of that run the trim bench reported a phase trim span of at least -6.4/+5.7 deg with steps of at most 0.93 deg, and a gain trim span of at least -0.86/+0.99 dB with steps of at most 0.14 dB, which falls short of the plan's +/-1 dB on both sides.
+
+`signoff/pending` lists what is open: the Verilog-A model, the trim register and its flow, the layout and extraction of the LO core, the planted faults, a level-shifter weakness at ss_cold, the gain trim span, a short stress peak when PTRIM changes while the LO runs, and the CI time.
+
+![Trim codes](doc/trim_codes.png)
+
+The plots are drawn by `doc/plots.py` from the tt trim run of the same CI run: the PTRIM and GTRIM tables on transistors, and an I/Q record at codes 8.
+
+### Run time
+
+The first whole-chain run (25 ns of transient, 5 ns settling and a 20 ns record) took 2 min 17 s on one core at tt. With reltol 1e-3 and eight runs sharing the machine it takes about 2 min 20 s. A trim run is four such runs plus a PTRIM sweep of the LO core (about 1 min) and a GTRIM sweep of the IF loads (seconds), so about 10 to 15 minutes for each corner and sample. The clean-clone CI run took 42 minutes on 8 cores, over the 30-minute aim, and is listed as open.
 
 ## Getting started
 
@@ -28,7 +59,7 @@ The second installs the Python packages, runs the unit tests, runs `signoff run`
 
     make test
 
-Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make tables` sweeps the sizing tables into `doc/tables.md`, and `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner).
+Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating point that every harness bench starts from, and `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner).
 
 ## Ports
 
