@@ -45,7 +45,7 @@ The plots are drawn by `doc/plots.py` from the tt trim run of the same CI run: t
 
 ### Run time
 
-The first whole-chain run (25 ns of transient, 5 ns settling and a 20 ns record) took 2 min 17 s on one core at tt. With reltol 1e-3 and eight runs sharing the machine it takes about 2 min 20 s. A trim run is four such runs plus a PTRIM sweep of the LO core (about 1 min) and a GTRIM sweep of the IF loads (seconds), so about 10 to 15 minutes for each corner and sample. The clean-clone CI run took 42 minutes on 8 cores, over the 30-minute aim, and is listed as open.
+The first whole-chain run (25 ns of transient, 5 ns settling and a 20 ns record) took 2 min 17 s on one core at tt. With reltol 1e-3, as sign-off now runs it, the same run took 2 min 19 s while other simulations shared the machine. A trim run is four such runs plus a PTRIM sweep of the LO core (about 1 min) and a GTRIM sweep of the IF loads (seconds), so about 10 to 15 minutes for each corner and sample. The clean-clone CI run took 42 minutes on 8 cores, over the 30-minute aim, and is listed as open.
 
 ## Getting started
 
