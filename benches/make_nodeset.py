@@ -15,25 +15,20 @@ LEAVES = ["zq_ppf", "zq_ptrim", "zq_lobuf", "zq_rfin", "zq_gm", "zq_quad", "zq_i
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 
-def circuits():
-    return {
-        "chain": [".include cells/zq_lo_core.spice", ".include cells/zq_mixer.spice",
-                  ".include benches/harness.inc"],
-    }
-
-
 def spiceinit():
     osdi = [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi,
                       f"setcs sourcepath = ( $sourcepath {KIT / 'models'} {ROOT} )", ""])
 
 
-def nodeset(name, body):
+def nodeset(name="chain"):
+    # The harness includes the current nodeset, so a rewrite starts from the last one.
     deck = [f"Zarquad {name} operating point for the nodeset", ".include benches/blocks/tt.inc",
-            *[f".include cells/{leaf}.spice" for leaf in LEAVES], *body,
+            *[f".include cells/{leaf}.spice" for leaf in LEAVES],
+            ".include cells/zq_lo_core.spice", ".include cells/zq_mixer.spice", ".include benches/harness.inc",
             ".options method=gear reltol=1e-3 rshunt=1e10", ".control", "op", "set wr_vecnames",
             f"wrdata {name}_op.dat all", ".endc", ".end", ""]
-    (FOLDER / f"{name}.sp").write_text("\n".join(deck).replace(".include benches/nodeset_chain.inc", ""))
+    (FOLDER / f"{name}.sp").write_text("\n".join(deck))
     with (FOLDER / f"{name}.log").open("w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=FOLDER, stdout=log, stderr=subprocess.STDOUT,
                                 env=os.environ | {"PDK": "ihp-sg13g2"}, check=False)
@@ -51,8 +46,7 @@ def nodeset(name, body):
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / ".spiceinit").write_text(spiceinit())
-    for name, body in circuits().items():
-        nodeset(name, body)
+    nodeset()
 
 
 if __name__ == "__main__":

@@ -68,3 +68,25 @@ GTRIM level shifters at ss_cold
 
 GTRIM sweep lost its operating point
    The code-by-code GTRIM sweep changed the shifter inputs between operating points, and with latches in the circuit the operating point failed at ff_hot and in every mismatch sample. The sweep now drives the trim gates from sources at the shifters' two output levels, so it has no latch, and the after-trim chain run still sets the chosen codes through the real shifters.
+
+Benches
+-------
+
+These failures were in the benches, not the circuit, and each made a run give no figure.
+
+Post scripts read the wrong folder
+   A post script starts in the project's root, not in the run folder, so the chain post found no dump. Dumps are now read from ``$SIGNOFF_DIR``.
+
+Dump name taken as a variable
+   ``wrdata p1db_$power.dat`` made ngspice look up a variable named ``power.dat``, so the p1db bench wrote nothing for 17 minutes of simulation. The dumps are now named ``p1db_$power``.
+
+Noise plot name
+   ``setplot noise1`` failed under sign-off, where the spectrum plot had another number. The bench now reads the spectrum from the plot that ``noise`` leaves current.
+
+Stale open-items row
+   The second clean-clone run met image rejection after trim at every corner (33.0 dB worst, ss_cold), so the pending row written after the first run covered nothing, and sign-off failed on it. The row was removed and the ss_cold shifter weakness it described is kept as a project row.
+
+Limits not yet met
+------------------
+
+No binding row of the specification is missed on the schematic. The stretch noise figure reads 13.4 dB at tt against 12 dB, an estimate from the frozen-quad ``.noise`` run, and no attempt to lower it has been made yet. The gain trim span (-0.86/+0.99 dB against the plan's +/-1 dB) has had one attempt, the resized trim legs of the IF load.
