@@ -1,6 +1,10 @@
 # Zarquad: tables, benches, tests and sign-off
 
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, first on PATH, so the benches'
+# post scripts and commands that signoff starts as python3 find them too.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
 CONFIG ?= signoff/zarquad.toml
 CORNER ?= tt
 BENCH ?= chain
@@ -8,14 +12,19 @@ BLOCK_CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 STAMP := build/.python-packages
+comma := ,
 
-.PHONY: all setup chain bench nodeset tables blocks test clean
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
+JOBS ?= 6
+
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch test clean
 
 all: test
 
 $(STAMP): requirements.txt
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
-	mkdir -p build && touch $@
+	touch $@
 
 setup: $(STAMP)
 
@@ -26,7 +35,7 @@ chain: $(STAMP)
 bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-nodeset:
+nodeset: $(STAMP)
 	$(PYTHON) benches/make_nodeset.py
 
 tables: $(STAMP)
@@ -47,15 +56,35 @@ blocks:
 	  grep -E '^[a-z_0-9]+ = ' build/blocks/$$name.$(BLOCK_CORNER).log | sed "s/^/$$name $(BLOCK_CORNER): /"; \
 	done
 
+# crossings of the supply, temperature and process ranges, outside CI
+crossings: $(STAMP)
+	set -e; for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks BLOCK_CORNER=$$corner; done
+	signoff sim benches/crossings.toml chain trim --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
+	  -j $(JOBS) --out build/crossings
+
+# imbalance before trim over 30 mismatch samples at tt and ss_cold, outside CI
+mismatch: $(STAMP)
+	signoff sim benches/mismatch.toml chain --corner tt --samples 30 -j $(JOBS) --out build/mismatch/tt
+	signoff sim benches/mismatch.toml chain --corner ss_cold --samples 30 -j $(JOBS) --out build/mismatch/ss_cold
+
+# drawn LO core: GDS under build/layout and its picture in doc
+.PHONY: layout
+layout:
+	build/venv/bin/python layout/zq_lo_core.py
+
 # the test command: unit tests, every sign-off configuration, then the open items
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in signoff/*.toml; do \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	  $(PYTHON) benches/wall_times.py $$(basename $$config .toml) || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -23,19 +23,19 @@ rrfn rf_sn rfn 50
 iibias vcc ibias dc 100u
 ribias vcc ibias 1meg
 
-* trim words from VDDL logic with 50 ps edges
+* trim words, static from t = 0 so the operating point holds them
 .param pb0='ptrim-2*floor(ptrim/2)' pb1='floor(ptrim/2)-2*floor(ptrim/4)'
 .param pb2='floor(ptrim/4)-2*floor(ptrim/8)' pb3='floor(ptrim/8)'
 .param gb0='gtrim-2*floor(gtrim/2)' gb1='floor(gtrim/2)-2*floor(gtrim/4)'
 .param gb2='floor(gtrim/4)-2*floor(gtrim/8)' gb3='floor(gtrim/8)'
-vpt0 pt0 0 pwl(0 0 20p 0 70p {vddl*pb0})
-vpt1 pt1 0 pwl(0 0 20p 0 70p {vddl*pb1})
-vpt2 pt2 0 pwl(0 0 20p 0 70p {vddl*pb2})
-vpt3 pt3 0 pwl(0 0 20p 0 70p {vddl*pb3})
-vgt0 gt0 0 pwl(0 0 20p 0 70p {vddl*gb0})
-vgt1 gt1 0 pwl(0 0 20p 0 70p {vddl*gb1})
-vgt2 gt2 0 pwl(0 0 20p 0 70p {vddl*gb2})
-vgt3 gt3 0 pwl(0 0 20p 0 70p {vddl*gb3})
+vpt0 pt0 0 dc {vddl*pb0}
+vpt1 pt1 0 dc {vddl*pb1}
+vpt2 pt2 0 dc {vddl*pb2}
+vpt3 pt3 0 dc {vddl*pb3}
+vgt0 gt0 0 dc {vddl*gb0}
+vgt1 gt1 0 dc {vddl*gb1}
+vgt2 gt2 0 dc {vddl*gb2}
+vgt3 gt3 0 dc {vddl*gb3}
 rpt0 pt0 ptrim0 200
 rpt1 pt1 ptrim1 200
 rpt2 pt2 ptrim2 200

@@ -12,6 +12,8 @@ TOP_NETS = ("vcc vddl 0 lop lon rfp rfn ibias ifip ifin ifqp ifqn "
 HBT = {"npn13g2"}
 MOS_HV = {"sg13_hv_nmos", "sg13_hv_pmos"}
 MOS_LV = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# Drawn cells are simulated from their flat extracted netlist, where an inner net x1/n is x1_n.
+DRAWN = set()
 CODES = [(8, 8), (0, 0), (15, 15), (0, 15), (15, 0)]
 WINDOW = ("1n", "6n")
 SWINGS = (("xdut.loip", "xdut.loin", "lo_drive_min_v", "lo_drive_max_v"),
@@ -55,7 +57,8 @@ def instance_parts(words):
     return plain[:-1], plain[-1]
 
 
-def flatten(cells, cell, path, nets, devices):
+def flatten(cells, cell, path, nets, devices, flat=None):
+    """flat is the path of the drawn cell we are in and the inner prefix of its net names."""
     ports, instances = cells[cell]
     if len(ports) != len(nets):
         sys.exit(f"{path}: {cell} has {len(ports)} ports but {len(nets)} nets")
@@ -64,7 +67,11 @@ def flatten(cells, cell, path, nets, devices):
     def net(name):
         if name in ("0", "gnd!"):
             return "0"
-        return mapping.get(name, f"{path}.{name}")
+        if name in mapping:
+            return mapping[name]
+        if flat:
+            return f"{flat[0]}.{flat[1]}_{name}" if flat[1] else f"{flat[0]}.{name}"
+        return f"{path}.{name}"
 
     for words in instances:
         connections, kind = instance_parts(words)
@@ -72,7 +79,11 @@ def flatten(cells, cell, path, nets, devices):
         if kind in HBT or kind in MOS_HV or kind in MOS_LV:
             devices.append((kind, here, [net(name) for name in connections[:4]]))
         elif kind in cells:
-            flatten(cells, kind, here, [net(name) for name in connections], devices)
+            if flat:
+                inner = (flat[0], f"{flat[1]}_{words[0]}" if flat[1] else words[0])
+            else:
+                inner = (here, "") if kind in DRAWN else None
+            flatten(cells, kind, here, [net(name) for name in connections], devices, inner)
 
 
 def voltage(node):

@@ -58,6 +58,9 @@ rifin ifin 0 10k
 rifqp ifqp 0 10k
 rifqn ifqn 0 10k
 
+* the typical operating point as Newton's start, which every corner needs
+.include benches/nodeset_noise.inc
+
 * circuit temperature, for the source noise
 btemp kelvin 0 v='temper+273.15'
 rtemp kelvin 0 1meg

@@ -7,7 +7,7 @@ Zarquad p1db: conversion gain against available RF power
 .control
 set wr_singlescale
 set wr_vecnames
-foreach power -40 -20 -15 -12 -9 -6
+foreach power -40 -15 -12 -9 -6
   alterparam prf_dbm = $power
   reset
   tran 1p 15n 0 2p

@@ -7,7 +7,7 @@ import record  # noqa: E402
 from record import iq  # noqa: E402
 from zarquad.figures import compression_point  # noqa: E402
 
-POWERS_DBM = (-40, -20, -15, -12, -9, -6)
+POWERS_DBM = (-40, -15, -12, -9, -6)
 RF_HZ = 24.2e9
 SPAN_S = 10e-9
 

@@ -9,18 +9,18 @@ set wr_singlescale
 set wr_vecnames
 
 * gain run: RF at -40 dBm, clean supply
-tran 1p 25n 0 2p
+tran 1p 15n 0 2p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(rfp) - v(rfn)
 wrdata psrr_gain.dat vi vq vrf
 destroy all
 
-* ripple run: RF off, 10 mV peak at 100 MHz on VCC
+* ripple run: RF off, 10 mV peak at 100 MHz on VCC, two ripple periods recorded
 alterparam rf_on = 0
 alterparam ripple = 10m
 reset
-tran 1p 25n 0 2p
+tran 1p 35n 0 2p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(vcc)

@@ -9,15 +9,21 @@ from record import iq  # noqa: E402
 
 RF_HZ = 24.2e9
 RIPPLE_HZ = 100e6
+# The ripple tone is only a few tens of uV, so its record starts once the bias rails have
+# settled from the ripple's own start, and only its amplitude, which is all the figure uses,
+# is held to the settling bound.
+RIPPLE_START_S = 15e-9
+RIPPLE_SPAN_S = 20e-9
 
 
 def main():
     _, conversion = record.conversion(record.load_dump("psrr_gain.dat"), RF_HZ)
 
     ripple_run = record.load_dump("psrr_ripple.dat")
-    captured = record.if_record(ripple_run)
+    captured = record.if_record(ripple_run, start=RIPPLE_START_S, span=RIPPLE_SPAN_S)
     iq.check_coherent(captured, RIPPLE_HZ)
-    grid, values = record.window(ripple_run)
+    iq.check_settled(captured, RIPPLE_HZ, phase=False)
+    grid, values = record.window(ripple_run, start=RIPPLE_START_S, span=RIPPLE_SPAN_S)
     supply = iq.make_record(grid, values["vrf"], values["vrf"])
     supply_amplitude = iq.fit_tone(supply.i, supply, RIPPLE_HZ).amplitude
     if supply_amplitude < 1e-3:

@@ -11,8 +11,12 @@ from zarquad import iq  # noqa: E402
 
 IF_HZ = 200e6
 SETTLE_S = 5e-9
-RECORD_S = 20e-9
+RECORD_S = 10e-9
 IF_STEP_S = 25e-12
+# The IF pins carry a few hundred uV of LO, which aliases onto a 25 ps grid through the
+# simulator's uneven steps. Each IF sample is the mean over one LO period ahead of it, which
+# nulls the LO and its harmonics and moves the IF by 1e-4 dB, the same in I and Q.
+LO_PERIOD_S = 1 / 24e9
 
 
 def run_folder():
@@ -32,17 +36,26 @@ def load_dump(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def window(columns, start=SETTLE_S, span=RECORD_S, step=IF_STEP_S):
-    """Resample the window onto an exact grid of whole IF periods."""
+def window(columns, start=SETTLE_S, span=RECORD_S, step=IF_STEP_S, average=0.0):
+    """Resample the window onto an exact grid of whole IF periods, each sample the mean over average seconds."""
     time = columns["time"]
     grid = start + np.arange(int(round(span / step))) * step
-    if time[0] > grid[0] + 1e-15 or time[-1] < grid[-1] - 1e-15:
+    if time[0] > grid[0] - average + 1e-15 or time[-1] < grid[-1] - 1e-15:
         raise iq.RecordError(f"dump covers {time[0]:.3g} to {time[-1]:.3g} s, short of the record window")
-    return grid, {name: np.interp(grid, time, values) for name, values in columns.items() if name != "time"}
+    values = {}
+    for name, column in columns.items():
+        if name == "time":
+            continue
+        if average:
+            area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (column[1:] + column[:-1]) / 2)))
+            values[name] = (np.interp(grid, time, area) - np.interp(grid - average, time, area)) / average
+        else:
+            values[name] = np.interp(grid, time, column)
+    return grid, values
 
 
 def if_record(columns, start=SETTLE_S, span=RECORD_S):
-    grid, values = window(columns, start, span)
+    grid, values = window(columns, start, span, average=LO_PERIOD_S)
     return iq.make_record(grid, values["vi"], values["vq"])
 
 

@@ -68,7 +68,7 @@ def chain_record(folder, common, label, frequency, ptrim, gtrim):
         f"alterparam ptrim = {ptrim}",
         f"alterparam gtrim = {gtrim}",
         "reset",
-        "tran 1p 25n 0 2p",
+        "tran 1p 15n 0 2p",
         "let vi = v(ifip) - v(ifin)",
         "let vq = v(ifqp) - v(ifqn)",
         "set wr_singlescale",
@@ -125,31 +125,29 @@ def main():
     write_spiceinit(folder)
     common = header("Zarquad trim bench", header_path, netlist_path)
 
-    wanted = chain_record(folder, common, "wanted_before", WANTED_HZ, trim.NOMINAL, trim.NOMINAL)
-    image = chain_record(folder, common, "image_before", IMAGE_HZ, trim.NOMINAL, trim.NOMINAL)
-    before = iq.analyse(wanted, record.IF_HZ)
-    irr_before = iq.image_rejection_db(wanted, image, record.IF_HZ)
+    before = trim.measure(chain_record(folder, common, "wanted_before", WANTED_HZ, trim.NOMINAL, trim.NOMINAL),
+                          chain_record(folder, common, "image_before", IMAGE_HZ, trim.NOMINAL, trim.NOMINAL),
+                          record.IF_HZ)
 
     ptrim = ptrim_table(folder, common)
     gtrim = gtrim_table(folder, common)
     choice = trim.search(before.phase_error_deg, before.gain_error_db, ptrim, gtrim)
 
-    wanted = chain_record(folder, common, "wanted_after", WANTED_HZ, choice.ptrim, choice.gtrim)
-    image = chain_record(folder, common, "image_after", IMAGE_HZ, choice.ptrim, choice.gtrim)
-    after = iq.analyse(wanted, record.IF_HZ)
-    irr_after = iq.image_rejection_db(wanted, image, record.IF_HZ)
+    after = trim.measure(chain_record(folder, common, "wanted_after", WANTED_HZ, choice.ptrim, choice.gtrim),
+                         chain_record(folder, common, "image_after", IMAGE_HZ, choice.ptrim, choice.gtrim),
+                         record.IF_HZ)
 
     low, high = ptrim.span(ptrim.phase_deg)
     gain_low, gain_high = gtrim.span(gtrim.gain_db)
     figures = {
-        "irr_before_db": irr_before,
+        "irr_before_db": before.rejection_db,
         "phase_err_before_deg": before.phase_error_deg,
         "gain_err_before_db": before.gain_error_db,
         "ptrim_code": choice.ptrim,
         "gtrim_code": choice.gtrim,
         "range_limited": len(choice.range_limited),
         "irr_predicted_db": choice.rejection_db,
-        "irr_after_db": irr_after,
+        "irr_after_db": after.rejection_db,
         "phase_err_after_deg": abs(after.phase_error_deg),
         "gain_err_after_db": after.gain_error_db,
         "ptrim_span_low_deg": low,

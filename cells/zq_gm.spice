@@ -21,8 +21,10 @@ xre2c e2 tail gnd rppd w=2u l=0.89u
 xre2d e2 tail gnd rppd w=2u l=0.89u
 xre2e e2 tail gnd rppd w=2u l=0.89u
 
-* tail, 1.6 mA at 5 uA/um from vbn
-xmt tail vbn gnd gnd sg13_hv_nmos w=320u l=0.5u ng=64
+* tail, 1.6 mA from vbn
+* Sized at 5 uA/um less 3.5 %, because it sits at 0.98 V against the reference's 0.82 V
+* and channel-length modulation would lift it by that much.
+xmt tail vbn gnd gnd sg13_hv_nmos w=310u l=0.5u ng=62
 
 * wire estimates
 xwe1 e1 gnd cparasitic c=3f

@@ -69,6 +69,9 @@ GTRIM level shifters at ss_cold
 GTRIM sweep lost its operating point
    The code-by-code GTRIM sweep changed the shifter inputs between operating points, and with latches in the circuit the operating point failed at ff_hot and in every mismatch sample. The sweep now drives the trim gates from sources at the shifters' two output levels, so it has no latch, and the after-trim chain run still sets the chosen codes through the real shifters.
 
+Bias string moved with its mirror
+   Cutting the vrf/vlo string's mirror (xmrf in zq_bias) by 15 % for channel-length modulation raised vrf and vlo by about 130 mV at tt, because the string's resistors drop a voltage set by that current and the RF base level then sat at VCC - 1.32 V instead of VCC - 1.45 V, eroding the transconductor's Vbc margin. The mirror was put back to 40 um and the power saving taken from the tails alone.
+
 Benches
 -------
 
@@ -82,6 +85,9 @@ Dump name taken as a variable
 
 Noise plot name
    ``setplot noise1`` failed under sign-off, where the spectrum plot had another number. The bench now reads the spectrum from the plot that ``noise`` leaves current.
+
+Nodeset written twice over
+   ``wrdata`` without ``wr_singlescale`` writes the plot's scale before every vector, so benches/nodeset_chain.inc carried ``.nodeset v(vcc)=3.3`` between every pair of entries (2212 lines for 436 nodes). The generator now sets ``wr_singlescale``, drops the scale column and refuses a dump with a name twice.
 
 Stale open-items row
    The second clean-clone run met image rejection after trim at every corner (33.0 dB worst, ss_cold), so the pending row written after the first run covered nothing, and sign-off failed on it. The row was removed and the ss_cold shifter weakness it described is kept as a project row.

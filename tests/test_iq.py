@@ -101,3 +101,49 @@ def test_record_without_a_tone_is_refused():
     flat = np.full_like(time, 1.6)
     with pytest.raises(iq.RecordError, match="no tone"):
         iq.analyse(iq.make_record(time, flat, flat), IF_HZ)
+
+
+def tone_record(periods, q_phase_drift_deg=0.0, step=50e-12):
+    time = np.arange(int(round(periods / IF_HZ / step))) * step
+    omega = 2 * math.pi * IF_HZ
+    drift = np.radians(q_phase_drift_deg) * time / time[-1]
+    return iq.make_record(time, 1.6 + 0.2 * np.cos(omega * time), 1.6 + 0.2 * np.sin(omega * time - drift))
+
+
+def test_exponentially_settling_record_is_refused():
+    with pytest.raises(iq.RecordError, match="not settled: the Q tone moves by \\+0.1"):
+        iq.analyse(load("settling.csv"), IF_HZ)
+
+
+def test_settled_record_of_two_periods_passes():
+    result = iq.analyse(tone_record(2), IF_HZ)
+    assert result.phase_error_deg == pytest.approx(0.0, abs=1e-6)
+    assert result.tone_i.amplitude == pytest.approx(0.2, rel=1e-6)
+
+
+def test_phase_drift_within_a_record_is_refused():
+    iq.analyse(tone_record(4, q_phase_drift_deg=0.15), IF_HZ)
+    with pytest.raises(iq.RecordError, match="not settled"):
+        iq.analyse(tone_record(4, q_phase_drift_deg=0.6), IF_HZ)
+
+
+def test_record_that_cannot_be_halved_is_refused():
+    with pytest.raises(iq.RecordError, match="equal halves"):
+        iq.analyse(tone_record(3), IF_HZ)
+
+
+def test_linear_drift_of_the_offset_does_not_move_the_tone():
+    time = np.arange(400) * 50e-12
+    drift = 1.6 + 2e-3 * time / time[-1]
+    record = iq.make_record(time, drift + 20e-6 * np.cos(2 * math.pi * IF_HZ * time), drift)
+    tone = iq.fit_tone(record.i, record, IF_HZ)
+    assert tone.amplitude == pytest.approx(20e-6, rel=1e-6)
+    assert tone.phase_deg == pytest.approx(0.0, abs=1e-4)
+    iq.check_settled(record, IF_HZ, channels=("i",))
+
+
+def test_amplitude_only_check_ignores_phase_drift():
+    record = tone_record(4, q_phase_drift_deg=0.6)
+    iq.check_settled(record, IF_HZ, phase=False)
+    with pytest.raises(iq.RecordError, match="not settled"):
+        iq.check_settled(record, IF_HZ)

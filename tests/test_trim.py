@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
-from zarquad import trim
+from zarquad import iq, trim
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def linear_tables(phase_step=0.8, gain_step=0.14, pole_step=0.1):
@@ -56,3 +60,18 @@ def test_short_or_broken_table_is_refused():
         trim.CodeTable(tuple(range(15)), tuple(range(16)))
     with pytest.raises(ValueError):
         trim.CodeTable(tuple([float("nan")] * 16), tuple(range(16)))
+
+
+def test_capture_gives_imbalance_and_rejection():
+    capture = trim.measure(iq.read_record(CASES / "wanted_g0p5_p3.csv"), iq.read_record(CASES / "image_g0p5_p3.csv"), 200e6)
+    assert capture.phase_error_deg == pytest.approx(3.0, abs=1e-3)
+    assert capture.gain_error_db == pytest.approx(0.5, abs=1e-3)
+    assert capture.rejection_db == pytest.approx(28.20, abs=0.02)
+
+
+def test_unsettled_capture_is_refused():
+    image = iq.read_record(CASES / "image_g0p5_p3.csv")
+    with pytest.raises(iq.RecordError, match="not settled"):
+        trim.measure(iq.read_record(CASES / "settling.csv"), image, 200e6)
+    with pytest.raises(iq.RecordError, match="not settled"):
+        trim.measure(iq.read_record(CASES / "wanted_g0p5_p3.csv"), iq.read_record(CASES / "settling.csv"), 200e6)

@@ -11,6 +11,9 @@ MIN_PERIODS = 2
 SPACING_TOLERANCE = 1e-3
 COHERENCE_TOLERANCE = 1e-2
 SAMPLES_PER_PERIOD = 4
+SETTLED_AMPLITUDE_DB = 0.05
+SETTLED_PHASE_DEG = 0.2
+NO_TONE = 1e-9
 
 
 class RecordError(ValueError):
@@ -136,28 +139,70 @@ def check_coherent(record, frequency):
         raise RecordError("record is sampled too coarsely for the tone")
 
 
-def _bin(values, record, frequency):
-    rotation = np.exp(-2j * np.pi * frequency * (record.time - record.time[0]))
-    return 2.0 * np.mean(values * rotation)
+def check_settled(record, frequency, channels=("i", "q"), phase=True):
+    """Refuse a record whose tone moves between its first and second halves.
+
+    Each half must hold a whole number of periods, so a coherent record of two periods splits
+    into two single periods and both fits stay exact. A figure made of amplitudes alone may
+    leave the phase unchecked.
+    """
+    periods = int(round(record.span * frequency))
+    count = len(record.time)
+    if periods % 2 or count % 2:
+        raise RecordError(f"record of {periods} periods and {count} samples does not split into equal halves")
+    half = count // 2
+    first = Record(record.time[:half], record.i[:half], record.q[:half])
+    second = Record(record.time[half:], record.i[half:], record.q[half:])
+    for name in channels:
+        early = fit_tone(getattr(first, name), first, frequency)
+        late = fit_tone(getattr(second, name), second, frequency)
+        if early.amplitude <= NO_TONE * scale(first) or late.amplitude <= NO_TONE * scale(second):
+            raise RecordError(f"the {name.upper()} channel carries no tone in one half of the record")
+        drift_db = 20 * math.log10(late.amplitude / early.amplitude)
+        drift_deg = wrap_degrees(late.phase_deg - early.phase_deg)
+        if abs(drift_db) > SETTLED_AMPLITUDE_DB or (phase and abs(drift_deg) > SETTLED_PHASE_DEG):
+            raise RecordError(f"record is not settled: the {name.upper()} tone moves by {drift_db:+.3f} dB and "
+                              f"{drift_deg:+.3f} deg between halves (bounds {SETTLED_AMPLITUDE_DB} dB, "
+                              f"{SETTLED_PHASE_DEG} deg)")
+
+
+def scale(record):
+    """Largest magnitude in the record, against which a tone counts as absent."""
+    return max(float(np.max(np.abs(record.i))), float(np.max(np.abs(record.q))))
+
+
+def _phasors(values, record, frequency):
+    """Least-squares phasors at +frequency and -frequency, fitted jointly with an offset and a linear drift.
+
+    On a coherent record the tones are orthogonal to the offset, so without drift this is the DFT
+    bin. A slow drift of the offset, such as a mismatched output settling over tens of ns, would
+    otherwise leak into the bin of a tone of a few uV.
+    """
+    time = record.time - record.time[0]
+    rotation = np.exp(2j * np.pi * frequency * time)
+    ramp = (time - time.mean()) / (time[-1] - time[0])
+    basis = np.column_stack([np.ones_like(time), ramp, rotation, rotation.conj()])
+    coefficients = np.linalg.lstsq(basis, np.asarray(values, dtype=complex), rcond=None)[0]
+    return coefficients[2], coefficients[3]
 
 
 def fit_tone(values, record, frequency):
-    phasor = _bin(values - np.mean(values), record, frequency)
+    phasor = 2.0 * _phasors(values, record, frequency)[0]
     return Tone(abs(phasor), math.degrees(np.angle(phasor)))
 
 
 def analyse(record, frequency):
-    """Fit the tone at the IF in each channel and in z = I + jQ."""
+    """Fit the tone at the IF in each channel and in z = I + jQ, from a settled record."""
     check_coherent(record, frequency)
-    z = (record.i - record.i.mean()) + 1j * (record.q - record.q.mean())
-    upper = _bin(z, record, frequency) / 2
-    lower = _bin(z, record, -frequency) / 2
-    if abs(upper) == 0 and abs(lower) == 0:
+    upper, lower = _phasors(record.i + 1j * record.q, record, frequency)
+    floor = NO_TONE * scale(record)
+    if abs(upper) <= floor and abs(lower) <= floor:
         raise RecordError("record carries no tone at the IF")
     tone_i = fit_tone(record.i, record, frequency)
     tone_q = fit_tone(record.q, record, frequency)
-    if tone_i.amplitude == 0 or tone_q.amplitude == 0:
+    if tone_i.amplitude <= floor or tone_q.amplitude <= floor:
         raise RecordError("a channel carries no tone at the IF")
+    check_settled(record, frequency)
     return Analysis(tone_i, tone_q, upper, lower)
 
 

@@ -2,6 +2,7 @@
 import math
 from dataclasses import dataclass
 
+from zarquad import iq
 from zarquad.iq import predicted_rejection_db
 
 CODES = range(16)
@@ -36,6 +37,22 @@ class CodeTable:
 
     def largest_step(self, values):
         return max(abs(values[code + 1] - values[code]) for code in range(len(CODES) - 1))
+
+
+@dataclass(frozen=True)
+class Capture:
+    """Imbalance and image rejection from the wanted and image records of one code pair."""
+
+    phase_error_deg: float
+    gain_error_db: float
+    rejection_db: float
+
+
+def measure(wanted, image, if_hz):
+    """Both records must be coherent and settled, or the capture is refused."""
+    result = iq.analyse(wanted, if_hz)
+    rejection = iq.image_rejection_db(wanted, image, if_hz)
+    return Capture(result.phase_error_deg, result.gain_error_db, rejection)
 
 
 @dataclass(frozen=True)
