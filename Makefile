@@ -17,7 +17,7 @@ comma := ,
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
 JOBS ?= 6
 
-.PHONY: all setup chain bench nodeset tables blocks crossings mismatch test clean
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch layout test clean
 
 all: test
 
@@ -68,9 +68,8 @@ mismatch: $(STAMP)
 	signoff sim benches/mismatch.toml chain --corner ss_cold --samples 30 -j $(JOBS) --out build/mismatch/ss_cold
 
 # drawn LO core: GDS under build/layout and its picture in doc
-.PHONY: layout
-layout:
-	build/venv/bin/python layout/zq_lo_core.py
+layout: $(STAMP)
+	$(PYTHON) layout/zq_lo_core.py
 
 # the test command: unit tests, every sign-off configuration, then the open items
 test: $(STAMP)

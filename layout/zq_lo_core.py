@@ -1,0 +1,694 @@
+"""Layout of zq_lo_core for IHP SG13G2, drawn with gdstk from the kit's devices."""
+
+import math
+import os
+import sys
+import tempfile
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+CELL_FILES = ["zq_lo_core", "zq_ppf", "zq_ptrim", "zq_lobuf"]
+GDS = os.path.join(ROOT, "build/layout/zq_lo_core.gds")
+PNG = os.path.join(ROOT, "doc/zq_lo_core_layout.png")
+
+# floorplan knobs; device sizes and counts come from the cell files
+FILTER_ORDER = (0, 1, 2, 3)           # phases of the left half-row, mirrored on the right
+FILTER_GAP = 1.0                      # between filter units
+TRIM_STRIP_GAP = 5.0                  # MIM to MIM between the I and Q banks
+SPINE_PITCH = 1.0
+LINE_PITCH = 1.0                      # limiter base and collector lines
+OUTPUT_PITCH = 2.0                    # filter output spines, apart to keep phase coupling low
+BUS_PITCH = (1.0, 1.2, 2.0)           # filter channels: inputs, middle nodes, outputs
+NPN_PITCH = 7.2
+LIMITER_GAP = 2.5                     # limiter to its outer output spine
+STRAP_WIDTH = 1.0
+
+GRID = 0.005
+WIRE = 0.3
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(text):
+    text = text.lower()
+    scale = {"u": 1.0, "n": 1e-3}.get(text[-1])
+    return float(text[:-1]) * scale if scale else float(text)
+
+
+def read_cells():
+    """Every x-line of the four cell files as name -> (nodes, model, parameters), by subcircuit."""
+    cells = {}
+    for name in CELL_FILES:
+        current = None
+        with open(os.path.join(ROOT, "cells", f"{name}.spice")) as handle:
+            for line in handle:
+                words = line.split()
+                if not words or words[0].startswith("*"):
+                    continue
+                if words[0].lower() == ".subckt":
+                    current = cells[words[1]] = {}
+                elif words[0].lower() == ".ends":
+                    current = None
+                elif current is not None and words[0].lower().startswith("x"):
+                    plain = [word for word in words[1:] if "=" not in word]
+                    values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                    current[words[0].lower()] = (plain[:-1], plain[-1], values)
+    return cells
+
+
+class Kit:
+    """The kit's PCells, drawn one at a time by KLayout, and the fixed npn13G2 cell."""
+
+    def __init__(self, library):
+        python = os.path.join(KIT, "libs.tech/klayout/python")
+        sys.path += [python, os.path.join(python, "pycell4klayout-api/source/python")]
+        import klayout.db
+        import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+        self.db, self.library, self.cells = klayout.db, library, {}
+        fixed = gdstk.read_gds(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+        self.npn = next(cell for cell in fixed.cells if cell.name == "npn13G2")
+        for cell in [self.npn] + self.npn.dependencies(True):
+            library.add(cell)
+
+    def device(self, kind, **values):
+        key = (kind,) + tuple(sorted(values.items()))
+        if key not in self.cells:
+            name = "_".join([kind] + [f"{k}{v}" for k, v in sorted(values.items())]).replace(".", "p")
+            layout = self.db.Layout()
+            layout.dbu = 0.001
+            top = layout.create_cell(name)
+            pcell = layout.create_cell(kind, "SG13_dev", values)
+            top.insert(self.db.CellInstArray(pcell.cell_index(), self.db.Trans()))
+            top.flatten(True)
+            top.clear(layout.layer(63, 0))
+            with tempfile.TemporaryDirectory() as folder:
+                path = os.path.join(folder, "device.gds")
+                layout.write(path)
+                cell = next(c for c in gdstk.read_gds(path).cells if c.name == name)
+            self.library.add(cell)
+            self.cells[key] = cell
+        return self.cells[key]
+
+
+def shapes(cell, layer):
+    """Bounding boxes of a device's shapes on one layer, left to right."""
+    boxes = {tuple(tuple(round(v, 4) for v in corner) for corner in polygon.bounding_box())
+             for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])}
+    return sorted(boxes, key=lambda box: (box[0][0], box[0][1]))
+
+
+def extent(cell, layer):
+    """Bounding box of all of a device's shapes on one layer."""
+    boxes = shapes(cell, layer)
+    return ((min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)),
+            (max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)))
+
+
+class Pen:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        x, y = snap(x), snap(y)
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hline(self, level, x0, x1, y, width=WIRE):
+        x0, x1 = sorted((x0, x1))
+        y = snap(y)
+        self.box(METAL[level], x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+    def vline(self, level, x, y0, y1, width=WIRE):
+        y0, y1 = sorted((y0, y1))
+        x = snap(x)
+        self.box(METAL[level], x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
+
+    def via(self, x, y, low, high):
+        low, high = sorted((low, high))
+        for level in range(low, high):
+            self.square(VIA[level], x, y, 0.19 if level < 5 else 0.42)
+        for level in range(low, high + 1):
+            pad = {5: 0.8, 6: 1.64}.get(level, 0.39)
+            if level == 5 and low == 4 and high == 5:
+                pad = 0.39
+            self.square(METAL[level], x, y, pad)
+
+    def tap(self, x, y, level):
+        """A via from a line on one level up to a Metal3 spine, padded on the spine only."""
+        self.square(VIA[level], x, y, 0.19)
+        self.square(METAL[3], x, y, 0.39)
+
+    def drop(self, x, y, level, to_y, to_level):
+        """A vertical Metal3 run between two via stacks."""
+        self.via(x, y, level, 3)
+        self.vline(3, x, y, to_y)
+        self.via(x, to_y, 3, to_level)
+
+    def contact(self, x, y):
+        self.square(CONT, x, y, 0.16)
+
+    def ptap(self, x, y, width, height):
+        self.square(ACTIV, x, y, width, height)
+        self.square(PSD, x, y, width + 0.3, height + 0.3)
+        self.square(METAL[1], x, y, width, max(0.26, height - 0.1))
+        count = max(1, int((width - 0.14) / 0.5))
+        for index in range(count):
+            self.contact(x - (count - 1) * 0.25 + index * 0.5, y)
+
+    def place(self, cell, x, y, mirror=False):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi if mirror else 0, x_reflection=mirror))
+
+    def pin(self, net, level, x, y):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=0))
+
+
+def mim_side(area):
+    return snap(math.sqrt(area))
+
+
+# filter: rows of R|C units, phases ABCD DCBA, channels of buses between the rows
+
+def draw_filter(pen, kit, cells, top_y):
+    ppf, core = cells["zq_ppf"], cells["zq_lo_core"]
+    inputs = dict(zip(["ip", "qp", "in", "qn"], core["xppf"][0][:4]))
+    outputs = dict(zip(["oip", "oqp", "oin", "oqn"], core["xppf"][0][4:8]))
+    rename = {**inputs, **outputs}
+    # Every filter R and C is drawn as two parallel halves, one in each mirrored half-row,
+    # which puts the four phases on one centroid.
+    stages = []
+    for stage in (1, 2):
+        units = []
+        for phase, letter in enumerate("abcd"):
+            resistor, capacitor = ppf[f"xr{stage}{letter}"], ppf[f"xc{stage}{letter}"]
+            units.append(dict(
+                r_top=rename.get(resistor[0][0], resistor[0][0]), r_bottom=rename.get(resistor[0][1], resistor[0][1]),
+                c_top=rename.get(capacitor[0][0], capacitor[0][0]), c_bottom=rename.get(capacitor[0][1], capacitor[0][1]),
+                w=um(resistor[2]["w"]) / 2, l=um(resistor[2]["l"]),
+                side=mim_side(um(capacitor[2]["w"]) * um(capacitor[2]["l"]) / 2)))
+        stages.append(units)
+    width_r = max(unit["w"] for units in stages for unit in units)
+    side = max(unit["side"] for units in stages for unit in units)
+    pitch = snap(width_r + 1.6 + side + 0.6 + FILTER_GAP)
+    slots = [(phase, -(4 - index) * pitch, False) for index, phase in enumerate(FILTER_ORDER)]
+    slots += [(phase, (4 - index) * pitch, True) for index, phase in enumerate(FILTER_ORDER)]
+
+    def at(x0, local, mirror):
+        return x0 - local if mirror else x0 + local
+
+    # channel nets, top to bottom
+    chan_a = [inputs["ip"], inputs["in"], inputs["qp"]]
+    chan_b = sorted({unit["r_bottom"] for unit in stages[0]})
+    chan_c = [outputs[name] for name in ("oip", "oqp", "oin", "oqn")]
+    buses = {}
+    y = top_y
+    for net in chan_a:
+        buses[net] = (2, y)
+        y -= BUS_PITCH[0]
+    rows, spans = [], {}
+    for stage, units in enumerate(stages):
+        row_top = max(max(unit["l"] + 0.61, unit["side"] + 2.2) for unit in units)
+        row_y = y - 1.2 - row_top
+        rows.append(row_y)
+        y = row_y - 2.0
+        for net in (chan_b if stage == 0 else chan_c):
+            buses[net] = (2 if stage == 0 else 4, y)
+            y -= BUS_PITCH[stage + 1]
+    channel_ends = {0: (top_y, buses[chan_a[-1]][1]),
+                    1: (buses[chan_b[0]][1], buses[chan_b[-1]][1]),
+                    2: (buses[chan_c[0]][1], buses[chan_c[-1]][1])}
+
+    def to_bus(x, y0, level, net, channel):
+        bus_level, bus_y = buses[net]
+        first, last = channel_ends[channel]
+        far = last if bus_y < y0 else first
+        pen.via(x, y0, level, 3)
+        pen.vline(3, x, y0, far)
+        pen.via(x, bus_y, 3, bus_level)
+        spans.setdefault(net, []).append(x)
+
+    for stage, units in enumerate(stages):
+        row_y = rows[stage]
+        for phase, x0, mirror in slots:
+            unit = units[phase]
+            resistor = kit.device("rppd", w=f"{unit['w']}u", l=f"{unit['l']}u", b="0")
+            capacitor = kit.device("cmim", w=f"{unit['side']}u", l=f"{unit['side']}u")
+            r_left = 0.5 + (width_r - unit["w"]) / 2
+            c_left = 0.5 + width_r + 1.6
+            side = unit["side"]
+            pen.place(resistor, at(x0, r_left + (unit["w"] if mirror else 0), mirror), row_y)
+            pen.place(capacitor, at(x0, c_left + (side if mirror else 0), mirror), row_y)
+            xr = snap(at(x0, r_left + unit["w"] / 2, mirror))
+            to_bus(xr, row_y + unit["l"] + 0.28, 1, unit["r_top"], stage)
+            to_bus(xr, row_y - 0.28, 1, unit["r_bottom"], stage + 1)
+            # top plate leaves on TopMetal1 above the MIM
+            xt = snap(at(x0, c_left + side / 2, mirror))
+            landing = row_y + side + 1.3
+            pen.box(METAL[6], xt - 0.82, row_y + side - 0.6, xt + 0.82, landing)
+            to_bus(xt, landing, 6, unit["c_top"], stage)
+            xb = snap(at(x0, c_left + 0.2, mirror))
+            pen.box(METAL[5], xb - 0.195, row_y - 1.0, xb + 0.195, row_y - 0.6)
+            to_bus(xb, row_y - 1.0, 5, unit["c_bottom"], stage + 1)
+    return buses, spans, y, pitch
+
+
+# phase trim: a half holds one bank, columns of cap / keepers and switch / cap
+
+def trim_units(bank):
+    units = []
+    for name, (nodes, model, values) in bank.items():
+        if name.startswith("xcp"):
+            tag = name[3:]
+            units.append(dict(tag=tag, bit=tag.split("_")[0], cap=um(values["w"]),
+                              switch=bank[f"xs{tag}"], keeper=bank[f"xkp{tag}"]))
+    return units
+
+
+def draw_trim_half(kit, units, bits):
+    cell = gdstk.Cell("zq_lo_core_trim_bank")
+    pen = Pen(cell)
+    switch, keeper = units[0]["switch"][2], units[0]["keeper"][2]
+    sw = kit.device("nmos", w=switch["w"], l=switch["l"], ng="1")
+    kp = kit.device("nmos", w=keeper["w"], l=keeper["l"], ng="1")
+    cap_side = units[0]["cap"]
+    cap = kit.device("cmim", w=f"{cap_side}u", l=f"{cap_side}u")
+    k_active = extent(kp, ACTIV)
+    k_width, k_height = k_active[1][0], k_active[1][1]
+    k_gate = shapes(kp, POLY)[0]
+    s_active = extent(sw, ACTIV)
+    s_width, s_height = s_active[1][0], s_active[1][1]
+    pitch = snap(2 * k_width + 0.86)
+    middle = 0.2 + k_width + 0.26
+    x_line, y_line = 0.2 + k_width - 0.15, 0.2 + k_width + 0.52 + 0.15
+    yk = -2.1
+    ysw = yk - 0.6 - s_height
+    lines = {bit: -5.2 - 0.6 * index for index, bit in enumerate(bits)}
+    last = min(lines.values())
+    t2_top = snap(min(last - 0.15 - 0.21 - 0.195 - 0.1, -8.3) - 0.9)
+    t2_stack = t2_top + 0.9
+    for column, unit in enumerate(units):
+        x = column * pitch
+        pen.place(cap, x + middle - cap_side / 2, 0)
+        pen.place(cap, x + middle - cap_side / 2, t2_top - cap_side)
+        pen.place(kp, x + 0.2, yk)
+        pen.place(kp, x + 0.2 + k_width + 0.52, yk)
+        pen.place(sw, x + middle - s_width / 2, ysw)
+        # x node: upper cap, kp drain, switch
+        pen.box(METAL[5], x + x_line - 0.195, -0.9, x + x_line + 0.195, -0.6)
+        pen.via(x + x_line, -0.9, 1, 5)
+        pen.box(METAL[1], x + x_line - 0.08, -0.9, x + x_line + 0.08, ysw + s_height)
+        pen.box(METAL[1], x + x_line - 0.08, ysw, x + middle - s_width / 2 + 0.23, ysw + s_height)
+        # y node: kn drain, switch, lower cap
+        pen.box(METAL[5], x + y_line - 0.195, t2_stack, x + y_line + 0.195, t2_top + 0.6)
+        pen.via(x + y_line, t2_stack, 1, 5)
+        pen.box(METAL[1], x + y_line - 0.08, t2_stack, x + y_line + 0.08, yk + k_height)
+        pen.box(METAL[1], x + middle + s_width / 2 - 0.23, ysw, x + y_line + 0.08, ysw + s_height)
+        # keeper gates to the vddl line
+        for left in (x + 0.2, x + 0.2 + k_width + 0.52):
+            gate = (left + k_gate[0][0] + left + k_gate[1][0]) / 2
+            pen.box(POLY, gate - 0.3, yk + k_gate[1][1] - 0.01, gate + 0.3, yk + 0.8)
+            pen.contact(gate, yk + 0.65)
+            pen.box(METAL[1], gate - 0.25, yk + 0.52, gate + 0.25, yk + 0.78)
+            pen.square(VIA[1], gate, yk + 0.65, 0.19)
+        # keeper sources and substrate ties to the gnd line
+        for strip in (x + 0.2 + 0.15, x + 0.2 + 2 * k_width + 0.52 - 0.15):
+            pen.box(METAL[1], strip - 0.145, yk + 0.15 - 0.165, strip + 0.145, yk + 0.15 + 0.165)
+            pen.square(VIA[1], strip, yk + 0.15, 0.19)
+        pen.ptap(x + 0.45, ysw + 0.7, 0.3, 0.45)
+        pen.box(METAL[1], x + 0.37, ysw + 0.7, x + 0.53, yk + 0.1)
+        # switch gate down to its bit line
+        pen.box(POLY, x + middle - 0.15, ysw - 0.6, x + middle + 0.15, ysw - 0.18)
+        pen.contact(x + middle, ysw - 0.44)
+        pen.box(METAL[1], x + middle - 0.145, ysw - 0.6, x + middle + 0.145, ysw - 0.25)
+        pen.square(VIA[1], x + middle, ysw - 0.425, 0.19)
+        pen.square(METAL[2], x + middle, ysw - 0.425, 0.39)
+        pen.drop(x + middle, ysw - 0.425, 2, lines[unit["bit"]], 2)
+    # Keeper sources of neighbouring columns share one strip, and each column's substrate tie
+    # sits beside its switch, which keeps the column pitch, and so the output strips, short.
+    kn_end = 0.2 + 2 * k_width + 0.52
+    for column in range(len(units) - 1):
+        x = column * pitch
+        pen.box(METAL[1], x + kn_end - 0.23, yk + 0.02, x + pitch + 0.2 + 0.23, yk + 0.28)
+    for x_tap, x_strip in ((-0.4, 0.43), ((len(units) - 1) * pitch + kn_end + 0.6, (len(units) - 1) * pitch + kn_end - 0.23)):
+        pen.ptap(x_tap, yk + 0.15, 0.3, 0.45)
+        pen.box(METAL[1], min(x_tap - 0.15, x_strip), yk + 0.02, max(x_tap + 0.15, x_strip), yk + 0.28)
+    x0, x1 = -0.75, len(units) * pitch - 0.05
+    pen.hline(2, x0, x1, yk + 0.15, 0.24)
+    pen.hline(2, x0, x1, yk + 0.65, 0.26)
+    for y in lines.values():
+        pen.hline(2, x0, x1, y)
+    strips = {"top": cap_side / 2, "bottom": t2_top - cap_side / 2}
+    rails = {"gnd": yk + 0.15, "vddl": yk + 0.65, **lines}
+    return cell, pitch, middle, strips, rails, t2_top - cap_side
+
+
+# limiter: three stages, tail at the bottom of each, stage 1 on top
+
+def draw_limiter(kit, buffer):
+    cell = gdstk.Cell("zq_lo_core_limiter")
+    pen = Pen(cell)
+    stages = sorted({name[2] for name in buffer if name.startswith("xq")})
+    spine = {"vcc": 0.5, "gnd": 1.5, "vbn": 2.5}
+    x_block, right = 3.5, 0.0
+    y = 0.0
+    blocks = []
+    for stage in reversed(stages):
+        qa, qb = (next(v for k, v in buffer.items() if k.startswith(f"xq{stage}{side}")) for side in "ab")
+        count = sum(int(float(v[2].get("Nx", v[2].get("nx", "1")))) for k, v in buffer.items() if k.startswith(f"xq{stage}a"))
+        tail = buffer[f"xm{stage}"]
+        rc, rp, rn = (buffer[f"xr{stage}{k}"] for k in "cpn")
+        hv = kit.device("nmosHV", w=tail[2]["w"], l=tail[2]["l"], ng=tail[2]["ng"])
+        active = extent(hv, ACTIV)
+        hv_width, hv_height = active[1][0], active[1][1]
+        strips = shapes(hv, METAL[1])
+        gates = shapes(hv, POLY)
+        y_tail = y + 1.25
+        x_tail = x_block + 0.5
+        pen.place(hv, x_tail, y_tail)
+        pen.ptap(x_tail + hv_width / 2, y + 0.2, hv_width, 0.4)
+        pen.box(METAL[1], spine["gnd"], y, x_tail + hv_width, y + 0.4)
+        pen.via(spine["gnd"], y + 0.2, 1, 3)
+        for index, strip in enumerate(strips):
+            sx = x_tail + (strip[0][0] + strip[1][0]) / 2
+            if index % 2 == 0:
+                pen.box(METAL[1], sx - 0.08, y + 0.2, sx + 0.08, y_tail + 0.1)
+            else:
+                pen.box(METAL[1], sx - 0.145, y_tail + hv_height / 2 - 0.195, sx + 0.145, y_tail + hv_height / 2 + 0.195)
+                pen.square(VIA[1], sx, y_tail + hv_height / 2, 0.19)
+        y_bar = y_tail + hv_height / 2
+        pen.hline(2, x_tail + 0.15, x_tail + hv_width - 0.15, y_bar, 0.39)
+        gate_y = y_tail + hv_height + 0.36
+        pen.box(POLY, x_tail + gates[0][0][0], y_tail + hv_height + 0.17, x_tail + gates[-1][1][0], gate_y + 0.18)
+        for gate in gates:
+            pen.contact(x_tail + (gate[0][0] + gate[1][0]) / 2, gate_y)
+        pen.box(METAL[1], spine["vbn"], gate_y - 0.12, x_tail + gates[-1][1][0], gate_y + 0.12)
+        pen.via(spine["vbn"], gate_y, 1, 3)
+        pen.box(TGO, x_tail - 0.27, y_tail - 0.52, x_tail + hv_width + 0.27, gate_y + 0.5)
+        # bases, pair, collectors
+        y_base = {qa[0][1]: gate_y + 1.1 + LINE_PITCH, qb[0][1]: gate_y + 1.1}
+        y_npn = gate_y + 1.1 + LINE_PITCH + 4.2
+        y_coll = {qa[0][0]: y_npn + 4.5, qb[0][0]: y_npn + 4.5 + LINE_PITCH}
+        order = "".join("ab" if index % 2 == 0 else "ba" for index in range(count))
+        x_mid = x_tail + hv_width - (len(order) - 1) / 2 * NPN_PITCH - 3.35
+        right = max(right, x_tail + hv_width)
+        for index, kind in enumerate(order):
+            device = qa if kind == "a" else qb
+            cx = x_mid + (index - (len(order) - 1) / 2) * NPN_PITCH
+            flip = 1 if kind == "a" else -1
+            pen.place(kit.npn, cx, y_npn, mirror=kind == "b")
+            xc, xb = cx - 0.6 * flip, cx + 0.6 * flip
+            pen.square(VIA[1], xc, y_npn + 1.13, 0.19)
+            pen.square(METAL[2], xc, y_npn + 1.13, 0.72, 0.2)
+            pen.square(VIA[2], xc, y_npn + 1.13, 0.19)
+            pen.square(METAL[3], xc, y_npn + 1.13, 0.39)
+            pen.vline(3, xc, y_npn + 1.13, y_coll[device[0][0]])
+            pen.via(xc, y_coll[device[0][0]], 2, 3)
+            pen.square(VIA[1], xb, y_npn - 1.14, 0.19)
+            pen.square(METAL[2], xb, y_npn - 1.14, 0.72, 0.2)
+            pen.square(VIA[2], xb, y_npn - 1.14, 0.19)
+            pen.square(METAL[3], xb, y_npn - 1.14, 0.39)
+            pen.vline(3, xb, y_npn - 1.14, y_base[device[0][1]])
+            pen.via(xb, y_base[device[0][1]], 2, 3)
+            pen.drop(cx, y_npn, 2, y_bar, 2)
+        # loads
+        y_r = y_npn + 4.5 + LINE_PITCH + 1.4
+        for resistor, dx in ((rp, -1.5), (rn, 1.5)):
+            width, length = um(resistor[2]["w"]), um(resistor[2]["l"])
+            pen.place(kit.device("rppd", w=resistor[2]["w"], l=resistor[2]["l"], b="0"), x_mid + dx - width / 2, y_r)
+            pen.drop(x_mid + dx, y_r - 0.28, 1, y_coll[resistor[0][1]], 2)
+        y_t = y_r + max(um(rp[2]["l"]), um(rn[2]["l"])) + 1.2
+        for resistor, dx in ((rp, -1.5), (rn, 1.5)):
+            pen.drop(x_mid + dx, y_r + um(resistor[2]["l"]) + 0.28, 1, y_t, 2)
+        pen.hline(2, x_mid - 1.5, x_mid + 1.5, y_t)
+        y_rc = y_t + 1.2
+        width, length = um(rc[2]["w"]), um(rc[2]["l"])
+        pen.place(kit.device("rppd", w=rc[2]["w"], l=rc[2]["l"], b="0"), x_mid - width / 2, y_rc)
+        pen.drop(x_mid, y_rc - 0.28, 1, y_t, 2)
+        y_vcc = y_rc + length + 1.2
+        pen.drop(x_mid, y_rc + length + 0.28, 1, y_vcc, 2)
+        pen.hline(2, spine["vcc"], x_mid + 0.5, y_vcc)
+        pen.via(spine["vcc"], y_vcc, 2, 3)
+        xs = [x_mid + (index - (len(order) - 1) / 2) * NPN_PITCH for index in range(len(order))]
+        span = (min(xs) - 1.0, max(xs) + 1.0)
+        blocks.append(dict(base=y_base, coll=y_coll, span=span))
+        y = y_vcc + 1.5
+    # stage to stage links on the inner side, next to the pairs
+    height = y
+    link_x = iter(right + 1.0 + index * SPINE_PITCH for index in range(2 * len(blocks)))
+    for lower, upper in zip(blocks[:-1], blocks[1:]):
+        for net, y_c in upper["coll"].items():
+            x = next(link_x)
+            pen.hline(2, upper["span"][0], x, y_c)
+            pen.hline(2, lower["span"][0], x, lower["base"][net])
+            pen.via(x, y_c, 2, 3)
+            pen.vline(3, x, y_c, lower["base"][net])
+            pen.via(x, lower["base"][net], 3, 2)
+    outputs = {}
+    for net, y_c in blocks[0]["coll"].items():
+        pen.hline(2, blocks[0]["span"][0], blocks[0]["span"][1], y_c)
+        outputs[net] = (blocks[0]["span"][0] + 0.2, y_c)
+    for name, x in spine.items():
+        pen.vline(3, x, 0.0, height)
+    return cell, blocks[-1]["base"], outputs, blocks[-1]["span"][0], spine
+
+
+def draw_inverters(pen, kit, core, x0, y0):
+    """Trim word inverters in a row; returns gate and output places by net, and the rail taps."""
+    names = sorted(name for name in core if name.startswith("xin"))
+    places = {}
+    n_height = p_height = 0.0
+    for index, name in enumerate(names):
+        nmos, pmos = core[name], core["xip" + name[3:]]
+        output, gate = nmos[0][0], nmos[0][1]
+        n = kit.device("nmos", w=nmos[2]["w"], l=nmos[2]["l"], ng="1")
+        p = kit.device("pmos", w=pmos[2]["w"], l=pmos[2]["l"], ng="1")
+        n_height, p_height = extent(n, ACTIV)[1][1], extent(p, ACTIV)[1][1]
+        x = x0 + index * 3.0
+        y_p = y0 + n_height + 1.7
+        pen.place(n, x, y0)
+        pen.place(p, x, y_p)
+        poly = shapes(n, POLY)[0]
+        pen.box(POLY, x + poly[0][0], y0 + n_height, x + poly[1][0], y_p)
+        pen.box(POLY, x - 0.1, y0 + n_height + 0.42, x + poly[1][0], y0 + n_height + 0.78)
+        pen.contact(x + 0.13, y0 + n_height + 0.6)
+        pen.via(x + 0.13, y0 + n_height + 0.6, 1, 3)
+        strip = shapes(n, METAL[1])[-1]
+        dx = x + (strip[0][0] + strip[1][0]) / 2
+        pen.box(METAL[1], dx - 0.08, y0, dx + 0.08, y_p + p_height)
+        pen.box(METAL[1], dx, y0 + n_height + 1.0, x + 1.3, y0 + n_height + 1.26)
+        pen.via(x + 1.2, y0 + n_height + 1.13, 1, 3)
+        pen.box(METAL[1], x + 0.07, y0 - 0.9, x + 0.23, y0 + 0.2)
+        pen.box(METAL[1], x + 0.07, y_p + 0.5, x + 0.23, y_p + p_height + 0.9)
+        places[gate] = (x + 0.13, y0 + n_height + 0.6)
+        places[output] = (x + 1.2, y0 + n_height + 1.13)
+    width = len(names) * 3.0
+    y_p = y0 + n_height + 1.7
+    y_tap = y_p + p_height + 0.9
+    pen.ptap(x0 - 1.0 + width / 2, y0 - 0.9, width, 0.36)
+    pen.square(ACTIV, x0 - 1.0 + width / 2, y_tap, width, 0.36)
+    pen.square(METAL[1], x0 - 1.0 + width / 2, y_tap, width, 0.26)
+    for index in range(int(width / 0.5)):
+        pen.contact(x0 - 0.75 + index * 0.5, y_tap)
+    pen.box(NWELL, x0 - 1.3, y_p - 0.31, x0 - 0.7 + width, y_tap + 0.45)
+    return places, (x0 - 0.9, y0 - 0.9), (x0 + width - 1.1, y_tap)
+
+
+def column_order(units):
+    """Columns from the outside in by pairs, largest bit first, so every bit's centroid sits mid-array."""
+    slots = []
+    for index in range((len(units) + 1) // 2):
+        slots += [index, len(units) - 1 - index][: 2 if index != len(units) - 1 - index else 1]
+    ranked = sorted(units, key=lambda unit: (unit["bit"] == "f", -sum(u["bit"] == unit["bit"] for u in units), unit["bit"]))
+    placed = [None] * len(units)
+    for slot, unit in zip(slots, ranked):
+        placed[slot] = unit
+    return placed
+
+
+def build():
+    cells = read_cells()
+    core, bank = cells["zq_lo_core"], cells["zq_ptrim"]
+    library = gdstk.Library("zq_lo_core", unit=1e-6, precision=1e-9)
+    kit = Kit(library)
+    top = gdstk.Cell("zq_lo_core")
+    library.add(top)
+    pen = Pen(top)
+
+    # input coupling and bias
+    cin_p, cin_n, rb_p, rb_n = core["xcinp"], core["xcinn"], core["xrbp"], core["xrbn"]
+    cin_side = um(cin_p[2]["w"])
+    cin = kit.device("cmim", w=cin_p[2]["w"], l=cin_p[2]["l"])
+    rb = kit.device("rppd", w=rb_p[2]["w"], l=rb_p[2]["l"], b="0")
+    rb_w, rb_l = um(rb_p[2]["w"]), um(rb_p[2]["l"])
+    x_cin = 1.0 + rb_w + 2.5
+    y_r = 0.5
+    pen.place(cin, -x_cin - cin_side, 0.0)
+    pen.place(cin, x_cin, 0.0)
+    pen.pin(cin_p[0][0], 6, -x_cin - cin_side / 2, cin_side / 2)
+    pen.pin(cin_n[0][0], 6, x_cin + cin_side / 2, cin_side / 2)
+    pen.place(rb, -1.0 - rb_w, y_r)
+    pen.place(rb, 1.0, y_r)
+
+    buses, spans, y_bottom, filter_pitch = draw_filter(pen, kit, cells, -2.2)
+    vlo = rb_p[0][0]
+    for sign, capacitor, resistor in ((-1, cin_p, rb_p), (1, cin_n, rb_n)):
+        net = capacitor[0][1]
+        x_tab = sign * (x_cin + 0.6 * filter_pitch)
+        pen.box(METAL[5], x_tab - 0.195, -1.0, x_tab + 0.195, -0.6)
+        pen.drop(x_tab, -1.0, 5, buses[net][1], 2)
+        x_body = -1.0 - rb_w if sign < 0 else 1.0
+        x_bottom = x_body + (0.8 if sign < 0 else 0.2) * rb_w
+        x_top = x_body + (0.2 if sign < 0 else 0.8) * rb_w
+        pen.drop(x_bottom, y_r - 0.28, 1, buses[resistor[0][1]][1], 2)
+        pen.drop(x_top, y_r + rb_l + 0.28, 1, buses[vlo][1], 2)
+        spans.setdefault(net, []).extend([x_tab, x_bottom])
+        spans.setdefault(vlo, []).append(x_top)
+    for net, (level, y) in buses.items():
+        if level == 2:
+            pen.hline(2, min(spans[net]), max(spans[net]), y)
+    pen.pin(vlo, 2, max(spans[vlo]), buses[vlo][1])
+
+    # phase trim banks, I on top and Q mirrored below, unit above unit
+    units = column_order(trim_units(bank))
+    bits = sorted({unit["bit"] for unit in units}, key=lambda bit: (bit == "f", bit))
+    half, trim_pitch, middle, strips, rails, half_bottom = draw_trim_half(kit, units, bits)
+    count = len(units)
+    x_trim = -count * trim_pitch / 2 + trim_pitch / 2 - middle
+    y_trim = y_bottom - 5.1
+    axis = y_trim + half_bottom - TRIM_STRIP_GAP / 2
+    library.add(half)
+    pen.place(half, x_trim, y_trim)
+    top.add(gdstk.Reference(half, (snap(x_trim), snap(2 * axis - y_trim)), x_reflection=True))
+    ports = ["ap", "an", "b0", "b1", "b2", "b3", "bf", "vddl", "gnd"]
+    fi, fq = dict(zip(ports, core["xtrimi"][0])), dict(zip(ports, core["xtrimq"][0]))
+    y_trim_bottom = 2 * axis - y_trim - 2.1
+
+    def mirror_y(y):
+        return 2 * axis - y
+
+    # spines beside the trim array, inner to outer: supplies, trim bits, filter outputs
+    edge = x_trim - 1.2
+    names = ["gnd", "vddl"] + [f"b{bit}" for bit in bits if bit != "f"]
+    inner = {name: edge - index * SPINE_PITCH for index, name in enumerate(names)}
+    outer = edge - len(names) * SPINE_PITCH - OUTPUT_PITCH + SPINE_PITCH
+    spine = {fi["an"]: outer, fi["ap"]: outer - OUTPUT_PITCH, fq["an"]: -outer, fq["ap"]: -outer + OUTPUT_PITCH}
+    last_cap = x_trim + (count - 1) * trim_pitch + middle
+    rows = {fi["ap"]: y_trim + strips["top"], fi["an"]: y_trim + strips["bottom"],
+            fq["an"]: mirror_y(y_trim + strips["bottom"]), fq["ap"]: mirror_y(y_trim + strips["top"])}
+    for net, y in rows.items():
+        if spine[net] < 0:
+            pen.box(METAL[6], outer - OUTPUT_PITCH - 0.82, y - 0.82, last_cap + 0.82, y + 0.82)
+        else:
+            pen.box(METAL[6], -last_cap - 0.82, y - 0.82, -outer + OUTPUT_PITCH + 0.82, y + 0.82)
+        pen.via(spine[net], y, 3, 6)
+    y_top = max(buses[net][1] for net in spine)
+    reach = max(abs(x) for net in spine for x in spans[net])
+    for net, x in spine.items():
+        pen.vline(3, x, y_top, y_trim_bottom)
+        pen.via(x, buses[net][1], 3, 4)
+        pen.hline(4, x, reach if x < 0 else -reach, buses[net][1])
+
+    # trim lines out to the spines; spine tops collected for the runs below
+    spine_top = {}
+    for sign, terms, place in ((-1, fi, lambda y: y_trim + y), (1, fq, lambda y: mirror_y(y_trim + y))):
+        for rail, y in rails.items():
+            net = terms["bf"] if rail == "f" else rail if rail in ("gnd", "vddl") else terms[f"b{rail}"]
+            name = "gnd" if net == terms["gnd"] else "vddl" if net == terms["vddl"] else f"b{rail}"
+            x = sign * -inner[name]
+            x_edge = x_trim - 0.75 if sign < 0 else x_trim + count * trim_pitch - 0.05
+            pen.hline(2, x_edge, x + sign * 0.15, place(y), 0.26)
+            pen.tap(x, place(y), 2)
+            spine_top[x] = max(spine_top.get(x, -1e9), place(y))
+
+    # limiters, I on the left and Q mirrored on the right
+    limiter, lim_in, lim_out, lim_start, lim_spine = draw_limiter(kit, cells["zq_lobuf"])
+    library.add(limiter)
+    lim_right = limiter.bounding_box()[1][0]
+    x_lim = outer - OUTPUT_PITCH - LIMITER_GAP - lim_right
+    y_lim = axis - max(lim_in.values())
+    pen.place(limiter, x_lim, y_lim)
+    pen.place(limiter, -x_lim, y_lim, mirror=True)
+    buffer_ports = ["vcc", "gnd", "inp", "inn", "outp", "outn", "vbn"]
+    for sign, nodes in ((-1, core["xbufi"][0]), (1, core["xbufq"][0])):
+        terms = dict(zip(buffer_ports, nodes))
+        for net, y in lim_in.items():
+            x = spine[terms[net]]
+            pen.hline(2, sign * -(x_lim + lim_start), x, y_lim + y)
+            pen.via(x, y_lim + y, 2, 3)
+        for net, (x, y) in lim_out.items():
+            pen.pin(terms[net], 2, sign * -(x_lim + x), y_lim + y)
+
+    # trim word inverters below the Q bank
+    inverters, gnd_tap, vddl_tap = draw_inverters(pen, kit, core, -4.5, y_trim_bottom - 6.0)
+    ptrims = {fi[f"b{bit}"]: f"b{bit}" for bit in bits if bit != "f"}
+    pbars = {fq[f"b{bit}"]: f"b{bit}" for bit in bits if bit != "f"}
+
+    # bottom lines and straps
+    y = min(y_lim, y_trim_bottom - 10.0) - 2.0
+    line_y = {}
+    for net in list(ptrims) + list(pbars):
+        line_y[net] = y
+        y -= 0.7
+    straps = {}
+    for net in ("vbn", "vcc", "vddl", "gnd"):
+        straps[net] = y - 0.3 - STRAP_WIDTH / 2
+        y -= STRAP_WIDTH + 0.6
+    x_left, x_right = x_lim - 0.5, -x_lim + 0.5
+    for net, y_strap in straps.items():
+        pen.hline(4, x_left, x_right, y_strap, STRAP_WIDTH)
+        pen.pin(net, 4, x_left + 1.0, y_strap)
+    for sign, lines in ((-1, ptrims), (1, pbars)):
+        for net, name in lines.items():
+            x = sign * -inner[name]
+            pen.hline(4, x, inverters[net][0], line_y[net])
+            pen.vline(3, x, spine_top[x], line_y[net])
+            pen.via(x, line_y[net], 3, 4)
+            pen.drop(inverters[net][0], inverters[net][1], 3, line_y[net], 4)
+            if sign < 0:
+                pen.pin(net, 4, x, line_y[net])
+        for name in ("gnd", "vddl"):
+            x = sign * -inner[name]
+            pen.vline(3, x, spine_top[x], straps[name])
+            pen.via(x, straps[name], 3, 4)
+        for name, x_local in lim_spine.items():
+            x = sign * -(x_lim + x_local)
+            pen.vline(3, x, y_lim, straps[name])
+            pen.via(x, straps[name], 3, 4)
+    for name, (x, y) in (("gnd", gnd_tap), ("vddl", vddl_tap)):
+        pen.drop(x, y, 1, straps[name], 4)
+    return library, top
+
+
+def render(gds, png):
+    import klayout.lay
+    view = klayout.lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier_levels = 99
+    view.zoom_fit()
+    view.save_image(png, 1000, 760)
+
+
+def main():
+    library, top = build()
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    library.write_gds(GDS)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{GDS}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if "--no-png" not in sys.argv:
+        render(GDS, PNG)
+
+
+if __name__ == "__main__":
+    main()
