@@ -1,4 +1,4 @@
-* GTRIM sweep of the IF loads and followers, small signal at the IF
+* GTRIM sweep of the IF loads and followers through the level shifters, small signal at the IF
 .param aif=0.5m
 
 vcc vcc 0 {vdd}
@@ -7,20 +7,18 @@ ibias vcc ibias 100u
 rbias vcc ibias 1meg
 xbias vcc 0 ibias vbn vrf vlo vtop vfloor vcasp zq_bias
 
-* trim gates, set below VCC by the sweep
-* The sources stand in for the level shifters at their two levels (VCC - 0.48 V off,
-* VCC - 2.1 V on), because the shifters' latches make a code-by-code operating point
-* fragile. The after-trim chain run confirms the chosen codes through the real shifters.
-vgi0 vcc gi0 dc 0.48
-vgi1 vcc gi1 dc 0.48
-vgi2 vcc gi2 dc 0.48
-vgi3 vcc gi3 dc 0.48
-vgq0 vcc gq0 dc 0.48
-vgq1 vcc gq1 dc 0.48
-vgq2 vcc gq2 dc 0.48
-vgq3 vcc gq3 dc 0.48
-vgif vcc gif dc 2.1
-vgqf vcc gqf dc 0.48
+* GTRIM inputs at VDDL levels, set by the sweep
+vgt0 gt0 0 dc 0
+vgt1 gt1 0 dc 0
+vgt2 gt2 0 dc 0
+vgt3 gt3 0 dc 0
+
+* level shifters, plus one held high for the fixed unit
+xls0 vddl 0 vtop vfloor vcasp gt0 gh0 gl0 zq_ls
+xls1 vddl 0 vtop vfloor vcasp gt1 gh1 gl1 zq_ls
+xls2 vddl 0 vtop vfloor vcasp gt2 gh2 gl2 zq_ls
+xls3 vddl 0 vtop vfloor vcasp gt3 gh3 gl3 zq_ls
+xlsf vddl 0 vtop vfloor vcasp vddl ghf glf zq_ls
 
 * one conducting quad half per output, driven alike in both channels
 vbhi bhi 0 dc {vdd-0.55}
@@ -35,8 +33,8 @@ xqq1 iqp bp eq 0 npn13G2 Nx=1 selft=0
 xqq2 iqn bn eq 0 npn13G2 Nx=1 selft=0
 xtq eq vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
 
-xloadi vcc 0 iip iin gi0 gi1 gi2 gi3 gif zq_ifload
-xloadq vcc 0 iqp iqn gq0 gq1 gq2 gq3 gqf zq_ifload
+xloadi vcc 0 iip iin gh0 gh1 gh2 gh3 glf zq_ifload
+xloadq vcc 0 iqp iqn gl0 gl1 gl2 gl3 ghf zq_ifload
 xsfip vcc 0 iip ifip vbn zq_sf
 xsfin vcc 0 iin ifin vbn zq_sf
 xsfqp vcc 0 iqp ifqp vbn zq_sf
@@ -51,6 +49,9 @@ rifqp ifqp 0 10k
 rifqn ifqn 0 10k
 
 .control
+op
+let high = v(vddl)
+set high = "$&high"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let word = $code
   let weight = 8
@@ -58,10 +59,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   while bit ge 0
     let set = floor(word/weight)
     let word = word - set*weight
-    let qlevel = 0.48 + 1.62*set
-    let ilevel = 2.1 - 1.62*set
-    alter vgq$&bit dc = $&qlevel
-    alter vgi$&bit dc = $&ilevel
+    let level = $high*set
+    alter vgt$&bit dc = $&level
     let weight = weight/2
     let bit = bit - 1
   end

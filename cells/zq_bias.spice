@@ -16,14 +16,24 @@ xmrf vlo vbn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8
 xcrf vcc vrf cap_cmim w=30u l=30u
 xclo vcc vlo cap_cmim w=30u l=30u
 
-* level shifter rails, 40 uA
-* vtop sits 0.45 V under VCC so the shifter's cascode drains stay under 3.3 V
-xra vcc vtop gnd rppd w=0.5u l=21.9u
-xrb1 vtop vfloor gnd rppd w=0.5u l=44.03u
-xrb2 vfloor vcasp gnd rppd w=0.5u l=53.88u
+* level shifter rails, 42 uA
+* vtop also carries the shifters' 12 to 22 uA and sits 0.5 V under VCC, so an idle
+* pull-down drain stays under 3.3 V at ff_hot.
+xra vcc vtop gnd rppd w=0.5u l=14.9u
+xrb1 vtop vfloor gnd rppd w=0.5u l=55.8u
+xrb2 vfloor vclamp gnd rppd w=0.5u l=11.6u
 * 40 uA at 5 uA/um
-xmls vcasp vbn gnd gnd sg13_hv_nmos w=8u l=0.5u ng=2
-* the shifters draw their switching charge from these two
+xmls vclamp vbn gnd gnd sg13_hv_nmos w=8u l=0.5u ng=2
+
+* clamp gate, a copy of one shifter clamp at 2 uA hung from vclamp
+* A clamped shifter output then lands on vclamp, about VCC - 2.1 V, whatever the PMOS
+* threshold. At 3.0 V and a slow corner vcasp reaches GND first and the output stops
+* one Vsg above it, still VCC - 2.1 V or lower. The clamp gate gets its own small sink
+* because a sink under the whole string would need more headroom than that leaves.
+xmcd vclamp vcasp vcasp vclamp sg13_hv_pmos w=2u l=0.45u
+xmcs vcasp vbn gnd gnd sg13_hv_nmos w=0.4u l=0.5u
+
+* decoupling
 xctop vcc vtop cap_cmim w=60u l=60u
 xccp vcc vcasp cap_cmim w=35u l=35u
 xcfl vcc vfloor cap_cmim w=20u l=20u
