@@ -28,10 +28,10 @@ rsp sp bp 50
 rsn sn bn 50
 xqi1 iip bp ei 0 npn13G2 Nx=1 selft=0
 xqi2 iin bn ei 0 npn13G2 Nx=1 selft=0
-xti ei vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
+xti ei vbn 0 0 sg13_hv_nmos w=310u l=0.5u ng=62
 xqq1 iqp bp eq 0 npn13G2 Nx=1 selft=0
 xqq2 iqn bn eq 0 npn13G2 Nx=1 selft=0
-xtq eq vbn 0 0 sg13_hv_nmos w=320u l=0.5u ng=64
+xtq eq vbn 0 0 sg13_hv_nmos w=310u l=0.5u ng=62
 
 xloadi vcc 0 iip iin gh0 gh1 gh2 gh3 glf zq_ifload
 xloadq vcc 0 iqp iqn gl0 gl1 gl2 gl3 ghf zq_ifload
