@@ -29,21 +29,21 @@ vsn sn 0 dc 0 sin(0 {vlopk/2} {flo} 0 0 180)
 rsp sp lop 50
 rsn sn lon 50
 
-* trim word
-vp0 ptrim0 0 pulse(0 {b0*vddl} 10p 50p 50p 1 2)
-vp1 ptrim1 0 pulse(0 {b1*vddl} 10p 50p 50p 1 2)
-vp2 ptrim2 0 pulse(0 {b2*vddl} 10p 50p 50p 1 2)
-vp3 ptrim3 0 pulse(0 {b3*vddl} 10p 50p 50p 1 2)
+* trim word, static from t = 0 so the operating point holds it
+vp0 ptrim0 0 dc {b0*vddl}
+vp1 ptrim1 0 dc {b1*vddl}
+vp2 ptrim2 0 dc {b2*vddl}
+vp3 ptrim3 0 dc {b3*vddl}
 
 xlo vcc vddl 0 lop lon ptrim0 ptrim1 ptrim2 ptrim3 vbn vlo loip loin loqp loqn zq_lo_core
 
 * I quad
 xwip loip 0 cparasitic c=10f
 xwin loin 0 cparasitic c=10f
-xqi1 ifip loip eia 0 npn13G2 Nx=1
-xqi2 ifin loin eia 0 npn13G2 Nx=1
-xqi3 ifin loip eib 0 npn13G2 Nx=1
-xqi4 ifip loin eib 0 npn13G2 Nx=1
+xqi1 ifip loip eia 0 npn13G2 Nx=1 selft=0
+xqi2 ifin loin eia 0 npn13G2 Nx=1 selft=0
+xqi3 ifin loip eib 0 npn13G2 Nx=1 selft=0
+xqi4 ifip loin eib 0 npn13G2 Nx=1 selft=0
 xmia eia vbn 0 0 sg13_hv_nmos w=160u l=0.5u ng=32
 xmib eib vbn 0 0 sg13_hv_nmos w=160u l=0.5u ng=32
 xrip vccq ifip 0 rppd w=2u l=5.5u
@@ -52,10 +52,10 @@ xrin vccq ifin 0 rppd w=2u l=5.5u
 * Q quad
 xwqp loqp 0 cparasitic c=10f
 xwqn loqn 0 cparasitic c=10f
-xqq1 ifqp loqp eqa 0 npn13G2 Nx=1
-xqq2 ifqn loqn eqa 0 npn13G2 Nx=1
-xqq3 ifqn loqp eqb 0 npn13G2 Nx=1
-xqq4 ifqp loqn eqb 0 npn13G2 Nx=1
+xqq1 ifqp loqp eqa 0 npn13G2 Nx=1 selft=0
+xqq2 ifqn loqn eqa 0 npn13G2 Nx=1 selft=0
+xqq3 ifqn loqp eqb 0 npn13G2 Nx=1 selft=0
+xqq4 ifqp loqn eqb 0 npn13G2 Nx=1 selft=0
 xmqa eqa vbn 0 0 sg13_hv_nmos w=160u l=0.5u ng=32
 xmqb eqb vbn 0 0 sg13_hv_nmos w=160u l=0.5u ng=32
 xrqp vccq ifqp 0 rppd w=2u l=5.5u
