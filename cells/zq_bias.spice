@@ -10,7 +10,8 @@ xcbn vbn gnd cap_cmim w=20u l=20u
 
 * vrf and vlo string, 240 uA
 xr1 vcc vrf gnd rppd w=2u l=45.2u
-xr2 vrf vlo gnd rppd w=2u l=4.6u
+* vlo sits 0.12 V under vrf, which keeps the limiters' Vce under 1.3 V at ss_cold
+xr2 vrf vlo gnd rppd w=2u l=3.6u
 * 200 uA at 5 uA/um, 234 uA at its 1.7 V drain
 xmrf vlo vbn gnd gnd sg13_hv_nmos w=40u l=0.5u ng=8
 xcrf vcc vrf cap_cmim w=30u l=30u
