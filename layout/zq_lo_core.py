@@ -16,11 +16,11 @@ PNG = os.path.join(ROOT, "doc/zq_lo_core_layout.png")
 # floorplan knobs; device sizes and counts come from the cell files
 FILTER_ORDER = (0, 1, 2, 3)           # phases of the left half-row, mirrored on the right
 FILTER_GAP = 1.0                      # between filter units
-TRIM_STRIP_GAP = 5.0                  # MIM to MIM between the I and Q banks
+TRIM_STRIP_GAP = 5.4                  # MIM to MIM between the I and Q banks, room for a shield
 SPINE_PITCH = 1.0
 LINE_PITCH = 1.0                      # limiter base and collector lines
 OUTPUT_PITCH = 2.0                    # filter output spines, apart to keep phase coupling low
-BUS_PITCH = (1.0, 1.2, 2.0)           # filter channels: inputs, middle nodes, outputs
+BUS_PITCH = (1.0, 1.2, 1.5)           # filter channels: inputs, middle nodes, outputs and shields
 NPN_PITCH = 7.2
 LIMITER_GAP = 2.5                     # limiter to its outer output spine
 STRAP_WIDTH = 1.0
@@ -210,7 +210,10 @@ def draw_filter(pen, kit, cells, top_y):
     # channel nets, top to bottom
     chan_a = [inputs["ip"], inputs["in"], inputs["qp"]]
     chan_b = sorted({unit["r_bottom"] for unit in stages[0]})
-    chan_c = [outputs[name] for name in ("oip", "oqp", "oin", "oqn")]
+    # Output buses run in differential pairs between ground shields, so no I bus lies beside
+    # a Q bus and every output sees one shield and its own partner.
+    chan_c = [None, outputs["oip"], outputs["oin"], None, outputs["oqp"], outputs["oqn"], None]
+    shields = []
     buses = {}
     y = top_y
     for net in chan_a:
@@ -223,11 +226,14 @@ def draw_filter(pen, kit, cells, top_y):
         rows.append(row_y)
         y = row_y - 2.0
         for net in (chan_b if stage == 0 else chan_c):
-            buses[net] = (2 if stage == 0 else 4, y)
+            if net is None:
+                shields.append(y)
+            else:
+                buses[net] = (2 if stage == 0 else 4, y)
             y -= BUS_PITCH[stage + 1]
     channel_ends = {0: (top_y, buses[chan_a[-1]][1]),
                     1: (buses[chan_b[0]][1], buses[chan_b[-1]][1]),
-                    2: (buses[chan_c[0]][1], buses[chan_c[-1]][1])}
+                    2: (shields[0], shields[-1])}
 
     def to_bus(x, y0, level, net, channel):
         bus_level, bus_y = buses[net]
@@ -260,7 +266,7 @@ def draw_filter(pen, kit, cells, top_y):
             xb = snap(at(x0, c_left + 0.2, mirror))
             pen.box(METAL[5], xb - 0.195, row_y - 1.0, xb + 0.195, row_y - 0.6)
             to_bus(xb, row_y - 1.0, 5, unit["c_bottom"], stage + 1)
-    return buses, spans, y, pitch
+    return buses, spans, y, pitch, shields
 
 
 # phase trim: a half holds one bank, columns of cap / keepers and switch / cap
@@ -293,7 +299,8 @@ def draw_trim_half(kit, units, bits):
     x_line, y_line = 0.2 + k_width - 0.15, 0.2 + k_width + 0.52 + 0.15
     yk = -2.1
     ysw = yk - 0.6 - s_height
-    lines = {bit: -5.2 - 0.6 * index for index, bit in enumerate(bits)}
+    first = min(-5.2, snap(ysw - 1.1))
+    lines = {bit: first - 0.6 * index for index, bit in enumerate(bits)}
     last = min(lines.values())
     t2_top = snap(min(last - 0.15 - 0.21 - 0.195 - 0.1, -8.3) - 0.9)
     t2_stack = t2_top + 0.9
@@ -540,7 +547,7 @@ def build():
     pen.place(rb, -1.0 - rb_w, y_r)
     pen.place(rb, 1.0, y_r)
 
-    buses, spans, y_bottom, filter_pitch = draw_filter(pen, kit, cells, -2.2)
+    buses, spans, y_bottom, filter_pitch, shields = draw_filter(pen, kit, cells, -2.2)
     vlo = rb_p[0][0]
     for sign, capacitor, resistor in ((-1, cin_p, rb_p), (1, cin_n, rb_n)):
         net = capacitor[0][1]
@@ -572,7 +579,7 @@ def build():
     top.add(gdstk.Reference(half, (snap(x_trim), snap(2 * axis - y_trim)), x_reflection=True))
     ports = ["ap", "an", "b0", "b1", "b2", "b3", "bf", "vddl", "gnd"]
     fi, fq = dict(zip(ports, core["xtrimi"][0])), dict(zip(ports, core["xtrimq"][0]))
-    y_trim_bottom = 2 * axis - y_trim - 2.1
+    y_trim_bottom = 2 * axis - y_trim - strips["top"] - 1.2
 
     def mirror_y(y):
         return 2 * axis - y
@@ -599,6 +606,27 @@ def build():
         pen.via(x, buses[net][1], 3, 4)
         pen.hline(4, x, reach if x < 0 else -reach, buses[net][1])
 
+    # output bus shields, tied to the I bank's ground rail
+    # The ties run in the free lane between the outer filter units' resistor and capacitor taps.
+    x_tie = snap(reach - 1.62)
+    for y in shields:
+        pen.hline(4, -reach - 0.5, reach + 0.5, y)
+    for x in (-x_tie, x_tie):
+        for y in shields:
+            pen.via(x, y, 3, 4)
+        pen.vline(3, x, shields[0], y_trim + rails["gnd"])
+        pen.tap(x, y_trim + rails["gnd"], 2)
+
+    # TopMetal1 shields: one between the banks, so fin and fqn see ground rather than each
+    # other, and one outside each bank at the same distance, so fip and fqp see the same
+    x_gnd = -inner["gnd"]
+    offset = abs(axis - rows[fi["an"]])
+    for y, ties in ((axis, (-x_gnd, x_gnd)), (rows[fi["ap"]] + offset, (-x_tie, x_tie)),
+                    (rows[fq["ap"]] - offset, (-x_gnd, x_gnd))):
+        pen.box(METAL[6], -x_gnd - 0.82, y - 0.82, x_gnd + 0.82, y + 0.82)
+        for x in ties:
+            pen.via(x, y, 3, 6)
+
     # trim lines out to the spines; spine tops collected for the runs below
     spine_top = {}
     for sign, terms, place in ((-1, fi, lambda y: y_trim + y), (1, fq, lambda y: mirror_y(y_trim + y))):
@@ -610,6 +638,7 @@ def build():
             pen.hline(2, x_edge, x + sign * 0.15, place(y), 0.26)
             pen.tap(x, place(y), 2)
             spine_top[x] = max(spine_top.get(x, -1e9), place(y))
+    spine_top[-inner["gnd"]] = max(spine_top[-inner["gnd"]], axis)
 
     # limiters, I on the left and Q mirrored on the right
     limiter, lim_in, lim_out, lim_start, lim_spine = draw_limiter(kit, cells["zq_lobuf"])
