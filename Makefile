@@ -72,7 +72,7 @@ layout: $(STAMP)
 	$(PYTHON) layout/zq_lo_core.py
 
 # the test command: unit tests, every sign-off configuration, then the open items
-test: $(STAMP)
+test: $(STAMP) layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

@@ -1,5 +1,4 @@
 Zarquad chain: conversion gain, sideband and power at mid trim codes
-.include cells/zq_lo_core.spice
 .include cells/zq_mixer.spice
 .include benches/harness.inc
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(vcc) v(vddl) i(vvcc) i(vvddl)

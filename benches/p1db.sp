@@ -1,5 +1,4 @@
 Zarquad p1db: conversion gain against available RF power
-.include cells/zq_lo_core.spice
 .include cells/zq_mixer.spice
 .include benches/harness.inc
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)

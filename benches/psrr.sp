@@ -1,5 +1,4 @@
 Zarquad psrr: conversion gain run and supply ripple run, LO running
-.include cells/zq_lo_core.spice
 .include cells/zq_mixer.spice
 .include benches/harness.inc
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(vcc)

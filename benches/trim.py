@@ -59,7 +59,6 @@ def header(title, header_path, netlist_path):
 
 def chain_record(folder, common, label, frequency, ptrim, gtrim):
     text = common + "\n".join([
-        ".include cells/zq_lo_core.spice",
         ".include cells/zq_mixer.spice",
         ".include benches/harness.inc",
         ".save v(ifip) v(ifin) v(ifqp) v(ifqn)",

@@ -4,9 +4,13 @@
 * Self-heating is off in every npn13G2: the kit's thermal network gives NaN at the first
 * operating-point iteration, and the op then fails at some corners and mismatch samples.
 * pair, 0.8 mA each
-* Nx=2 at 0.8 mA: 1/gm 53 ohm, fT 220 GHz (tables), rE 14 ohm
-xq1 cp bp e1 gnd npn13G2 Nx=2 selft=0
-xq2 cn bn e2 gnd npn13G2 Nx=2 selft=0
+* Two Nx=1 a side, as large as one Nx=2 (1/gm 53 ohm, fT 220 GHz from the tables, rE 14 ohm).
+* One instance draws 10 % area sigma whatever its Nx, and 10 % on one Nx=2 device moved the
+* I/Q phase by 0.5 degree through its own delay at 24 GHz, so each half draws apart.
+xq1a cp bp e1 gnd npn13G2 Nx=1 selft=0
+xq1b cp bp e1 gnd npn13G2 Nx=1 selft=0
+xq2a cn bn e2 gnd npn13G2 Nx=1 selft=0
+xq2b cn bn e2 gnd npn13G2 Nx=1 selft=0
 
 * RE = 30 ohm on each side, five 150 ohm units in parallel
 * The unit is the one the 750 ohm IF load strings five of, so the gain ratio tracks the rppd corners.

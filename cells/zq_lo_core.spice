@@ -29,12 +29,4 @@ xin3 pbar3 ptrim3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 * limiters
 xbufi vcc gnd fip fin loip loin vbn zq_lobuf
 xbufq vcc gnd fqp fqn loqp loqn vbn zq_lobuf
-
-* wire estimates
-xwap ap gnd cparasitic c=5f
-xwan an gnd cparasitic c=5f
-xwip fip gnd cparasitic c=5f
-xwin fin gnd cparasitic c=5f
-xwqp fqp gnd cparasitic c=5f
-xwqn fqn gnd cparasitic c=5f
 .ends zq_lo_core

@@ -38,12 +38,4 @@ xr3n t3 outn gnd rppd w=2u l=3.385u
 xq3a outn s2p e3 gnd npn13G2 Nx=1 selft=0
 xq3b outp s2n e3 gnd npn13G2 Nx=1 selft=0
 xm3 e3 vbn gnd gnd sg13_hv_nmos w=191.52u l=0.5u ng=48
-
-* wire estimates
-xw1p s1p gnd cparasitic c=3f
-xw1n s1n gnd cparasitic c=3f
-xw2p s2p gnd cparasitic c=3f
-xw2n s2n gnd cparasitic c=3f
-xw3p outp gnd cparasitic c=3f
-xw3n outn gnd cparasitic c=3f
 .ends zq_lobuf

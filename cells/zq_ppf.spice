@@ -20,10 +20,4 @@ xc2a m3 oip cap_cmim w=4.96u l=4.96u
 xc2b m0 oqp cap_cmim w=4.96u l=4.96u
 xc2c m1 oin cap_cmim w=4.96u l=4.96u
 xc2d m2 oqn cap_cmim w=4.96u l=4.96u
-
-* wire estimates
-xw0 m0 gnd cparasitic c=4f
-xw1 m1 gnd cparasitic c=4f
-xw2 m2 gnd cparasitic c=4f
-xw3 m3 gnd cparasitic c=4f
 .ends zq_ppf
