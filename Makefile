@@ -16,6 +16,7 @@ comma := ,
 
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
 JOBS ?= 6
+SIM_FLAGS ?=
 
 .PHONY: all setup chain bench nodeset tables blocks crossings mismatch layout test clean
 
@@ -60,12 +61,13 @@ blocks:
 crossings: $(STAMP)
 	set -e; for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks BLOCK_CORNER=$$corner; done
 	signoff sim benches/crossings.toml chain trim --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
-	  -j $(JOBS) --out build/crossings
+	  -j $(JOBS) $(SIM_FLAGS) --out build/crossings
 
 # imbalance before trim over 30 mismatch samples at tt and ss_cold, outside CI
 mismatch: $(STAMP)
-	signoff sim benches/mismatch.toml chain --corner tt --samples 30 -j $(JOBS) --out build/mismatch/tt
-	signoff sim benches/mismatch.toml chain --corner ss_cold --samples 30 -j $(JOBS) --out build/mismatch/ss_cold
+	signoff sim benches/mismatch.toml chain --corner tt --samples 30 -j $(JOBS) $(SIM_FLAGS) --out build/mismatch/tt
+	signoff sim benches/mismatch.toml chain --corner ss_cold --samples 30 -j $(JOBS) $(SIM_FLAGS) \
+	  --out build/mismatch/ss_cold
 
 # drawn LO core: GDS under build/layout and its picture in doc
 layout: $(STAMP)
