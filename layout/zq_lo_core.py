@@ -377,38 +377,61 @@ def draw_limiter(kit, buffer):
         rc, rp, rn = (buffer[f"xr{stage}{k}"] for k in "cpn")
         hv = kit.device("nmosHV", w=tail[2]["w"], l=tail[2]["l"], ng=tail[2]["ng"])
         active = extent(hv, ACTIV)
-        hv_width, hv_height = active[1][0], active[1][1]
-        strips = shapes(hv, METAL[1])
-        gates = shapes(hv, POLY)
+        depth, length = active[1][0], active[1][1]
+        strips = [(strip[0][0] + strip[1][0]) / 2 for strip in shapes(hv, METAL[1])]
+        gates = [(gate[0][0], gate[1][0]) for gate in shapes(hv, POLY)]
         y_tail = y + 1.25
-        x_tail = x_block + 0.5
-        pen.place(hv, x_tail, y_tail)
-        pen.ptap(x_tail + hv_width / 2, y + 0.2, hv_width, 0.4)
-        pen.box(METAL[1], spine["gnd"], y, x_tail + hv_width, y + 0.4)
+        x_tail = x_block + 1.0
+
+        # tail turned a quarter turn, fingers along the stage
+        cell.add(gdstk.Reference(hv, (snap(x_tail), snap(y_tail + depth)), rotation=-math.pi / 2))
+        strips = sorted(y_tail + depth - centre for centre in strips)
+        gates = sorted((y_tail + depth - high, y_tail + depth - low) for low, high in gates)
+        y_top = y_tail + depth + 0.36
+        pen.ptap(x_tail + length / 2, y + 0.2, length, 0.4)
+        pen.box(METAL[1], spine["gnd"], y, x_tail + length, y + 0.4)
         pen.via(spine["gnd"], y + 0.2, 1, 3)
-        for index, strip in enumerate(strips):
-            sx = x_tail + (strip[0][0] + strip[1][0]) / 2
+        pen.box(TGO, x_tail - 0.86, y_tail - 0.27, x_tail + length + 0.52, y_tail + depth + 0.27)
+
+        # sources and drains on alternate Metal2 straps
+        # The drains meet on a Metal3 bar across the middle of the tail rather than above it,
+        # because stage 1's base lines just above carry fip and fin, and a bar beside them
+        # added 0.4 fF to fin alone.
+        y_bar = y_tail + depth / 2
+        sources, drains = strips[::2], strips[1::2]
+        straps = 2 * max(1, round(length / 7.0))
+        for index in range(straps):
+            x = x_tail + (index + 0.5) * length / straps
+            taps = sources if index % 2 == 0 else drains
+            for strip in taps:
+                pen.box(METAL[1], x - 0.195, strip - 0.145, x + 0.195, strip + 0.145)
+                pen.square(VIA[1], x, strip, 0.19)
             if index % 2 == 0:
-                pen.box(METAL[1], sx - 0.08, y + 0.2, sx + 0.08, y_tail + 0.1)
+                pen.square(VIA[1], x, y + 0.2, 0.19)
+                pen.vline(2, x, y + 0.2, max(taps))
             else:
-                pen.box(METAL[1], sx - 0.145, y_tail + hv_height / 2 - 0.195, sx + 0.145, y_tail + hv_height / 2 + 0.195)
-                pen.square(VIA[1], sx, y_tail + hv_height / 2, 0.19)
-        y_bar = y_tail + hv_height / 2
-        pen.hline(2, x_tail + 0.15, x_tail + hv_width - 0.15, y_bar, 0.39)
-        gate_y = y_tail + hv_height + 0.36
-        pen.box(POLY, x_tail + gates[0][0][0], y_tail + hv_height + 0.17, x_tail + gates[-1][1][0], gate_y + 0.18)
-        for gate in gates:
-            pen.contact(x_tail + (gate[0][0] + gate[1][0]) / 2, gate_y)
-        pen.box(METAL[1], spine["vbn"], gate_y - 0.12, x_tail + gates[-1][1][0], gate_y + 0.12)
-        pen.via(spine["vbn"], gate_y, 1, 3)
-        pen.box(TGO, x_tail - 0.27, y_tail - 0.52, x_tail + hv_width + 0.27, gate_y + 0.5)
+                pen.vline(2, x, min(taps), max(taps))
+                pen.square(VIA[2], x, y_bar, 0.19)
+        pen.hline(3, x_tail + 0.15, x_tail + length - 0.15, y_bar, 0.39)
+
+        # gates joined at the spine end
+        contacts = [(low + high) / 2 for low, high in gates]
+        x_gate = x_tail - 0.36
+        pen.box(POLY, x_tail - 0.54, gates[0][0], x_tail - 0.17, gates[-1][1])
+        for y_gate in contacts:
+            pen.contact(x_gate, y_gate)
+        pen.box(METAL[1], x_gate - 0.12, contacts[0] - 0.2, x_gate + 0.12, contacts[-1] + 0.2)
+        y_vbn = contacts[len(contacts) // 2]
+        pen.box(METAL[1], spine["vbn"], y_vbn - 0.12, x_gate, y_vbn + 0.12)
+        pen.via(spine["vbn"], y_vbn, 1, 3)
+
         # bases, pair, collectors
-        y_base = {qa[0][1]: gate_y + 1.1 + LINE_PITCH, qb[0][1]: gate_y + 1.1}
-        y_npn = gate_y + 1.1 + LINE_PITCH + 4.2
+        y_base = {qa[0][1]: y_top + 1.1 + LINE_PITCH, qb[0][1]: y_top + 1.1}
+        y_npn = y_top + 1.1 + LINE_PITCH + 4.2
         y_coll = {qa[0][0]: y_npn + 4.5, qb[0][0]: y_npn + 4.5 + LINE_PITCH}
         order = "".join("ab" if index % 2 == 0 else "ba" for index in range(count))
-        x_mid = x_tail + hv_width - (len(order) - 1) / 2 * NPN_PITCH - 3.35
-        right = max(right, x_tail + hv_width)
+        x_mid = x_tail + length - (len(order) - 1) / 2 * NPN_PITCH - 3.35
+        right = max(right, x_tail + length)
         for index, kind in enumerate(order):
             device = qa if kind == "a" else qb
             cx = x_mid + (index - (len(order) - 1) / 2) * NPN_PITCH
@@ -427,7 +450,7 @@ def draw_limiter(kit, buffer):
             pen.square(METAL[3], xb, y_npn - 1.14, 0.39)
             pen.vline(3, xb, y_npn - 1.14, y_base[device[0][1]])
             pen.via(xb, y_base[device[0][1]], 2, 3)
-            pen.drop(cx, y_npn, 2, y_bar, 2)
+            pen.drop(cx, y_npn, 2, y_bar, 3)
         # loads
         y_r = y_npn + 4.5 + LINE_PITCH + 1.4
         for resistor, dx in ((rp, -1.5), (rn, 1.5)):
