@@ -30,10 +30,10 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 # main job: the whole chain at one corner
-chain: $(STAMP)
+chain: $(STAMP) layout
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
-bench: $(STAMP)
+bench: $(STAMP) layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 nodeset: $(STAMP)
@@ -58,13 +58,13 @@ blocks:
 	done
 
 # crossings of the supply, temperature and process ranges, outside CI
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	set -e; for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks BLOCK_CORNER=$$corner; done
 	signoff sim benches/crossings.toml chain trim --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
 	  --samples 0 -j $(JOBS) $(SIM_FLAGS) --out build/crossings
 
 # imbalance before trim over 30 mismatch samples at tt and ss_cold, outside CI
-mismatch: $(STAMP)
+mismatch: $(STAMP) layout
 	signoff sim benches/mismatch.toml chain --corner tt --samples 30 -j $(JOBS) $(SIM_FLAGS) --out build/mismatch/tt
 	signoff sim benches/mismatch.toml chain --corner ss_cold --samples 30 -j $(JOBS) $(SIM_FLAGS) \
 	  --out build/mismatch/ss_cold

@@ -36,12 +36,12 @@ xloadq vcc 0 iqp iqn vtop vtop vtop vtop vcc zq_ifload
 .save v(loip) v(loin) v(loqp) v(loqn)
 
 .control
-* 24 LO periods to settle, then two halves of four periods that must agree
+* 12 LO periods to settle, then two halves of four periods that must agree
 let period = 1/24e9
-let nstep = 64
+let nstep = 32
 let nhalf = 4
 let tstep = period/nstep
-let tstop = (24 + 2*nhalf)*period
+let tstop = (12 + 2*nhalf)*period
 let w = 2*pi*24e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam ptrim = $code

@@ -35,7 +35,7 @@ The plan was reviewed twice before circuit work. Each finding below was shown wi
    * - R5
      - MOS stress at 3.6 V. A plain level shifter's off pull-down sees 3.6 V, and a gain-trim PMOS that is on sees 3.6 V from gate to source.
      - medium
-     - zq_ls is cascoded and its outputs swing from VCC - 0.48 V to about VCC - 2.1 V, so an on trim switch sees about 2.1 V from gate to source.
+     - zq_ls pulls each output down through a PMOS clamp to about VCC - 2.1 V and lets it return to vtop (VCC - 0.5 V), so an on trim switch sees about 1.8 V from gate to source and an idle pull-down drain about 3.15 V at ff_hot.
      - Project rows ``mos_hv_stress`` (3.3 V) and ``mos_lv_stress`` (1.5 V) on the headroom bench, every device and instant.
    * - R6
      - Simulation time. The 40 s estimate for a whole-chain run was scaled from 36 devices, while the macro has about 180.
@@ -45,15 +45,95 @@ The plan was reviewed twice before circuit work. Each finding below was shown wi
    * - S1
      - Follower and shifter NMOS see 3.6 V from drain to bulk: the follower's drain sits on VCC, and a shifter output that rests at VCC puts it across the pull-down's upper device. No row checked MOS stress.
      - medium
-     - Each follower drops about 0.56 V in an rppd in its drain. A PMOS clamp under each shifter output cannot keep the cascode drain off VCC while that output is high, so the shifter's latch runs from a rail about 0.48 V below VCC (vtop) and a weak NMOS floor from a rail near VCC - 1.4 V holds the low output, which would otherwise drift toward GND on leakage. The outputs swing from VCC - 0.48 V to about VCC - 2.1 V. The MOS stress rows of R5 hold it.
+     - Each follower drops about 0.56 V in an rppd in its drain. The shifter's loads run from a rail about 0.5 V below VCC (vtop), so an output at rest never reaches VCC, and a pulled output stops on its clamp at about VCC - 2.1 V. The MOS stress rows of R5 hold it.
      - ``mos_hv_stress`` and ``mos_lv_stress`` on the headroom bench.
    * - S2
      - Nothing brings the extracted LO core into the benches that judge the specification rows, so unequal layout capacitance on the I and Q filter outputs never reaches them.
      - medium
-     - Not built yet, because the LO core has no layout. When it is drawn, extraction becomes a build step ahead of the models configuration, every whole-circuit deck includes the extracted core in place of cells/zq_lo_core.spice, and a deck fails if that netlist is missing or older than the layout.
-     - Listed in signoff/pending as ``zq_lo_core_extracted``.
+     - zq_lo_core is drawn (layout/zq_lo_core.py) and listed with its layout in both configurations, so sign-off extracts it and every whole-circuit bench simulates the extracted netlist. No bench includes the core's schematic, and a missing or broken layout fails the extraction and with it every row.
+     - Every row of signoff/zarquad.toml, on the extracted core; DRC, LVS and the lo_core row in signoff/zq_lo_core.toml.
    * - S3
      - The trim register's serial format is undefined, so a tester that sends PTRIM first into a register that expects GTRIM first loads 12 and 3 in place of 3 and 12.
      - medium
      - Not built yet. The frame is fixed now in doc/trim_register.rst, and the register's bench will load unequal, asymmetric words.
      - Listed in signoff/pending as ``zq_trim_reg``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read back window by window, and its figures were found to rest on unsettled records and on a phase spread far above the plan's. V1 to V8 are that review's findings and W1 to W5 those of the review of the changed plan. Figures named here come from the runs given in doc/corners.rst and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Unsettled records. The trim words were ramped after the operating point, the GTRIM shifters flipped during the record and their rails recovered over tens of ns, so a 0.66 dB gain error at ss_cold was mostly transient and the trim chose a code for it.
+     - high
+     - Trim words are DC from t = 0 in every whole-circuit bench. ``zarquad.iq`` refuses a record whose tone moves between its halves by more than 0.05 dB or 0.2 degree, fitting each tone jointly with an offset and a linear drift, and the trim procedure refuses such a capture too. After the LO starts the IF settles within about 1 ns except for a slow drift of the tail bias (vbn, a few mV over 10 ns), so records run 5 ns of settling and two IF periods.
+     - ``tests/test_iq.py`` and ``tests/test_trim.py`` (a record settling with a 5 ns time constant, a 0.6 degree phase drift and an odd record are refused, a settled two-period record and a drifting offset pass). Every chain, p1db, psrr and trim figure goes through the check.
+   * - V2
+     - Level shifter latch. At ss_cold the pull-downs barely overpowered the cross-coupled PMOS, so a shifter's state depended on Newton's start.
+     - high
+     - zq_ls has no feedback: hv NMOS pull-downs work through PMOS clamps into 3 uA current-source loads from vtop, one operating point for each input. The clamp level comes from a threshold-cancelling copy in zq_bias (vclamp). The GTRIM sweep of the trim bench drives the real shifters.
+     - ``benches/blocks/ls_tb.sp`` at tt, ss_cold, ff_hot, the crossings and 30 mismatch samples at ss_cold (both levels with at least 0.45 V of margin to the switch threshold, 2.4 to 4.5 uA a bit, outputs settled within 96 ns of a code change); the trim bench's ``gtrim_span`` figures at every corner and sample.
+   * - V3
+     - Phase mismatch. About 3.5 degrees sigma before trim against the plan's 0.5, and a trim reaching only -7.0/+6.2 degrees.
+     - high
+     - The stage 2 and 3 limiter HBTs dominated the LO core's spread (Nx=2 devices, one area draw each), then the transconductor HBTs. Every limiter HBT is a single Nx=1 with lower early loads, and each transconductor half is two Nx=1. The phase trim unit is 7.9 fF with a 3.8 um switch, about 1 degree a step.
+     - ``make mismatch`` (30 samples at tt and ss_cold, recorded in doc/corners.rst); the trim bench's ``ptrim_span_low_deg``, ``ptrim_span_high_deg`` and ``ptrim_step_max_deg`` at every corner and sample.
+   * - V4
+     - Power. Every tail copied the reference at a higher drain voltage, 48.4 mW at tt.
+     - medium
+     - Each tail's width is set for its own drain voltage (transconductor, limiter stages, follower sinks).
+     - The ``power`` row.
+   * - V5
+     - CI time of 27 to 42 minutes before extraction, faults and the model.
+     - medium
+     - Records of 15 ns in place of 25, five p1db powers in place of six, eight-finger limiter tails so the extracted core runs at the schematic's speed, per-bench wall times in the CI log.
+     - The CI log (``make test`` prints every run folder's wall time and each configuration's).
+   * - V6
+     - Clean machine. pip into a Debian system Python is refused.
+     - low
+     - The Python packages go into a virtual environment under build/, and .ci/run installs python3-venv and patch when they are missing.
+     - A clean-clone ``.ci/run`` with an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin.
+   * - V7
+     - Operating points. The nodeset file repeated the supply between every entry, and the noise bench fell back to a transient operating point at one corner.
+     - low
+     - The generator writes one scale column and refuses a name twice. The noise bench starts from its own typical nodeset (benches/nodeset_noise.inc), and with the latch gone its operating point converges at tt, ss_cold and ff_hot with no fallback.
+     - The noise bench's logs at every corner.
+   * - V8
+     - Noise. The DSB estimate is 13.2 to 13.7 dB against the stretch 12 dB.
+     - stretch
+     - Open. It waits until the binding rows stand, and no attempt to lower it has been made.
+     - The noise bench (``nf_dsb``, printed as a missed stretch).
+   * - W1
+     - Trim span against its step. Four sigma of a 3.5 to 4.4 degree spread is 14 to 17.6 degrees, which 1 degree steps cannot reach.
+     - high
+     - The spread was brought to 1.5 to 1.9 degrees sigma first (V3), then the step set near 1 degree for the worse corner's four sigma.
+     - The trim bench's span and step figures; ``make mismatch``.
+   * - W2
+     - Faults that cannot be caught in a drawn block's schematic.
+     - high
+     - The circuit fault swaps the Q quad's LO pins in zq_mixer, which stays schematic, and fails ``function`` at every corner. The layout fault puts the bit 0 trim switches on the bit 1 line in the layout script and fails LVS. The fault that moves a model figure comes with the model.
+     - The [[fault]] entries of both configurations.
+   * - W3
+     - The model met by construction.
+     - medium
+     - Not built yet. The model takes its parameters from block runs and is compared with one whole-chain run.
+     - Listed in signoff/pending as ``zq_model`` and ``zarquad:spec:model_gain``.
+   * - W4
+     - The drawn core in the configuration: subcircuits only from listed cells, wire estimates refused by LVS, flat extracted names, the trim bench's cell list.
+     - medium
+     - zq_lo_core is one [[cell]] whose schematic lists its three children's files, the four files carry no wire estimates, the headroom probes and the nodeset use the flat names (xdut.xlo.xbufi_s1n), and the trim bench lists zq_lo_core.
+     - LVS in signoff/zq_lo_core.toml; the headroom rows on the extracted core.
+   * - W5
+     - Settled records against record length and CI time.
+     - medium
+     - A half may be one IF period, so every IF record is two periods after 5 ns of settling. The ripple record is two ripple periods after 15 ns.
+     - ``tests/test_iq.py``; the CI log's per-bench times.

@@ -21,6 +21,18 @@ Phase span collapsed at ss_cold
 Limiter Vce above 1.3 V at ss_cold
    With Nx=1 in every limiter stage the collector-emitter voltage reached 1.36 V at ss_cold, because the stages are DC coupled from the LO common mode up to the quad base level. Stages 2 and 3 now use Nx=2, the quad-base high level sits at VCC - 0.59 V, and stages 1 and 2 swing less. The worst case is now 1.307 V at ss_cold and PTRIM 15, which is still 7 mV over the plan's limiter window and is listed.
 
+Phase spread of the limiters
+   Over 30 mismatch samples at tt the LO core alone gave 2.05 degrees sigma of I/Q drive phase, against 0.5 degree planned. Giving mismatch to one device group at a time (LO core bench, fixed seeds 1 to 30) showed the stage 2 HBTs at 2.18 degrees and stage 3 at 1.32, because the chain's delay at 24 GHz moves with each device's own capacitance and one npn13G2 instance draws 10 % area sigma whatever its Nx. Every limiter HBT is now a single Nx=1 with lower stage 1 and 2 loads, which gave 0.96 degree at tt and 1.00 at ss_cold.
+
+Splitting the limiter HBTs
+   Two Nx=1 in parallel in place of each Nx=2 gave 2.19 degrees against 2.05, because the extra capacitance lengthened the delay as much as the averaging shrank each draw. A single Nx=1 with lower loads was kept.
+
+Limiter Vce checked on a stand-in bias
+   The LO core block bench set vlo from its own source at VCC - 1.6 V, while zq_bias gives VCC - 1.63 V at ss_cold and VCC - 1.54 V at ff_hot, so a design inside the Vce window there read 1.34 V with the real bias and quads. Vce is now read only with zq_bias and the real quads, and vlo was raised by 30 mV.
+
+Phase trim span short of four sigma
+   The whole chain spreads more than the LO core (1.53 degrees sigma at tt and 1.85 at ss_cold over 30 samples), so the 4.1 fF unit's -6.4/+5.5 degrees at ss_cold fell short of four sigma. Larger units alone barely helped, since the switch's on-resistance at ss_cold limits them, and the unit became 7.9 fF with a 3.8 um switch (-7.9/+6.7 degrees at ss_cold). The transconductor was found to carry about 1 degree of the spread (next section).
+
 RF path
 -------
 
@@ -33,6 +45,9 @@ LO amplitude low at the quad bases
 A figure silently missing
    After ``linearize`` a new plot is current, so printing a figure from the old plot gave nothing and no error. Figures are now printed before ``linearize``.
 
+Transconductor delay in the I/Q phase
+   One Nx=2 transconductor HBT with 10 % more area moved the chain's I/Q phase by 0.51 degree and its gain by 0.09 dB (chain deck at tt, one device changed), against 0.20 degree for one quad HBT. With four such devices the transconductors gave about 1 degree of the chain's 1.53 degrees sigma. Each half of the pair is now two Nx=1 instances, which draw apart.
+
 IF load, level shifters and bias
 --------------------------------
 
@@ -44,6 +59,12 @@ Trim switches too large
 
 Level shifter hung with both outputs low
    vtop, then fed through 18 kohm with 1 pF, drooped by 0.6 V while a shifter switched, and both outputs stayed low. vtop now carries 40 uA and a 5.4 pF decoupling capacitor, and the latch is stronger. The rail still droops by about 0.3 V for tens of ns after a code change.
+
+Level shifter clamp out of headroom at ss_cold
+   The first latch-free shifter hung its clamp-gate reference under the whole rail string, and at 3.0 V the string's mirror left saturation with vcasp at 0.17 V, so a low output stopped at VCC - 1.97 V and the gain trim span at ss_cold fell to +0.77/-0.68 dB. The reference now hangs from vclamp with its own 2 uA sink, so vcasp can reach GND, and the low output sits at VCC - 2.07 V.
+
+Gain trim span limited by the switches
+   Shortening the trim legs alone raised the gain span at ss_cold only from -0.86 to -0.93 dB, because a quarter of each leg is the PMOS switch, whose on-resistance grows at ss_cold. Switches 1.5 times as wide with legs 10 % longer reach -1.01/+1.17 dB at ss_cold with steps of at most 0.15 dB (GTRIM sweep deck with the trim bench's header).
 
 Whole circuit
 -------------
@@ -72,6 +93,42 @@ GTRIM sweep lost its operating point
 Bias string moved with its mirror
    Cutting the vrf/vlo string's mirror (xmrf in zq_bias) by 15 % for channel-length modulation raised vrf and vlo by about 130 mV at tt, because the string's resistors drop a voltage set by that current and the RF base level then sat at VCC - 1.32 V instead of VCC - 1.45 V, eroding the transconductor's Vbc margin. The mirror was put back to 40 um and the power saving taken from the tails alone.
 
+Unsettled records
+   Every harness bench ramped the trim words from 0 to their codes at 20 to 70 ps, so the GTRIM shifters flipped after the operating point and their rails recovered over tens of ns. At ss_cold the Q amplitude fell from 25.1 to 22.1 mV across a record, and the whole-record figures were read as if settled. Trim words are now DC from t = 0, and the record code refuses a record whose tone moves between its two halves by more than 0.05 dB or 0.2 degree.
+
+Supply ripple record too small to judge
+   The 100 MHz ripple reaches the differential IF at only 8 to 30 uV under mismatch, and the mismatched output offset drifts by a few uV over tens of ns as the bias rails settle, which leaked into the ripple bin and moved it by 2 dB between halves. The tone fits now take out an offset and a linear drift jointly with the tone, and the ripple record starts at 15 ns. Its phase is left unchecked, because the figure uses the amplitude alone and the smaller channel's phase still wanders by a degree at that level.
+
+Extracted core 2.5 times slower
+   The extracted LO core simulates every MOS finger as a device of its own, and the 288 fingers of the six limiter tails made a whole-chain run take 4 min 7 s against 1 min 37 s on the schematic (chain at tt). With the fingers merged by hand the same netlist ran in 1 min 41 s. The tails are now eight fingers each.
+
+Layout of the LO core
+---------------------
+
+Devices placed from one polygon
+   A device's size was read from its first Activ polygon, but the PCells draw several pieces, so devices landed in the wrong places and LVS showed sg13_hv_nmos at w = 0.87 um. The script now takes the union box of all shapes on the layer.
+
+Vias off the grid
+   Via centres off the 5 nm grid rounded each side differently, which gave 0.185 um vias and a 5 nm TopMetal1 sliver (V2.a to TV1.a, MIM.e, TM1.b). Centres are snapped before the half-width is added.
+
+Switch gate pad on the active
+   The trim switch's poly pad touched the active (Cnt.f, Gat.d). It now starts 0.18 um below the active.
+
+npn13G2 pitch
+   The kit's npn13G2 cells at 7.0 um pitch left 0.30 um between pSD regions (pSD.b). The pitch is 7.2 um.
+
+Substrate ties too far
+   Ties at the array ends only were more than 20 um from some N+ active (LU.b). Each trim switch has a tie beside it.
+
+Filter outputs out of quadrature
+   The first pass ran the four output buses side by side in the order oip, oqp, oin, oqn, and the unequal neighbour coupling put the extracted core 1.5 degrees out of quadrature at PTRIM 8, about two trim steps. The buses now run as differential pairs between ground shields, with TopMetal1 ground strips between and beside the banks, and the error is under 0.05 degree (lo_core bench, tt and ss_cold). The shields add about 5 fF to each output, which now carries 34 to 35 fF of wiring against the 5 fF the schematic had estimated, and the extracted core loses 11 to 14 % of quad drive against the schematic.
+
+Floating shield passed LVS
+   A sign error put two TopMetal1 shields inside the banks, unconnected, and one output picked up 4.5 fF to a floating net while LVS still matched. Large couplings to unnamed nets in the extracted netlist are now looked for after each change.
+
+Magic hung writing a netlist
+   ext2spice looped for over ten minutes on an infinite coupling capacitance between two trim lines whose pads nearly touched. The geometry that caused it was moved apart (trim bit lines now start 1.1 um below the switch).
+
 Benches
 -------
 
@@ -88,6 +145,9 @@ Noise plot name
 
 Nodeset written twice over
    ``wrdata`` without ``wr_singlescale`` writes the plot's scale before every vector, so benches/nodeset_chain.inc carried ``.nodeset v(vcc)=3.3`` between every pair of entries (2212 lines for 436 nodes). The generator now sets ``wr_singlescale``, drops the scale column and refuses a dump with a name twice.
+
+Two control-language traps
+   In the shifter bench a ``define`` argument named ``c`` read as the speed of light, so a stress figure printed 2.998e8 V, and ``if $s eq f`` was never true. The arguments were renamed and the shifters indexed by number. In the LO core deck ``linearize`` with a step value failed with "no such vector", and a bare ``linearize`` is used.
 
 Stale open-items row
    The second clean-clone run met image rejection after trim at every corner (33.0 dB worst, ss_cold), so the pending row written after the first run covered nothing, and sign-off failed on it. The row was removed and the ss_cold shifter weakness it described is kept as a project row.
