@@ -75,7 +75,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - V1
      - Unsettled records. The trim words were ramped after the operating point, the GTRIM shifters flipped during the record and their rails recovered over tens of ns, so a 0.66 dB gain error at ss_cold was mostly transient and the trim chose a code for it.
      - high
-     - Trim words are DC from t = 0 in every whole-circuit bench. ``zarquad.iq`` refuses a record whose tone moves between its halves by more than 0.05 dB or 0.2 degree, fitting each tone jointly with an offset and a linear drift, and the trim procedure refuses such a capture too. After the LO starts the IF settles within about 1 ns except for a slow drift of the tail bias (vbn, a few mV over 10 ns), so records run 5 ns of settling and two IF periods.
+     - Trim words are DC from t = 0 in every whole-circuit bench. ``zarquad.iq`` refuses a record whose tone moves between its halves by more than 0.05 dB or 0.2 degree, fitting each tone jointly with an offset and a linear drift, and the trim procedure refuses such a capture too. After the LO starts the IF settles within about 1 ns except for a slow drift of the tail bias (vbn, a few mV over 10 ns), so records run 5 ns of settling and two IF periods. On the extracted core some mismatch samples still drift (the limiters' offset, near 8 ns), and their records are refused, which leaves two rows open.
      - ``tests/test_iq.py`` and ``tests/test_trim.py`` (a record settling with a 5 ns time constant, a 0.6 degree phase drift and an odd record are refused, a settled two-period record and a drifting offset pass). Every chain, p1db, psrr and trim figure goes through the check.
    * - V2
      - Level shifter latch. At ss_cold the pull-downs barely overpowered the cross-coupled PMOS, so a shifter's state depended on Newton's start.
@@ -95,7 +95,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - V5
      - CI time of 27 to 42 minutes before extraction, faults and the model.
      - medium
-     - Records of 15 ns in place of 25, five p1db powers in place of six, eight-finger limiter tails so the extracted core runs at the schematic's speed, per-bench wall times in the CI log.
+     - Records of 15 ns in place of 25, five p1db powers in place of six, a shorter PTRIM sweep, limiter tails in ten wide fingers so the extracted core runs near the schematic's speed, per-bench wall times in the CI log.
      - The CI log (``make test`` prints every run folder's wall time and each configuration's).
    * - V6
      - Clean machine. pip into a Debian system Python is refused.

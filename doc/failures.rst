@@ -155,4 +155,16 @@ Stale open-items row
 Limits not yet met
 ------------------
 
-No binding row of the specification is missed on the schematic. The stretch noise figure reads 13.4 dB at tt against 12 dB, an estimate from the frozen-quad ``.noise`` run, and no attempt to lower it has been made yet. The gain trim span (-0.86/+0.99 dB against the plan's +/-1 dB) has had one attempt, the resized trim legs of the IF load.
+These stand in signoff/pending with their attempts.
+
+Image rejection after trim and supply rejection under mismatch
+   On the extracted core some mismatch samples give records that the record check refuses (9 of 30 at tt, among them two of the eight that CI draws), because the limiters' DC offset settles with a time constant near 8 ns. No attempt has been made on the cause yet. Raising the stage 3 load by 25 % was tried for more quad drive and gave only 6 % more, since stage 3 is limited by its output bandwidth, and was taken back.
+
+Phase trim span against four sigma
+   Three attempts: 4.1 fF units (-6.5/+5.5 deg at ss_cold on the schematic), 7.9 fF units with 3.8 um switches (-7.9/+6.7 deg on the schematic with estimated wire loads), and the same on the extracted core (-3.5/+3.1 deg at ss_cold). About 7.5 deg is needed. The wiring on the filter outputs has to get shorter before a wider bank pays.
+
+Gain trim span against four sigma
+   Two attempts: the first cut's legs (-0.86/+0.99 dB) and wider switches with longer legs (-1.01/+1.17 dB at ss_cold), against about 1.1 dB for four sigma of the gain spread.
+
+Noise figure (stretch)
+   The frozen-quad estimate reads 13.2 to 13.7 dB against 12 dB. No attempt to lower it has been made.

@@ -1,0 +1,217 @@
+Corners, mismatch and crossings
+===============================
+
+Every row of the specification is judged at three corners, and the rows with mismatch at the typical corner over eight fixed seeds. Since the LO core is drawn, every whole-circuit bench runs on its extracted netlist with the other blocks schematic. The runs below that are not part of CI are made by make targets, and each table names the command and the commit it ran on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process (MOS)
+     - Resistors, capacitors, HBTs
+     - VCC
+     - VDDL
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+
+Mismatch spread before trim
+---------------------------
+
+The phase and gain error of the whole chain at codes 8 set the spans that both trim words need. ``make mismatch`` runs the chain over 30 samples (seeds 1 to 30) at tt and at ss_cold through ``benches/mismatch.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Samples with a figure
+     - Phase error sigma (range)
+     - Gain error sigma (range)
+   * - ``make mismatch JOBS=5``, commit 91a3503, schematic core with estimated wire loads, each transconductor half one Nx=2
+     - tt
+     - 30 of 30
+     - 1.53 deg (-3.96 to +2.04)
+     - 0.236 dB (-0.66 to +0.47)
+   * - same run
+     - ss_cold
+     - 30 of 30
+     - 1.85 deg (-4.95 to +2.84)
+     - 0.271 dB (-0.73 to +0.49)
+   * - ``make mismatch JOBS=4``, commit 9e6881f, extracted core
+     - tt
+     - 21 of 30
+     - 1.62 deg (-2.61 to +3.37)
+     - 0.394 dB (-0.85 to +0.80)
+
+In the extracted run the record check refused 9 of the 30 samples (seeds 5, 6, 9, 13, 17, 19, 25, 28 and 29), because one channel's tone still moved by 0.05 to 0.26 dB between the halves of the record. In sample 5 the cause is the limiters' DC offset under mismatch, which settles with a time constant near 8 ns: the stage 2 output offset drifts by 1.6 mV and the quad drive offset by 11 mV over 18 ns, while the filter outputs hold within 0.2 mV. The sigma of the 21 settled samples is therefore no full figure, and the ss_cold half of that run was stopped once the tt half had shown the refusals. Both are open items (signoff/pending).
+
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO core was run alone into its quads (benches/blocks/lo_core_tb.sp, 30 seeds at tt) with mismatch on one device group at a time. The sigma of the I/Q drive phase error was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - First cut
+     - Now
+   * - filter resistors, filter capacitors, trim units
+     - 0.09, 0.02, 0.02 deg
+     - 0.09, 0.02, 0.02 deg
+   * - limiter HBTs, stages 1, 2 and 3
+     - 0.21, 2.18, 1.32 deg
+     - 0.21, 1.02, 0.39 deg
+   * - limiter loads, limiter tails
+     - 0.29, 0.16 deg
+     - 0.19, 0.13 deg
+   * - quad HBTs
+     - 0.46 deg
+     - 0.47 deg
+   * - all at once
+     - 2.05 deg
+     - 0.96 deg (1.00 at ss_cold)
+
+The whole chain spreads further, because the transconductor HBTs carry their own delay at 24 GHz. With one device made 10 % larger at tt (chain deck, all else nominal), a transconductor HBT moved the I/Q phase by 0.51 deg and the gain by 0.09 dB, and a quad HBT moved the phase by 0.20 deg. Four transconductor devices of one area draw each account for about 1 deg of the chain's 1.53 deg, so each transconductor half is now two Nx=1 instances. The 30-sample run was not repeated on the schematic after that change.
+
+Trim spans against the spread
+-----------------------------
+
+The phase trim must reach the worst corner's offset plus four sigma on both sides, about 7.5 deg with the 1.85 deg measured at ss_cold, and the gain trim about 1.1 dB with 0.27 dB. Both fall short on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word, run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PTRIM, schematic core with estimated wire loads (LO core deck, commit 8508611)
+     - -8.2/+7.1 deg
+     - -7.9/+6.7 deg
+     -
+   * - PTRIM, extracted core (trim bench, commit 9e6881f at ss_cold, CI run for the other corners)
+     - see the README
+     - -3.5/+3.1 deg, steps of at most 0.47 deg
+     - see the README
+   * - GTRIM, through the real shifters (trim bench at ss_cold, the same sweep deck with the trim bench's header at tt and ff_hot, commit b373acc)
+     - -1.05/+1.20 dB
+     - -1.01/+1.17 dB, steps of at most 0.151 dB
+     - -1.03/+1.19 dB
+
+The drawn filter outputs carry 34 to 35 fF of wiring each, against the 5 fF estimate, and that standing load dilutes the trim units: the extracted span is less than half the schematic's. The limiters' conversion of amplitude into delay adds to the span on the schematic and much less on the extracted core, where the limiter input is smaller.
+
+Crossings
+---------
+
+``make crossings JOBS=3`` ran each block bench (``make blocks``) and the chain and trim benches on the extracted core at five crossings of the ranges, at commit 9e6881f. Supply and temperature corners use the process corner of the MOS devices named, and the passives crossings put the resistors and capacitors at the opposite extreme from the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Settings
+     - Gain I/Q
+     - Sideband
+     - Power
+     - Image rejection before/after trim
+     - PTRIM span
+     - GTRIM span
+   * - ss_hot_low
+     - ss, wcs passives and HBTs, 3.0 V, 85 C
+     - 11.16/11.12 dB
+     - 52.3 dB
+     - 38.0 mW
+     - 54.3/41.1 dB
+     - -1.65/+1.47 deg
+     - -0.99/+1.14 dB
+   * - ff_hot_low
+     - ff, bcs, 3.0 V, 85 C
+     - 12.02/12.02 dB
+     - 64.3 dB
+     - 40.6 mW
+     - 52.4/52.4 dB
+     - -3.42/+3.00 deg
+     - -0.99/+1.14 dB
+   * - ff_cold_high
+     - ff, bcs, 3.6 V, -40 C
+     - 14.28/14.28 dB
+     - 60.2 dB
+     - 50.9 mW
+     - 50.8/50.8 dB
+     - -5.65/+4.96 deg
+     - -1.11/+1.26 dB, a step of 0.161 dB
+   * - passives_wcs
+     - MOS ff, HBT bcs, passives wcs, 3.3 V, 27 C
+     - 14.15/14.14 dB
+     - 57.3 dB
+     - 44.3 mW
+     - 57.9/57.9 dB
+     - -4.60/+4.02 deg
+     - -1.14/+1.32 dB, a step of 0.172 dB
+   * - passives_bcs
+     - MOS ss, HBT wcs, passives bcs, 3.3 V, 27 C
+     - 11.45/11.47 dB
+     - 60.3 dB
+     - 44.2 mW
+     - 51.9/51.9 dB
+     - -3.68/+3.23 deg
+     - -0.91/+1.05 dB
+
+Every row holds at the crossings, and every record was settled. Three findings are kept open:
+
+- At ss_hot_low the phase trim shrinks to -1.65/+1.47 deg, in steps of 0.22 deg. The search there chose PTRIM 7 and image rejection fell from 54.3 to 41.1 dB after trim, because PTRIM also moved the Q gain by 0.1 dB, which the search takes as zero. It stays above 30 dB, and it is part of the ``ptrim_span`` item.
+- At ff_cold_high and passives_wcs the largest GTRIM step is 0.161 and 0.172 dB, over the plan's 0.16 dB, and at passives_bcs the gain trim reaches only -0.91 dB, short of the plan's 1 dB. The IF block bench (``if_tb``) reads one step of 0.82 dB there, which the trim bench's sweep through the same shifters does not show. That was not looked into further.
+- The LO core block bench, which biases the core from its own sources, reads a limiter Vce of 1.37 V at ss_hot_low, 1.39 V at ff_cold_high and 1.45 V at passives_wcs, over the plan's 1.3 V window but under the specification's 1.5 V, and 0.56 to 0.58 V at the fast crossings, under the window's 0.6 V. The headroom bench does not run at the crossings.
+
+The level shifters held both levels at every crossing, with at least 0.40 V of margin to the trim switch's threshold, and settled within 112 ns of a code change (``ls_tb``).
+
+Extracted against schematic
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic (no wire loads in the core)
+     - Extracted
+   * - quad_err_deg, drive I/Q (lo_core)
+     - tt
+     - 0.036 deg, 0.460/0.454 V
+     - 0.070 deg, 0.335/0.332 V
+   * - quad_err_deg, drive I/Q (lo_core)
+     - ss_cold
+     - 0.021 deg, 0.393/0.387 V
+     - 0.025 deg, 0.289/0.284 V
+   * - conversion gain I/Q, sideband (chain)
+     - tt
+     - 13.05/13.05 dB, 59.0 dB
+     - 12.98/12.98 dB, 55.4 dB
+   * - conversion gain I/Q, sideband (chain)
+     - ss_cold
+     - 13.44/13.44 dB, 51.5 dB
+     - EXT_CHAIN_SS
+   * - PTRIM span (trim)
+     - ss_cold
+     - -6.1/+5.1 deg (LO core deck)
+     - -3.5/+3.1 deg
+
+The extracted rows at tt come from ``signoff sim`` runs at commit 9e6881f, the schematic ones from ``signoff sim ... --schematic`` at commit 5017004, which differs only in the PTRIM sweep's record length. The layout costs 27 % of quad drive at tt and at ss_cold, where the drive falls under the plan's 0.3 V.
