@@ -1,4 +1,4 @@
-"""Write benches/headroom.sp from the cells: every HBT and MOS of the macro, flattened."""
+"""Write benches/headroom.sp from the cells and the drawn core's extracted netlist: every HBT and MOS of the macro, flattened."""
 import itertools
 import re
 import sys
@@ -94,10 +94,28 @@ def difference(a, b):
     return f"{voltage(a)}-{voltage(b)}"
 
 
-def build(devices):
+def extracted_nets(path):
+    """Net names of the drawn core's extracted netlist, from signoff extract."""
+    if not path.is_file():
+        sys.exit(f"no {path}; run 'signoff extract signoff/zq_lo_core.toml zq_lo_core' first")
+    nets = set()
+    for line in path.read_text().lower().splitlines():
+        words = line.split()
+        if words and (words[0].startswith(("x", "c", ".subckt"))):
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
+def build(devices, named):
+    """named tells whether a node can be probed; a figure whose devices can't all be probed is not printed."""
+    blind = {kind: [item for item in devices if item[0] in kinds and not all(named(node) for node in item[2])]
+             for kind, kinds in (("hbt", HBT), ("hv", MOS_HV), ("lv", MOS_LV))}
+    devices = [item for item in devices if all(named(node) for node in item[2])]
     hbts = [item for item in devices if item[0] in HBT]
     mos_hv = [item for item in devices if item[0] in MOS_HV]
     mos_lv = [item for item in devices if item[0] in MOS_LV]
+    withheld = {"vce_max_v": blind["hbt"], "vce_min_v": blind["hbt"], "vbc_max_v": blind["hbt"],
+                "mos_hv_max_v": blind["hv"], "mos_lv_max_v": blind["lv"]}
     nodes = sorted({node for _, _, terminals in devices for node in terminals if node != "0"})
     lines = [
         "Zarquad headroom: HBT Vce and Vbc, MOS terminal voltages, LO drive, over trim codes",
@@ -137,7 +155,10 @@ def build(devices):
             lines += _keep(low, "<", "swing/2")
             lines += _keep(high, ">", "swing/2")
         for figure in FIGURES:
-            lines.append(f'echo "{figure} = $&{figure}"')
+            if withheld.get(figure):
+                lines.append(f'echo "note: {figure} withheld, {len(withheld[figure])} devices have nets the extraction leaves unnamed"')
+            else:
+                lines.append(f'echo "{figure} = $&{figure}"')
         lines.append("let swing = 0")
         lines.append("destroy all")
     lines += [f'echo "hbt_count = {len(hbts)}"', f'echo "mos_hv_count = {len(mos_hv)}"',
@@ -161,8 +182,16 @@ def main():
     flatten(cells, TOP, TOP_INSTANCE, TOP_NETS, devices)
     if not devices:
         sys.exit("no devices found under the top cell")
+    nets = extracted_nets(ROOT / "build" / "extracted" / "zq_lo_core.spice") if DRAWN else set()
+
+    def named(node):
+        # A drawn core's inner net is in its extracted netlist only where the extraction named it.
+        if node.startswith(f"{TOP_INSTANCE}.xlo.") and DRAWN:
+            return node.split(".", 2)[2] in nets
+        return True
+
     target = ROOT / "benches" / "headroom.sp"
-    target.write_text(build(devices))
+    target.write_text(build(devices, named))
     print(f"{target.relative_to(ROOT)}: {len(devices)} devices")
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 def main(names):
     for name in names:
         top = Path("build/signoff") / name
-        runs = sorted(folder for folder in top.rglob("*") if (folder / "run.log").is_file())
+        runs = sorted(folder for folder in top.rglob("*")
+                      if (folder / "run.log").is_file() or (folder / "command.log").is_file())
         if not runs:
             sys.exit(f"no bench runs under {top}")
         print(f"Bench wall times, {name}:")

@@ -208,10 +208,10 @@ Extracted against schematic
    * - conversion gain I/Q, sideband (chain)
      - ss_cold
      - 13.44/13.44 dB, 51.5 dB
-     - EXT_CHAIN_SS
+     - 13.38/13.37 dB, 57.1 dB
    * - PTRIM span (trim)
      - ss_cold
      - -6.1/+5.1 deg (LO core deck)
      - -3.5/+3.1 deg
 
-The extracted rows at tt come from ``signoff sim`` runs at commit 9e6881f, the schematic ones from ``signoff sim ... --schematic`` at commit 5017004, which differs only in the PTRIM sweep's record length. The layout costs 27 % of quad drive at tt and at ss_cold, where the drive falls under the plan's 0.3 V.
+The extracted rows come from ``signoff sim`` runs at commit 9e6881f and from the clean-clone CI run of commit e12d042 (chain at ss_cold), the schematic ones from ``signoff sim ... --schematic`` at commit 5017004, which differs only in the PTRIM sweep's record length. The layout costs 27 % of quad drive at tt and at ss_cold, where the drive falls under the plan's 0.3 V.

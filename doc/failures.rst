@@ -146,6 +146,9 @@ Noise plot name
 Nodeset written twice over
    ``wrdata`` without ``wr_singlescale`` writes the plot's scale before every vector, so benches/nodeset_chain.inc carried ``.nodeset v(vcc)=3.3`` between every pair of entries (2212 lines for 436 nodes). The generator now sets ``wr_singlescale``, drops the scale column and refuses a dump with a name twice.
 
+Headroom probes on unnamed nets
+   The extracted netlist carries the schematic's names only where the extraction could name a net, and the bottom plates of the trim units and the nets of their switches come out as net_* names. The headroom bench probed them by their schematic names, and ngspice refused every expression in it (clean-clone CI run of commit e12d042, four rows with no value). The generator now reads the extracted netlist, probes only named nets, and withholds a figure whose devices it cannot all probe, which leaves mos_lv_stress open until the layout labels those nets.
+
 Two control-language traps
    In the shifter bench a ``define`` argument named ``c`` read as the speed of light, so a stress figure printed 2.998e8 V, and ``if $s eq f`` was never true. The arguments were renamed and the shifters indexed by number. In the LO core deck ``linearize`` with a step value failed with "no such vector", and a bare ``linearize`` is used.
 

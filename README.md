@@ -14,9 +14,31 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-RESULTS_INTRO
+The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. That run ended in SIGNOFF FAIL on the headroom bench, which probed nets that the extraction leaves unnamed. The bench was mended after the run (benches/make_headroom.py), and its rows are given from a `signoff sim` run at tt of the mended bench. Every other miss stands in `signoff/pending`, so the configuration ends in SIGNOFF OPEN. The LO core's own configuration, `signoff/zq_lo_core.toml`, ended in SIGNOFF PASS in the same run (DRC, LVS, extraction, its row and the layout fault).
 
-RESULTS_TABLE
+| Row | Limit | Worst figure (corner) | tt | Status |
+|---|---|---|---|---|
+| conv_gain_i, conv_gain_q | at least 8 dB | 12.55 / 12.55 dB (ff_hot) | 12.98 / 12.98 dB | met |
+| function_tt, function (sideband of I + jQ) | at least 20 dB | 55.4 dB (tt) | 55.4 dB | met |
+| power | at most 50 mW at tt | 44.2 mW (tt) | 44.2 mW | met |
+| irr_trimmed | at least 30 dB | 52.7 dB (ff_hot) | 69.3 dB | met |
+| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 28.8 dB (sample 3); samples 5 and 6 refused as unsettled | | open |
+| phase_error | at most 3 deg | 0.20 deg (tt) | 0.20 deg | met |
+| p1db | at least -18 dBm | -11.5 dBm (ss_cold) | -10.9 dBm | met |
+| psrr, 8 samples at tt | at least 40 dB | every ripple record refused as unsettled | | open |
+| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.322 V / 0.249 V at tt, from the mended bench | | met at tt; ss_cold and ff_hot not run since the mend |
+| mos_hv_stress (project row) | at most 3.3 V | 2.95 V at tt, from the mended bench | | met at tt; ss_cold and ff_hot not run since the mend |
+| mos_lv_stress (project row) | at most 1.5 V | withheld: 84 trim devices have unnamed nets | | open |
+| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.23 deg (ff_hot) | 0.07 deg | met |
+| irr_untrimmed (stretch) | at least 25 dB | 52.7 dB (ff_hot); 25.4 dB in sample 3 | 69.3 dB | printed only |
+| nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold) | 13.4 dB | missed, printed only |
+| model_gain, trimreg rows (5) | | | | not built yet |
+
+Across the corners the trim bench reported a phase trim span of -3.3/+2.9 deg at ss_cold and -4.3/+3.8 deg at tt in steps of at most 0.57 deg, and a gain trim span of -1.01/+1.17 dB at ss_cold in steps of at most 0.153 dB. The phase span is short of four sigma of the measured spread (1.6 to 1.9 deg), because the drawn filter outputs carry 35 fF of wiring each.
+
+### Run time
+
+A whole-chain run of 15 ns took 1 min 37 s on the schematic core and 2 min 29 s on the extracted core at tt, with other runs sharing the machine. In the clean-clone CI run each trim run (four chain records and the two sweeps) took 13 to 16 minutes and the whole `.ci/run` about 40 minutes on 8 cores, over the 30-minute aim. Every bench run's wall time is printed in the CI log.
 
 `signoff/pending` lists what is open: the Verilog-A model and the trim register with their rows and faults, two mismatch rows whose records do not settle in some samples on the extracted core, the spans of both trim words against four sigma of the mismatch spread, a short stress peak when PTRIM changes while the LO runs, and the CI time where it is over 30 minutes.
 
