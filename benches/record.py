@@ -14,7 +14,7 @@ SETTLE_S = 5e-9
 RECORD_S = 10e-9
 IF_STEP_S = 25e-12
 # The IF pins carry a few hundred uV of LO, which aliases onto a 25 ps grid through the
-# simulator's uneven steps. Each IF sample is the mean over one LO period ahead of it, which
+# simulator's uneven steps. Each IF sample is the mean over the LO period that ends at it, which
 # nulls the LO and its harmonics and moves the IF by 1e-4 dB, the same in I and Q.
 LO_PERIOD_S = 1 / 24e9
 

@@ -106,7 +106,8 @@ def ptrim_table(folder, common):
     table = code_figures(output, "ptrim")
     lead = column(table, "lead_deg", "ptrim_sweep")
     column(table, "ratio_db", "ptrim_sweep")
-    # The limiters strip the filter's amplitude change, so PTRIM is taken to move phase alone.
+    # PTRIM is taken to move phase alone. On the extracted core the quads are not fully switched,
+    # so it also moves the Q gain by about 0.08 dB a code, which this search does not see yet.
     return trim.CodeTable.relative(lead, [0.0] * len(lead))
 
 
