@@ -107,10 +107,10 @@ The phase trim must reach the worst corner's offset plus four sigma on both side
      - -8.2/+7.1 deg
      - -7.9/+6.7 deg
      -
-   * - PTRIM, extracted core (trim bench, commit 9e6881f at ss_cold, CI run for the other corners)
-     - see the README
-     - -3.5/+3.1 deg, steps of at most 0.47 deg
-     - see the README
+   * - PTRIM, extracted core (trim bench, clean-clone CI run of commit e12d042)
+     - -4.3/+3.8 deg, steps of at most 0.57 deg
+     - -3.3/+2.9 deg, steps of at most 0.44 deg
+     - -4.4/+3.8 deg, steps of at most 0.57 deg
    * - GTRIM, through the real shifters (trim bench at ss_cold, the same sweep deck with the trim bench's header at tt and ff_hot, commit b373acc)
      - -1.05/+1.20 dB
      - -1.01/+1.17 dB, steps of at most 0.151 dB
@@ -212,6 +212,6 @@ Extracted against schematic
    * - PTRIM span (trim)
      - ss_cold
      - -6.1/+5.1 deg (LO core deck)
-     - -3.5/+3.1 deg
+     - -3.3/+2.9 deg
 
 The extracted rows come from ``signoff sim`` runs at commit 9e6881f and from the clean-clone CI run of commit e12d042 (chain at ss_cold), the schematic ones from ``signoff sim ... --schematic`` at commit 5017004, which differs only in the PTRIM sweep's record length. The layout costs 27 % of quad drive at tt and at ss_cold, where the drive falls under the plan's 0.3 V.

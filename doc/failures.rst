@@ -164,7 +164,7 @@ Image rejection after trim and supply rejection under mismatch
    On the extracted core some mismatch samples give records that the record check refuses (9 of 30 at tt, among them two of the eight that CI draws), because the limiters' DC offset settles with a time constant near 8 ns. No attempt has been made on the cause yet. Raising the stage 3 load by 25 % was tried for more quad drive and gave only 6 % more, since stage 3 is limited by its output bandwidth, and was taken back.
 
 Phase trim span against four sigma
-   Three attempts: 4.1 fF units (-6.5/+5.5 deg at ss_cold on the schematic), 7.9 fF units with 3.8 um switches (-7.9/+6.7 deg on the schematic with estimated wire loads), and the same on the extracted core (-3.5/+3.1 deg at ss_cold). About 7.5 deg is needed. The wiring on the filter outputs has to get shorter before a wider bank pays.
+   Three attempts: 4.1 fF units (-6.5/+5.5 deg at ss_cold on the schematic), 7.9 fF units with 3.8 um switches (-7.9/+6.7 deg on the schematic with estimated wire loads), and the same on the extracted core (-3.3/+2.9 deg at ss_cold in the clean-clone CI run of e12d042). About 7.5 deg is needed. The wiring on the filter outputs has to get shorter before a wider bank pays.
 
 Gain trim span against four sigma
    Two attempts: the first cut's legs (-0.86/+0.99 dB) and wider switches with longer legs (-1.01/+1.17 dB at ss_cold), against about 1.1 dB for four sigma of the gain spread.
