@@ -14,7 +14,7 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. That run ended in SIGNOFF FAIL on the headroom bench, which probed nets that the extraction leaves unnamed. The bench was mended after the run (benches/make_headroom.py), and its rows are given from `signoff sim` runs of the mended bench at the three corners (commit 8a59ab8). The same runs read a quad drive of 0.24 to 0.29 V at ss_cold and 0.29 to 0.34 V at tt over the trim codes, under the plan's 0.3 V at ss_cold. Every other miss stands in `signoff/pending`, so the configuration ends in SIGNOFF OPEN. The LO core's own configuration, `signoff/zq_lo_core.toml`, ended in SIGNOFF PASS in the same run (DRC, LVS, extraction, its row and the layout fault).
+The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. That run ended in SIGNOFF FAIL on the headroom bench, which probed nets that the extraction leaves unnamed. The bench was mended after the run (benches/make_headroom.py), and its rows are given from `signoff sim` runs of the mended bench at the three corners (commit 8a59ab8). The same runs read a quad drive of 0.24 to 0.29 V at ss_cold and 0.29 to 0.34 V at tt over the trim codes, under the plan's 0.3 V at ss_cold. Every other miss stands in `signoff/pending`. A second clean-clone run of `.ci/run` on commit d0ada4d, with the mended bench, ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core, exit 0, in 2177 s. The LO core's own configuration, `signoff/zq_lo_core.toml`, ended in SIGNOFF PASS in the same run (DRC, LVS, extraction, its row and the layout fault).
 
 | Row | Limit | Worst figure (corner) | tt | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Across the corners the trim bench reported a phase trim span of -3.3/+2.9 deg at
 
 ### Run time
 
-A whole-chain run of 15 ns took 1 min 37 s on the schematic core and 2 min 29 s on the extracted core at tt, with other runs sharing the machine. In the clean-clone CI run each trim run (four chain records and the two sweeps) took 13 to 16 minutes and the whole `.ci/run` about 40 minutes on 8 cores, over the 30-minute aim. Every bench run's wall time is printed in the CI log.
+A whole-chain run of 15 ns took 1 min 37 s on the schematic core and 2 min 29 s on the extracted core at tt, with other runs sharing the machine. In the clean-clone CI runs each trim run (four chain records and the two sweeps) took 13 to 16 minutes, and the whole `.ci/run` took 36 minutes on 8 cores on an otherwise idle machine (commit d0ada4d), over the 30-minute aim. Every bench run's wall time is printed in the CI log.
 
 `signoff/pending` lists what is open: the Verilog-A model and the trim register with their rows and faults, two mismatch rows whose records do not settle in some samples on the extracted core, the spans of both trim words against four sigma of the mismatch spread, a short stress peak when PTRIM changes while the LO runs, and the CI time where it is over 30 minutes.
 
