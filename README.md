@@ -14,7 +14,7 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. That run ended in SIGNOFF FAIL on the headroom bench, which probed nets that the extraction leaves unnamed. The bench was mended after the run (benches/make_headroom.py), and its rows are given from `signoff sim` runs of the mended bench at the three corners (commit 8a59ab8). The same runs read a quad drive of 0.24 to 0.29 V at ss_cold and 0.29 to 0.34 V at tt over the trim codes, under the plan's 0.3 V at ss_cold. Every other miss stands in `signoff/pending`. A second clean-clone run of `.ci/run` on commit d0ada4d, with the mended bench, ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core, exit 0, in 2177 s. The LO core's own configuration, `signoff/zq_lo_core.toml`, ended in SIGNOFF PASS in the same run (DRC, LVS, extraction, its row and the layout fault).
+The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. That run ended in SIGNOFF FAIL on the headroom bench, which probed nets that the extraction leaves unnamed. The bench was mended after the run (benches/make_headroom.py), and its rows are given from the second clean-clone run below (commit d0ada4d), which reproduced every other figure of the table exactly. The same runs read a quad drive of 0.24 to 0.29 V at ss_cold and 0.29 to 0.34 V at tt over the trim codes, under the plan's 0.3 V at ss_cold. Every other miss stands in `signoff/pending`. A second clean-clone run of `.ci/run` on commit d0ada4d, with the mended bench, ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core, exit 0, in 2177 s. The LO core's own configuration, `signoff/zq_lo_core.toml`, ended in SIGNOFF PASS in the same run (DRC, LVS, extraction, its row and the layout fault).
 
 | Row | Limit | Worst figure (corner) | tt | Status |
 |---|---|---|---|---|
@@ -26,8 +26,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (
 | phase_error | at most 3 deg | 0.20 deg (tt) | 0.20 deg | met |
 | p1db | at least -18 dBm | -11.5 dBm (ss_cold) | -10.9 dBm | met |
 | psrr, 8 samples at tt | at least 40 dB | every ripple record refused as unsettled | | open |
-| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.343 V / 0.270 V (ss_cold), from the mended bench | 1.322 / 0.249 V | met |
-| mos_hv_stress (project row) | at most 3.3 V | 3.23 V (ff_hot), from the mended bench | 2.95 V | met |
+| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.343 V / 0.270 V (ss_cold) | 1.322 / 0.249 V | met |
+| mos_hv_stress (project row) | at most 3.3 V | 3.23 V (ff_hot) | 2.95 V | met |
 | mos_lv_stress (project row) | at most 1.5 V | withheld: 84 trim devices have unnamed nets | | open |
 | lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.23 deg (ff_hot) | 0.07 deg | met |
 | irr_untrimmed (stretch) | at least 25 dB | 52.7 dB (ff_hot); 25.4 dB in sample 3 | 69.3 dB | printed only |
