@@ -155,6 +155,9 @@ Two control-language traps
 Stale open-items row
    The second clean-clone run met image rejection after trim at every corner (33.0 dB worst, ss_cold), so the pending row written after the first run covered nothing, and sign-off failed on it. The row was removed and the ss_cold shifter weakness it described is kept as a project row.
 
+Integration error in the whole-chain records
+   Gear integration with a 2 ps step ceiling damps the limiters' edges, and the IF tones came out wrong by more than the trim can resolve. On the wanted record of mismatch sample 5 at tt (extracted core), gear at 2 ps gave a gain error of -0.984 dB and a phase error of 0.178 deg, against -0.836 dB and 0.142 deg from gear at 0.5 ps, and the I tone's phase was 2.7 deg off. Trapezoidal integration at 2 ps gave -0.856 dB and 0.104 deg, and at 1 ps -0.835 dB and 0.139 deg, in about the time gear took at 2 ps. Every configuration now integrates with the trapezoidal rule, and the KLU solver, which gave the same tones to six digits, cuts a chain record from 134 to 112 s.
+
 Limits not yet met
 ------------------
 
