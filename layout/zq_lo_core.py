@@ -16,13 +16,17 @@ PNG = os.path.join(ROOT, "doc/zq_lo_core_layout.png")
 # floorplan knobs; device sizes and counts come from the cell files
 FILTER_ORDER = (0, 1, 2, 3)           # phases of the left half-row, mirrored on the right
 FILTER_GAP = 1.0                      # between filter units
-TRIM_STRIP_GAP = 5.4                  # MIM to MIM between the I and Q banks, room for a shield
+FILTER_CENTER = 6.5                   # between the half-rows, for the middle-node lines
+TRIM_STRIP_GAP = 9.0                  # MIM to MIM between the I and Q banks
+TRIM_LANE = 0.45                      # widens the gap between trim columns for output drops
+TRIM_CENTER = 8.5                     # between the trim half-arrays, for the middle-node lines
+MIDDLE_PITCH = 2.0                    # middle-node lines, apart to keep the phases from coupling
 SPINE_PITCH = 1.0
 LINE_PITCH = 1.0                      # limiter base and collector lines
-OUTPUT_PITCH = 2.0                    # filter output spines, apart to keep phase coupling low
-BUS_PITCH = (1.0, 1.2, 1.5)           # filter channels: inputs, middle nodes, outputs and shields
+BUS_PITCH = (1.0, 2.0)                # filter channels: inputs, middle nodes
 NPN_PITCH = 7.2
-LIMITER_GAP = 2.5                     # limiter to its outer output spine
+LIMITER_GAP = 1.5                     # limiter to its input risers
+STAGE_ROOM = 18.0                     # free width in every limiter stage for added devices
 STRAP_WIDTH = 1.0
 
 GRID = 0.005
@@ -112,10 +116,19 @@ def extent(cell, layer):
 
 
 class Pen:
-    def __init__(self, cell):
-        self.cell = cell
+    """Draws in the top cell; a turned pen draws everything rotated a half turn about a point."""
+
+    def __init__(self, cell, turn=None):
+        self.cell, self.turn = cell, turn
+
+    def real(self, x, y):
+        if self.turn is None:
+            return x, y
+        return 2 * self.turn[0] - x, 2 * self.turn[1] - y
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0 = self.real(x0, y0)
+        x1, y1 = self.real(x1, y1)
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
@@ -168,9 +181,12 @@ class Pen:
             self.contact(x - (count - 1) * 0.25 + index * 0.5, y)
 
     def place(self, cell, x, y, mirror=False):
-        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi if mirror else 0, x_reflection=mirror))
+        x, y = self.real(snap(x), snap(y))
+        turns = (1 if mirror else 0) + (0 if self.turn is None else 1)
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi * (turns % 2), x_reflection=mirror))
 
     def pin(self, net, level, x, y):
+        x, y = self.real(snap(x), snap(y))
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=0))
 
 
@@ -178,15 +194,17 @@ def mim_side(area):
     return snap(math.sqrt(area))
 
 
-# filter: rows of R|C units, phases ABCD DCBA, channels of buses between the rows
+# filter: stage 1 in one row ABCD DCBA, stage 2 in two half-rows turned about the trim array
 
 def draw_filter(pen, kit, cells, top_y):
     ppf, core = cells["zq_ppf"], cells["zq_lo_core"]
     inputs = dict(zip(["ip", "qp", "in", "qn"], core["xppf"][0][:4]))
     outputs = dict(zip(["oip", "oqp", "oin", "oqn"], core["xppf"][0][4:8]))
     rename = {**inputs, **outputs}
-    # Every filter R and C is drawn as two parallel halves, one in each mirrored half-row,
-    # which puts the four phases on one centroid.
+    # Every filter R and C is drawn as two parallel halves. Stage 1 keeps them in mirrored
+    # half-rows. Stage 2 has one half-row above the trim array and the other turned a half
+    # turn below it, so the four phases still share one centroid and every output runs the
+    # same height of drops into the trim strips.
     stages = []
     for stage in (1, 2):
         units = []
@@ -201,72 +219,95 @@ def draw_filter(pen, kit, cells, top_y):
     width_r = max(unit["w"] for units in stages for unit in units)
     side = max(unit["side"] for units in stages for unit in units)
     pitch = snap(width_r + 1.6 + side + 0.6 + FILTER_GAP)
-    slots = [(phase, -(4 - index) * pitch, False) for index, phase in enumerate(FILTER_ORDER)]
-    slots += [(phase, (4 - index) * pitch, True) for index, phase in enumerate(FILTER_ORDER)]
-
-    def at(x0, local, mirror):
-        return x0 - local if mirror else x0 + local
+    left = [(phase, -(4 - index) * pitch - FILTER_CENTER / 2, False) for index, phase in enumerate(FILTER_ORDER)]
+    right = [(phase, (4 - index) * pitch + FILTER_CENTER / 2, True) for index, phase in enumerate(FILTER_ORDER)]
 
     # channel nets, top to bottom
     chan_a = [inputs["ip"], inputs["in"], inputs["qp"]]
     chan_b = sorted({unit["r_bottom"] for unit in stages[0]})
-    # Output buses run in differential pairs between ground shields, so no I bus lies beside
-    # a Q bus and every output sees one shield and its own partner.
-    chan_c = [None, outputs["oip"], outputs["oin"], None, outputs["oqp"], outputs["oqn"], None]
-    shields = []
     buses = {}
     y = top_y
     for net in chan_a:
         buses[net] = (2, y)
         y -= BUS_PITCH[0]
-    rows, spans = [], {}
+    rows = []
     for stage, units in enumerate(stages):
         row_top = max(max(unit["l"] + 0.61, unit["side"] + 2.2) for unit in units)
         row_y = y - 1.2 - row_top
         rows.append(row_y)
         y = row_y - 2.0
-        for net in (chan_b if stage == 0 else chan_c):
-            if net is None:
-                shields.append(y)
-            else:
-                buses[net] = (2 if stage == 0 else 4, y)
-            y -= BUS_PITCH[stage + 1]
-    channel_ends = {0: (top_y, buses[chan_a[-1]][1]),
-                    1: (buses[chan_b[0]][1], buses[chan_b[-1]][1]),
-                    2: (shields[0], shields[-1])}
+        if stage == 0:
+            for net in chan_b:
+                buses[net] = (2, y)
+                y -= BUS_PITCH[1]
+    plan = dict(buses=buses, width_r=width_r, slots=left, units=stages[1], row_y=rows[1], chan_b=chan_b,
+                ends={0: (top_y, buses[chan_a[-1]][1]), 1: (buses[chan_b[0]][1], buses[chan_b[-1]][1])})
+    spans = {}
+    for phase, x0, mirror in left + right:
+        draw_filter_unit(pen, kit, plan, stages[0][phase], x0, mirror, rows[0], 0, spans)
+    return plan, spans, pitch
 
-    def to_bus(x, y0, level, net, channel):
-        bus_level, bus_y = buses[net]
-        first, last = channel_ends[channel]
-        far = last if bus_y < y0 else first
-        pen.via(x, y0, level, 3)
-        pen.vline(3, x, y0, far)
-        pen.via(x, bus_y, 3, bus_level)
-        spans.setdefault(net, []).append(x)
 
-    for stage, units in enumerate(stages):
-        row_y = rows[stage]
-        for phase, x0, mirror in slots:
-            unit = units[phase]
-            resistor = kit.device("rppd", w=f"{unit['w']}u", l=f"{unit['l']}u", b="0")
-            capacitor = kit.device("cmim", w=f"{unit['side']}u", l=f"{unit['side']}u")
-            r_left = 0.5 + (width_r - unit["w"]) / 2
-            c_left = 0.5 + width_r + 1.6
-            side = unit["side"]
-            pen.place(resistor, at(x0, r_left + (unit["w"] if mirror else 0), mirror), row_y)
-            pen.place(capacitor, at(x0, c_left + (side if mirror else 0), mirror), row_y)
-            xr = snap(at(x0, r_left + unit["w"] / 2, mirror))
-            to_bus(xr, row_y + unit["l"] + 0.28, 1, unit["r_top"], stage)
-            to_bus(xr, row_y - 0.28, 1, unit["r_bottom"], stage + 1)
-            # top plate leaves on TopMetal1 above the MIM
-            xt = snap(at(x0, c_left + side / 2, mirror))
-            landing = row_y + side + 1.3
-            pen.box(METAL[6], xt - 0.82, row_y + side - 0.6, xt + 0.82, landing)
-            to_bus(xt, landing, 6, unit["c_top"], stage)
-            xb = snap(at(x0, c_left + 0.2, mirror))
-            pen.box(METAL[5], xb - 0.195, row_y - 1.0, xb + 0.195, row_y - 0.6)
-            to_bus(xb, row_y - 1.0, 5, unit["c_bottom"], stage + 1)
-    return buses, spans, y, pitch, shields
+def to_bus(pen, plan, spans, x, y0, level, net, channel):
+    """A Metal3 tap from a device up or down through its whole channel, so every tap looks alike."""
+    bus_level, bus_y = plan["buses"][net]
+    first, last = plan["ends"][channel]
+    far = last if bus_y < y0 else first
+    pen.via(x, y0, level, 3)
+    pen.vline(3, x, y0, far)
+    pen.via(x, bus_y, 3, bus_level)
+    spans.setdefault(net, []).append(x)
+
+
+def draw_filter_unit(pen, kit, plan, unit, x0, mirror, row_y, stage, spans):
+    """One half R and half C; taps the top side into the channel above and returns the lower taps."""
+    def at(local):
+        return x0 - local if mirror else x0 + local
+
+    width_r = plan["width_r"]
+    resistor = kit.device("rppd", w=f"{unit['w']}u", l=f"{unit['l']}u", b="0")
+    capacitor = kit.device("cmim", w=f"{unit['side']}u", l=f"{unit['side']}u")
+    r_left = 0.5 + (width_r - unit["w"]) / 2
+    c_left = 0.5 + width_r + 1.6
+    side = unit["side"]
+    pen.place(resistor, at(r_left + (unit["w"] if mirror else 0)), row_y)
+    pen.place(capacitor, at(c_left + (side if mirror else 0)), row_y)
+    xr = snap(at(r_left + unit["w"] / 2))
+    to_bus(pen, plan, spans, xr, row_y + unit["l"] + 0.28, 1, unit["r_top"], stage)
+
+    # top plate leaves on TopMetal1 above the MIM
+    xt = snap(at(c_left + side / 2))
+    landing = row_y + side + 1.3
+    pen.box(METAL[6], xt - 0.82, row_y + side - 0.6, xt + 0.82, landing)
+    to_bus(pen, plan, spans, xt, landing, 6, unit["c_top"], stage)
+    xb = snap(at(c_left + 0.2))
+    pen.box(METAL[5], xb - 0.195, row_y - 1.0, xb + 0.195, row_y - 0.6)
+    if stage == 0:
+        to_bus(pen, plan, spans, xr, row_y - 0.28, 1, unit["r_bottom"], 1)
+        to_bus(pen, plan, spans, xb, row_y - 1.0, 5, unit["c_bottom"], 1)
+    return xr, xb
+
+
+def draw_output_half(pen, kit, plan, spans, lanes, strips):
+    """Stage 2 half-row; each unit's R and C meet under the row and drop in a trim lane to the strip."""
+    row_y = plan["row_y"]
+    y_join = row_y - 1.8
+    free = sorted(lanes)
+    for phase, x0, mirror in plan["slots"]:
+        unit = plan["units"][phase]
+        xr, xb = draw_filter_unit(pen, kit, plan, unit, x0, mirror, row_y, 1, spans)
+        net = unit["r_bottom"]
+        x_lane = min(free, key=lambda lane: abs(lane - (xr + xb) / 2))
+        free.remove(x_lane)
+        pen.via(xr, row_y - 0.28, 1, 3)
+        pen.vline(3, xr, row_y - 0.28, y_join)
+        pen.via(xb, row_y - 1.0, 5, 3)
+        pen.vline(3, xb, row_y - 1.0, y_join)
+        pen.hline(3, min(xr, xb, x_lane), max(xr, xb, x_lane), y_join)
+        pen.via(x_lane, y_join, 3, 4)
+        y_strip = pen.real(0, strips[net])[1]
+        pen.vline(4, x_lane, y_join, y_strip)
+        pen.via(x_lane, y_strip, 4, 6)
 
 
 # phase trim: a half holds one bank, columns of cap / keepers and switch / cap
@@ -294,7 +335,8 @@ def draw_trim_half(kit, units, bits):
     k_gate = shapes(kp, POLY)[0]
     s_active = extent(sw, ACTIV)
     s_width, s_height = s_active[1][0], s_active[1][1]
-    pitch = snap(2 * k_width + 0.86)
+    pitch = snap(2 * k_width + 0.86 + TRIM_LANE)
+    columns = [snap(index * pitch + (TRIM_CENTER if index >= len(units) // 2 else 0)) for index in range(len(units))]
     middle = 0.2 + k_width + 0.26
     x_line, y_line = 0.2 + k_width - 0.15, 0.2 + k_width + 0.52 + 0.15
     yk = -2.1
@@ -304,8 +346,11 @@ def draw_trim_half(kit, units, bits):
     last = min(lines.values())
     t2_top = snap(min(last - 0.15 - 0.21 - 0.195 - 0.1, -8.3) - 0.9)
     t2_stack = t2_top + 0.9
+    nodes = {}
     for column, unit in enumerate(units):
-        x = column * pitch
+        x = columns[column]
+        nodes["x" + unit["tag"]] = (x + x_line, -1.3)
+        nodes["y" + unit["tag"]] = (x + y_line, t2_stack + 0.4)
         pen.place(cap, x + middle - cap_side / 2, 0)
         pen.place(cap, x + middle - cap_side / 2, t2_top - cap_side)
         pen.place(kp, x + 0.2, yk)
@@ -344,20 +389,19 @@ def draw_trim_half(kit, units, bits):
     # Keeper sources of neighbouring columns share one strip, and each column's substrate tie
     # sits beside its switch, which keeps the column pitch, and so the output strips, short.
     kn_end = 0.2 + 2 * k_width + 0.52
-    for column in range(len(units) - 1):
-        x = column * pitch
-        pen.box(METAL[1], x + kn_end - 0.23, yk + 0.02, x + pitch + 0.2 + 0.23, yk + 0.28)
-    for x_tap, x_strip in ((-0.4, 0.43), ((len(units) - 1) * pitch + kn_end + 0.6, (len(units) - 1) * pitch + kn_end - 0.23)):
+    for x, x_next in zip(columns[:-1], columns[1:]):
+        pen.box(METAL[1], x + kn_end - 0.23, yk + 0.02, x_next + 0.2 + 0.23, yk + 0.28)
+    for x_tap, x_strip in ((-0.4, 0.43), (columns[-1] + kn_end + 0.6, columns[-1] + kn_end - 0.23)):
         pen.ptap(x_tap, yk + 0.15, 0.3, 0.45)
         pen.box(METAL[1], min(x_tap - 0.15, x_strip), yk + 0.02, max(x_tap + 0.15, x_strip), yk + 0.28)
-    x0, x1 = -0.75, len(units) * pitch - 0.05
+    x0, x1 = -0.75, columns[-1] + pitch - 0.05
     pen.hline(2, x0, x1, yk + 0.15, 0.24)
     pen.hline(2, x0, x1, yk + 0.65, 0.26)
     for y in lines.values():
         pen.hline(2, x0, x1, y)
     strips = {"top": cap_side / 2, "bottom": t2_top - cap_side / 2}
     rails = {"gnd": yk + 0.15, "vddl": yk + 0.65, **lines}
-    return cell, pitch, middle, strips, rails, t2_top - cap_side
+    return cell, [x + middle for x in columns], strips, rails, nodes, t2_top - cap_side
 
 
 # limiter: three stages, tail at the bottom of each, stage 1 on top
@@ -367,7 +411,9 @@ def draw_limiter(kit, buffer):
     pen = Pen(cell)
     stages = sorted({name[2] for name in buffer if name.startswith("xq")})
     spine = {"vcc": 0.5, "gnd": 1.5, "vbn": 2.5}
-    x_block, right = 3.5, 0.0
+    # Each stage keeps STAGE_ROOM free between the supply spines and its tail, where split tails,
+    # emitter resistors or a bypass MIM can go without moving the pair or its base lines.
+    x_block, right = 3.5 + STAGE_ROOM, 0.0
     y = 0.0
     blocks = []
     for stage in reversed(stages):
@@ -490,7 +536,7 @@ def draw_limiter(kit, buffer):
         outputs[net] = (blocks[0]["span"][0] + 0.2, y_c)
     for name, x in spine.items():
         pen.vline(3, x, 0.0, height)
-    return cell, blocks[-1]["base"], outputs, blocks[-1]["span"][0], spine
+    return cell, blocks[-1]["base"], outputs, blocks[-1]["span"][0], spine, height
 
 
 def draw_inverters(pen, kit, core, x0, y0):
@@ -570,7 +616,8 @@ def build():
     pen.place(rb, -1.0 - rb_w, y_r)
     pen.place(rb, 1.0, y_r)
 
-    buses, spans, y_bottom, filter_pitch, shields = draw_filter(pen, kit, cells, -2.2)
+    plan, spans, filter_pitch = draw_filter(pen, kit, cells, -2.2)
+    buses = plan["buses"]
     vlo = rb_p[0][0]
     for sign, capacitor, resistor in ((-1, cin_p, rb_p), (1, cin_n, rb_n)):
         net = capacitor[0][1]
@@ -584,110 +631,106 @@ def build():
         pen.drop(x_top, y_r + rb_l + 0.28, 1, buses[vlo][1], 2)
         spans.setdefault(net, []).extend([x_tab, x_bottom])
         spans.setdefault(vlo, []).append(x_top)
-    for net, (level, y) in buses.items():
-        if level == 2:
-            pen.hline(2, min(spans[net]), max(spans[net]), y)
     pen.pin(vlo, 2, max(spans[vlo]), buses[vlo][1])
 
     # phase trim banks, I on top and Q mirrored below, unit above unit
     units = column_order(trim_units(bank))
     bits = sorted({unit["bit"] for unit in units}, key=lambda bit: (bit == "f", bit))
-    half, trim_pitch, middle, strips, rails, half_bottom = draw_trim_half(kit, units, bits)
+    half, centres, strips, rails, nodes, half_bottom = draw_trim_half(kit, units, bits)
     count = len(units)
-    x_trim = -count * trim_pitch / 2 + trim_pitch / 2 - middle
-    y_trim = y_bottom - 5.1
-    axis = y_trim + half_bottom - TRIM_STRIP_GAP / 2
+    x_trim = -(centres[0] + centres[-1]) / 2
+    centres = [x_trim + x for x in centres]
+    y_trim = plan["row_y"] - 1.8 - 2.5 - strips["top"] - 1.75
+    axis = snap(y_trim + half_bottom - TRIM_STRIP_GAP / 2)
     library.add(half)
     pen.place(half, x_trim, y_trim)
     top.add(gdstk.Reference(half, (snap(x_trim), snap(2 * axis - y_trim)), x_reflection=True))
     ports = ["ap", "an", "b0", "b1", "b2", "b3", "bf", "vddl", "gnd"]
     fi, fq = dict(zip(ports, core["xtrimi"][0])), dict(zip(ports, core["xtrimq"][0]))
     y_trim_bottom = 2 * axis - y_trim - strips["top"] - 1.2
+    turned = Pen(top, turn=(0.0, axis))
+    for name, (x, y) in nodes.items():
+        pen.pin(f"xtrimi_{name}", 1, x_trim + x, y_trim + y)
+        pen.pin(f"xtrimq_{name}", 1, x_trim + x, 2 * axis - y_trim - y)
 
     def mirror_y(y):
         return 2 * axis - y
 
-    # spines beside the trim array, inner to outer: supplies, trim bits, filter outputs
-    edge = x_trim - 1.2
-    names = ["gnd", "vddl"] + [f"b{bit}" for bit in bits if bit != "f"]
-    inner = {name: edge - index * SPINE_PITCH for index, name in enumerate(names)}
-    outer = edge - len(names) * SPINE_PITCH - OUTPUT_PITCH + SPINE_PITCH
-    spine = {fi["an"]: outer, fi["ap"]: outer - OUTPUT_PITCH, fq["an"]: -outer, fq["ap"]: -outer + OUTPUT_PITCH}
-    last_cap = x_trim + (count - 1) * trim_pitch + middle
+    # output strips on TopMetal1 over each cap row, I nets on the I bank and Q nets on the Q bank
     rows = {fi["ap"]: y_trim + strips["top"], fi["an"]: y_trim + strips["bottom"],
             fq["an"]: mirror_y(y_trim + strips["bottom"]), fq["ap"]: mirror_y(y_trim + strips["top"])}
+    lanes = [(a + b) / 2 for a, b in zip(centres[:-1], centres[1:]) if (a + b) / 2 < -1.0]
+    lanes.append(centres[0] - (centres[1] - centres[0]) / 2)
+
+    # stage 2 above the array and turned below it, middle nodes through the array's centre
+    draw_output_half(pen, kit, plan, spans, lanes, rows)
+    lower = {}
+    draw_output_half(turned, kit, plan, lower, lanes, rows)
+    for index, net in enumerate(plan["chan_b"]):
+        x = (index - (len(plan["chan_b"]) - 1) / 2) * MIDDLE_PITCH
+        y = buses[net][1]
+        spans[net].append(x)
+        lower[net].append(-x)
+        pen.via(x, y, 2, 3)
+        pen.vline(3, x, y, mirror_y(y))
+        pen.via(x, mirror_y(y), 3, 2)
+    for net, (level, y) in buses.items():
+        pen.hline(2, min(spans[net]), max(spans[net]), y)
+    for net in plan["chan_b"]:
+        turned.hline(2, min(lower[net]), max(lower[net]), buses[net][1])
+
+    # spines beside the trim array, inner to outer: supplies, trim bits
+    edge = centres[0] - 2.2 - 1.2
+    names = ["gnd", "vddl"] + [f"b{bit}" for bit in bits if bit != "f"]
+    inner = {name: edge - index * SPINE_PITCH for index, name in enumerate(names)}
+    x_riser = min(inner.values()) - 1.0
+    reach = centres[-1] + 2.2
     for net, y in rows.items():
-        if spine[net] < 0:
-            pen.box(METAL[6], outer - OUTPUT_PITCH - 0.82, y - 0.82, last_cap + 0.82, y + 0.82)
+        if net in (fi["ap"], fi["an"]):
+            pen.box(METAL[6], x_riser - 0.82, y - 0.82, reach, y + 0.82)
         else:
-            pen.box(METAL[6], -last_cap - 0.82, y - 0.82, -outer + OUTPUT_PITCH + 0.82, y + 0.82)
-        pen.via(spine[net], y, 3, 6)
-    y_top = max(buses[net][1] for net in spine)
-    reach = max(abs(x) for net in spine for x in spans[net])
-    for net, x in spine.items():
-        pen.vline(3, x, y_top, y_trim_bottom)
-        pen.via(x, buses[net][1], 3, 4)
-        pen.hline(4, x, reach if x < 0 else -reach, buses[net][1])
-
-    # output bus shields, tied to the I bank's ground rail
-    # The ties run in the free lane between the outer filter units' resistor and capacitor taps.
-    x_tie = snap(reach - 1.62)
-    for y in shields:
-        pen.hline(4, -reach - 0.5, reach + 0.5, y)
-    for x in (-x_tie, x_tie):
-        for y in shields:
-            pen.via(x, y, 3, 4)
-        pen.vline(3, x, shields[0], y_trim + rails["gnd"])
-        pen.tap(x, y_trim + rails["gnd"], 2)
-
-    # TopMetal1 shields: one between the banks, so fin and fqn see ground rather than each
-    # other, and one outside each bank at the same distance, so fip and fqp see the same
-    x_gnd = -inner["gnd"]
-    offset = abs(axis - rows[fi["an"]])
-    for y, ties in ((axis, (-x_gnd, x_gnd)), (rows[fi["ap"]] + offset, (-x_tie, x_tie)),
-                    (rows[fq["ap"]] - offset, (-x_gnd, x_gnd))):
-        pen.box(METAL[6], -x_gnd - 0.82, y - 0.82, x_gnd + 0.82, y + 0.82)
-        for x in ties:
-            pen.via(x, y, 3, 6)
+            turned.box(METAL[6], x_riser - 0.82, mirror_y(y) - 0.82, reach, mirror_y(y) + 0.82)
 
     # trim lines out to the spines; spine tops collected for the runs below
     spine_top = {}
+    right_end = centres[-1] + 2.15
     for sign, terms, place in ((-1, fi, lambda y: y_trim + y), (1, fq, lambda y: mirror_y(y_trim + y))):
         for rail, y in rails.items():
             net = terms["bf"] if rail == "f" else rail if rail in ("gnd", "vddl") else terms[f"b{rail}"]
             name = "gnd" if net == terms["gnd"] else "vddl" if net == terms["vddl"] else f"b{rail}"
             x = sign * -inner[name]
-            x_edge = x_trim - 0.75 if sign < 0 else x_trim + count * trim_pitch - 0.05
+            x_edge = centres[0] - 2.2 - 0.75 if sign < 0 else right_end
             pen.hline(2, x_edge, x + sign * 0.15, place(y), 0.26)
             pen.tap(x, place(y), 2)
             spine_top[x] = max(spine_top.get(x, -1e9), place(y))
-    spine_top[-inner["gnd"]] = max(spine_top[-inner["gnd"]], axis)
 
-    # limiters, I on the left and Q mirrored on the right
-    limiter, lim_in, lim_out, lim_start, lim_spine = draw_limiter(kit, cells["zq_lobuf"])
+    # limiters at the strip ends, I on the left and Q turned on the right
+    limiter, lim_in, lim_out, lim_start, lim_spine, lim_height = draw_limiter(kit, cells["zq_lobuf"])
     library.add(limiter)
     lim_right = limiter.bounding_box()[1][0]
-    x_lim = outer - OUTPUT_PITCH - LIMITER_GAP - lim_right
-    y_lim = axis - max(lim_in.values())
-    pen.place(limiter, x_lim, y_lim)
-    pen.place(limiter, -x_lim, y_lim, mirror=True)
+    x_lim = x_riser - LIMITER_GAP - lim_right
+    y_lim = snap((rows[fi["ap"]] + rows[fi["an"]]) / 2 - sum(lim_in.values()) / 2)
     buffer_ports = ["vcc", "gnd", "inp", "inn", "outp", "outn", "vbn"]
-    for sign, nodes in ((-1, core["xbufi"][0]), (1, core["xbufq"][0])):
-        terms = dict(zip(buffer_ports, nodes))
+    for side, nodes_of in ((pen, core["xbufi"][0]), (turned, core["xbufq"][0])):
+        terms = dict(zip(buffer_ports, nodes_of))
+        side.place(limiter, x_lim, y_lim)
         for net, y in lim_in.items():
-            x = spine[terms[net]]
-            pen.hline(2, sign * -(x_lim + lim_start), x, y_lim + y)
-            pen.via(x, y_lim + y, 2, 3)
+            y_strip = side.real(0, rows[terms[net]])[1]
+            side.hline(2, x_lim + lim_start, x_riser, y_lim + y)
+            side.via(x_riser, y_lim + y, 2, 3)
+            side.vline(3, x_riser, y_lim + y, y_strip)
+            side.via(x_riser, y_strip, 3, 6)
         for net, (x, y) in lim_out.items():
-            pen.pin(terms[net], 2, sign * -(x_lim + x), y_lim + y)
+            side.pin(terms[net], 2, x_lim + x, y_lim + y)
 
-    # trim word inverters below the Q bank
-    inverters, gnd_tap, vddl_tap = draw_inverters(pen, kit, core, -4.5, y_trim_bottom - 6.0)
+    # trim word inverters under the I half of the array
+    inverters, gnd_tap, vddl_tap = draw_inverters(pen, kit, core, -30.0, y_trim_bottom - 6.0)
     ptrims = {fi[f"b{bit}"]: f"b{bit}" for bit in bits if bit != "f"}
     pbars = {fq[f"b{bit}"]: f"b{bit}" for bit in bits if bit != "f"}
 
     # bottom lines and straps
-    y = min(y_lim, y_trim_bottom - 10.0) - 2.0
+    y_lower = mirror_y(plan["ends"][1][0]) - 1.0
+    y = min(y_lim, mirror_y(y_lim + lim_height), y_trim_bottom - 10.0, y_lower) - 2.0
     line_y = {}
     for net in list(ptrims) + list(pbars):
         line_y[net] = y
@@ -707,15 +750,16 @@ def build():
             pen.vline(3, x, spine_top[x], line_y[net])
             pen.via(x, line_y[net], 3, 4)
             pen.drop(inverters[net][0], inverters[net][1], 3, line_y[net], 4)
-            if sign < 0:
-                pen.pin(net, 4, x, line_y[net])
+            pen.pin(net, 4, x, line_y[net])
         for name in ("gnd", "vddl"):
             x = sign * -inner[name]
             pen.vline(3, x, spine_top[x], straps[name])
             pen.via(x, straps[name], 3, 4)
+    for side in (pen, turned):
         for name, x_local in lim_spine.items():
-            x = sign * -(x_lim + x_local)
-            pen.vline(3, x, y_lim, straps[name])
+            x, y_top = side.real(x_lim + x_local, y_lim)
+            y_far = side.real(x_lim + x_local, y_lim + lim_height)[1]
+            pen.vline(3, x, max(y_top, y_far), straps[name])
             pen.via(x, straps[name], 3, 4)
     for name, (x, y) in (("gnd", gnd_tap), ("vddl", vddl_tap)):
         pen.drop(x, y, 1, straps[name], 4)
