@@ -406,13 +406,67 @@ def draw_trim_half(kit, units, bits):
 
 # limiter: three stages, tail at the bottom of each, stage 1 on top
 
+def draw_tail(pen, kit, tail, x_tail, y, spine):
+    """One tail turned along its stage, its drains on a Metal3 bar; returns its length, top and bar."""
+    hv = kit.device("nmosHV", w=tail[2]["w"], l=tail[2]["l"], ng=tail[2]["ng"])
+    active = extent(hv, ACTIV)
+    depth, length = active[1][0], active[1][1]
+    strips = [(strip[0][0] + strip[1][0]) / 2 for strip in shapes(hv, METAL[1])]
+    gates = [(gate[0][0], gate[1][0]) for gate in shapes(hv, POLY)]
+    y_tail = y + 1.25
+
+    # tail turned a quarter turn, fingers along the stage
+    pen.cell.add(gdstk.Reference(hv, (snap(x_tail), snap(y_tail + depth)), rotation=-math.pi / 2))
+    strips = sorted(y_tail + depth - centre for centre in strips)
+    gates = sorted((y_tail + depth - high, y_tail + depth - low) for low, high in gates)
+    y_top = y_tail + depth + 0.36
+    pen.ptap(x_tail + length / 2, y + 0.2, length, 0.4)
+    pen.box(METAL[1], spine["gnd"], y, x_tail + length, y + 0.4)
+    pen.via(spine["gnd"], y + 0.2, 1, 3)
+    pen.box(TGO, x_tail - 0.86, y_tail - 0.27, x_tail + length + 0.52, y_tail + depth + 0.27)
+
+    # sources and drains on alternate Metal2 straps
+    # The drains meet on a Metal3 bar across the middle of the tail rather than above it,
+    # because stage 1's base lines just above carry fip and fin, and a bar beside them
+    # added 0.4 fF to fin alone.
+    y_bar = y_tail + depth / 2
+    sources, drains = strips[::2], strips[1::2]
+    straps = 2 * max(1, round(length / 7.0))
+    for index in range(straps):
+        x = x_tail + (index + 0.5) * length / straps
+        taps = sources if index % 2 == 0 else drains
+        for strip in taps:
+            pen.box(METAL[1], x - 0.195, strip - 0.145, x + 0.195, strip + 0.145)
+            pen.square(VIA[1], x, strip, 0.19)
+        if index % 2 == 0:
+            pen.square(VIA[1], x, y + 0.2, 0.19)
+            pen.vline(2, x, y + 0.2, max(taps))
+        else:
+            pen.vline(2, x, min(taps), max(taps))
+            pen.square(VIA[2], x, y_bar, 0.19)
+    pen.hline(3, x_tail + 0.15, x_tail + length - 0.15, y_bar, 0.39)
+
+    # gates joined at the spine end
+    contacts = [(low + high) / 2 for low, high in gates]
+    x_gate = x_tail - 0.36
+    pen.box(POLY, x_tail - 0.54, gates[0][0], x_tail - 0.17, gates[-1][1])
+    for y_gate in contacts:
+        pen.contact(x_gate, y_gate)
+    pen.box(METAL[1], x_gate - 0.12, contacts[0] - 0.2, x_gate + 0.12, contacts[-1] + 0.2)
+    y_vbn = contacts[len(contacts) // 2]
+    pen.box(METAL[1], spine["vbn"], y_vbn - 0.12, x_gate, y_vbn + 0.12)
+    pen.via(spine["vbn"], y_vbn, 1, 3)
+    return length, y_top, y_bar
+
+
 def draw_limiter(kit, buffer):
     cell = gdstk.Cell("zq_lo_core_limiter")
     pen = Pen(cell)
     stages = sorted({name[2] for name in buffer if name.startswith("xq")})
     spine = {"vcc": 0.5, "gnd": 1.5, "vbn": 2.5}
-    # Each stage keeps STAGE_ROOM free between the supply spines and its tail, where split tails,
-    # emitter resistors or a bypass MIM can go without moving the pair or its base lines.
+    # Each stage keeps STAGE_ROOM free between the supply spines and its tail, so a split tail
+    # (two draw_tail calls, each with its own drain bar), an emitter resistor between the bars
+    # and a MIM across it fit without moving the pair or its base lines.
     x_block, right = 3.5 + STAGE_ROOM, 0.0
     y = 0.0
     blocks = []
@@ -421,55 +475,8 @@ def draw_limiter(kit, buffer):
         count = sum(int(float(v[2].get("Nx", v[2].get("nx", "1")))) for k, v in buffer.items() if k.startswith(f"xq{stage}a"))
         tail = buffer[f"xm{stage}"]
         rc, rp, rn = (buffer[f"xr{stage}{k}"] for k in "cpn")
-        hv = kit.device("nmosHV", w=tail[2]["w"], l=tail[2]["l"], ng=tail[2]["ng"])
-        active = extent(hv, ACTIV)
-        depth, length = active[1][0], active[1][1]
-        strips = [(strip[0][0] + strip[1][0]) / 2 for strip in shapes(hv, METAL[1])]
-        gates = [(gate[0][0], gate[1][0]) for gate in shapes(hv, POLY)]
-        y_tail = y + 1.25
         x_tail = x_block + 1.0
-
-        # tail turned a quarter turn, fingers along the stage
-        cell.add(gdstk.Reference(hv, (snap(x_tail), snap(y_tail + depth)), rotation=-math.pi / 2))
-        strips = sorted(y_tail + depth - centre for centre in strips)
-        gates = sorted((y_tail + depth - high, y_tail + depth - low) for low, high in gates)
-        y_top = y_tail + depth + 0.36
-        pen.ptap(x_tail + length / 2, y + 0.2, length, 0.4)
-        pen.box(METAL[1], spine["gnd"], y, x_tail + length, y + 0.4)
-        pen.via(spine["gnd"], y + 0.2, 1, 3)
-        pen.box(TGO, x_tail - 0.86, y_tail - 0.27, x_tail + length + 0.52, y_tail + depth + 0.27)
-
-        # sources and drains on alternate Metal2 straps
-        # The drains meet on a Metal3 bar across the middle of the tail rather than above it,
-        # because stage 1's base lines just above carry fip and fin, and a bar beside them
-        # added 0.4 fF to fin alone.
-        y_bar = y_tail + depth / 2
-        sources, drains = strips[::2], strips[1::2]
-        straps = 2 * max(1, round(length / 7.0))
-        for index in range(straps):
-            x = x_tail + (index + 0.5) * length / straps
-            taps = sources if index % 2 == 0 else drains
-            for strip in taps:
-                pen.box(METAL[1], x - 0.195, strip - 0.145, x + 0.195, strip + 0.145)
-                pen.square(VIA[1], x, strip, 0.19)
-            if index % 2 == 0:
-                pen.square(VIA[1], x, y + 0.2, 0.19)
-                pen.vline(2, x, y + 0.2, max(taps))
-            else:
-                pen.vline(2, x, min(taps), max(taps))
-                pen.square(VIA[2], x, y_bar, 0.19)
-        pen.hline(3, x_tail + 0.15, x_tail + length - 0.15, y_bar, 0.39)
-
-        # gates joined at the spine end
-        contacts = [(low + high) / 2 for low, high in gates]
-        x_gate = x_tail - 0.36
-        pen.box(POLY, x_tail - 0.54, gates[0][0], x_tail - 0.17, gates[-1][1])
-        for y_gate in contacts:
-            pen.contact(x_gate, y_gate)
-        pen.box(METAL[1], x_gate - 0.12, contacts[0] - 0.2, x_gate + 0.12, contacts[-1] + 0.2)
-        y_vbn = contacts[len(contacts) // 2]
-        pen.box(METAL[1], spine["vbn"], y_vbn - 0.12, x_gate, y_vbn + 0.12)
-        pen.via(spine["vbn"], y_vbn, 1, 3)
+        length, y_top, y_bar = draw_tail(pen, kit, tail, x_tail, y, spine)
 
         # bases, pair, collectors
         y_base = {qa[0][1]: y_top + 1.1 + LINE_PITCH, qb[0][1]: y_top + 1.1}
