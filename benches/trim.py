@@ -106,8 +106,7 @@ def ptrim_table(folder, common):
     table = code_figures(output, "ptrim")
     lead = column(table, "lead_deg", "ptrim_sweep")
     column(table, "ratio_db", "ptrim_sweep")
-    # PTRIM is taken to move phase alone. On the extracted core the quads are not fully switched,
-    # so it also moves the Q gain by about 0.08 dB a code, which this search does not see yet.
+    # PTRIM is taken to move phase alone; the second pass takes up what it does to the Q gain.
     return trim.CodeTable.relative(lead, [0.0] * len(lead))
 
 
@@ -136,6 +135,25 @@ def main():
     after = trim.measure(chain_record(folder, common, "wanted_after", WANTED_HZ, choice.ptrim, choice.gtrim),
                          chain_record(folder, common, "image_after", IMAGE_HZ, choice.ptrim, choice.gtrim),
                          record.IF_HZ)
+    first_rejection = after.rejection_db
+
+    # second pass from the first codes
+    # The tables leave out what one word does to the other channel's figure (PTRIM moves the Q
+    # gain a little while the quads are not fully switched), so a residual over half a step of
+    # either word is searched again from where the part now sits, and the better capture is kept.
+    second_pass = 0
+    if (abs(after.phase_error_deg) > ptrim.largest_step(ptrim.phase_deg) / 2
+            or abs(after.gain_error_db) > gtrim.largest_step(gtrim.gain_db) / 2):
+        retry = trim.search(after.phase_error_deg, after.gain_error_db, ptrim, gtrim,
+                            start=(choice.ptrim, choice.gtrim))
+        if (retry.ptrim, retry.gtrim) != (choice.ptrim, choice.gtrim):
+            second_pass = 1
+            second = trim.measure(
+                chain_record(folder, common, "wanted_second", WANTED_HZ, retry.ptrim, retry.gtrim),
+                chain_record(folder, common, "image_second", IMAGE_HZ, retry.ptrim, retry.gtrim),
+                record.IF_HZ)
+            if second.rejection_db > after.rejection_db:
+                choice, after = retry, second
 
     low, high = ptrim.span(ptrim.phase_deg)
     gain_low, gain_high = gtrim.span(gtrim.gain_db)
@@ -147,6 +165,8 @@ def main():
         "gtrim_code": choice.gtrim,
         "range_limited": len(choice.range_limited),
         "irr_predicted_db": choice.rejection_db,
+        "irr_first_pass_db": first_rejection,
+        "second_pass": second_pass,
         "irr_after_db": after.rejection_db,
         "phase_err_after_deg": abs(after.phase_error_deg),
         "gain_err_after_db": after.gain_error_db,

@@ -49,6 +49,15 @@ def test_nominal_codes_kept_when_balanced():
     assert (choice.ptrim, choice.gtrim) == (8, 8)
 
 
+def test_second_search_starts_from_the_first_codes():
+    # At PTRIM 5 and GTRIM 12 the part still shows 0.8 deg and -0.14 dB: one more step of each
+    ptrim, gtrim = linear_tables(pole_step=0.0)
+    choice = trim.search(0.8, -0.14, ptrim, gtrim, start=(5, 12))
+    assert (choice.ptrim, choice.gtrim) == (4, 13)
+    assert abs(choice.phase_error_deg) < 1e-9
+    assert abs(choice.gain_error_db) < 1e-9
+
+
 def test_table_span_and_step():
     ptrim, _ = linear_tables(phase_step=0.8)
     assert ptrim.span(ptrim.phase_deg) == pytest.approx((-6.4, 5.6))

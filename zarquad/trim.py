@@ -32,6 +32,11 @@ class CodeTable:
         gain = [value - gain_db[NOMINAL] for value in gain_db]
         return cls(tuple(phase), tuple(gain))
 
+    def about(self, code):
+        """The same table taken relative to another code, for a search that starts there."""
+        return CodeTable(tuple(value - self.phase_deg[code] for value in self.phase_deg),
+                         tuple(value - self.gain_db[code] for value in self.gain_db))
+
     def span(self, values):
         return min(values), max(values)
 
@@ -74,14 +79,15 @@ def predict(phase_error_deg, gain_error_db, ptrim_table, gtrim_table, ptrim, gtr
     return phase, gain
 
 
-def search(phase_error_deg, gain_error_db, ptrim_table, gtrim_table):
-    """Best of the 256 code pairs for the imbalance measured at the nominal codes."""
+def search(phase_error_deg, gain_error_db, ptrim_table, gtrim_table, start=(NOMINAL, NOMINAL)):
+    """Best of the 256 code pairs for the imbalance measured at the start codes."""
+    ptrim_table, gtrim_table = ptrim_table.about(start[0]), gtrim_table.about(start[1])
     best = None
     for ptrim in CODES:
         for gtrim in CODES:
             phase, gain = predict(phase_error_deg, gain_error_db, ptrim_table, gtrim_table, ptrim, gtrim)
             rejection = predicted_rejection_db(gain, phase)
-            key = (rejection, -abs(ptrim - NOMINAL) - abs(gtrim - NOMINAL))
+            key = (rejection, -abs(ptrim - start[0]) - abs(gtrim - start[1]))
             if best is None or key > best[0]:
                 best = (key, Choice(ptrim, gtrim, phase, gain, rejection))
     return best[1]
