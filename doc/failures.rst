@@ -33,6 +33,12 @@ Limiter Vce checked on a stand-in bias
 Phase trim span short of four sigma
    The whole chain spreads more than the LO core (1.53 degrees sigma at tt and 1.85 at ss_cold over 30 samples), so the 4.1 fF unit's -6.4/+5.5 degrees at ss_cold fell short of four sigma. Larger units alone barely helped, since the switch's on-resistance at ss_cold limits them, and the unit became 7.9 fF with a 3.8 um switch (-7.9/+6.7 degrees at ss_cold). The transconductor was found to carry about 1 degree of the spread (next section).
 
+Limiter offset drifting after the LO starts
+   On the extracted core about a third of the mismatch samples gave records that drifted past the settling bound, with a time constant near 10 ns. A probe of sample 5 at tt found the cause. The extracted HBTs carry the kit's self-heating (rth times cth is about 5 ns for Nx=1), which the schematic had switched off, and the DC-coupled limiter had a DC gain near 70. Before the LO started, a few mV of offset steered stages 2 and 3 to one side, so one HBT of a pair ran hot and the other cold, and once the LO evened out the power the Vbe moved the Q drive's average by 12 mV over 25 ns. With self-heating off the same netlist settled within 5 ns but still carried a 113 mV average offset on the Q drive. Each stage now has its tail split under the two emitters with a resistor between them, bypassed at 24 GHz by a MIM cap, which holds the DC gain per stage near 1. Over 30 samples at tt (one limiter, schematic, self-heating on) the offset before the LO starts fell from 190 to 9.4 mV sigma, the drift between 5-10 and 10-15 ns from 4.0 to 0.03 mV worst, and the phase spread from 1.15 to 0.99 degrees. Self-heating is on in every limiter HBT, as in the extracted netlist.
+
+Common-mode oscillation of the split stages
+   The split tails left a common-mode loop through the tails and vbn that oscillated near 8.5 GHz with the LO off. The first cut's limiter shows the same loop at 8.8 GHz once vbn has no decoupling. A MIM cap from each stage's common load node to ground drops the common-mode load at that frequency to the stage's own load resistor and removes it.
+
 RF path
 -------
 
