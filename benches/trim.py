@@ -16,7 +16,12 @@ from zarquad import iq, trim  # noqa: E402
 WANTED_HZ = 24.2e9
 IMAGE_HZ = 23.8e9
 KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-NGSPICE_ERRORS = re.compile(r"^(error|.*simulation interrupted|.*timestep too small|.*singular matrix)", re.I | re.M)
+# A singular-matrix warning inside gmin stepping that then completes is not a failure. The kit's
+# HBT thermal network gives NaN at the first Newton step of some operating points, and ngspice
+# recovers from it by stepping.
+NGSPICE_ERRORS = re.compile(
+    r"^(error|.*simulation interrupted|.*timestep too small|.*stepping failed|.*aborted|(?!warning:).*singular matrix)",
+    re.I | re.M)
 
 
 class BenchError(RuntimeError):
