@@ -26,7 +26,8 @@ LINE_PITCH = 1.0                      # limiter base and collector lines
 BUS_PITCH = (1.0, 2.0)                # filter channels: inputs, middle nodes
 NPN_PITCH = 7.2
 LIMITER_GAP = 1.5                     # limiter to its input risers
-STAGE_ROOM = 18.0                     # free width in every limiter stage for added devices
+LINK_OFFSET = 10.4                     # first limiter link track from the stage axis
+EMITTER_SHIELD = {"1": 4.5, "2": 1.4, "3": 3.1}   # Metal4 under each bypass cap, on the a emitter
 STRAP_WIDTH = 1.0
 
 GRID = 0.005
@@ -404,10 +405,10 @@ def draw_trim_half(kit, units, bits):
     return cell, [x + middle for x in columns], strips, rails, nodes, t2_top - cap_side
 
 
-# limiter: three stages, tail at the bottom of each, stage 1 on top
+# limiter: three stages, tails at the bottom of each, stage 1 on top
 
-def draw_tail(pen, kit, tail, x_tail, y, spine):
-    """One tail turned along its stage, its drains on a Metal3 bar; returns its length, top and bar."""
+def draw_tail(pen, kit, tail, x_tail, y, spine, gate_right=False):
+    """One half tail turned along its stage, drains on a Metal3 bar; returns its length, top, bar and gate strap."""
     hv = kit.device("nmosHV", w=tail[2]["w"], l=tail[2]["l"], ng=tail[2]["ng"])
     active = extent(hv, ACTIV)
     depth, length = active[1][0], active[1][1]
@@ -423,12 +424,10 @@ def draw_tail(pen, kit, tail, x_tail, y, spine):
     pen.ptap(x_tail + length / 2, y + 0.2, length, 0.4)
     pen.box(METAL[1], spine["gnd"], y, x_tail + length, y + 0.4)
     pen.via(spine["gnd"], y + 0.2, 1, 3)
-    pen.box(TGO, x_tail - 0.86, y_tail - 0.27, x_tail + length + 0.52, y_tail + depth + 0.27)
+    near, far = (0.52, 0.86) if gate_right else (0.86, 0.52)
+    pen.box(TGO, x_tail - near, y_tail - 0.27, x_tail + length + far, y_tail + depth + 0.27)
 
     # sources and drains on alternate Metal2 straps
-    # The drains meet on a Metal3 bar across the middle of the tail rather than above it,
-    # because stage 1's base lines just above carry fip and fin, and a bar beside them
-    # added 0.4 fF to fin alone.
     y_bar = y_tail + depth / 2
     sources, drains = strips[::2], strips[1::2]
     straps = 2 * max(1, round(length / 7.0))
@@ -446,104 +445,179 @@ def draw_tail(pen, kit, tail, x_tail, y, spine):
             pen.square(VIA[2], x, y_bar, 0.19)
     pen.hline(3, x_tail + 0.15, x_tail + length - 0.15, y_bar, 0.39)
 
-    # gates joined at the spine end
+    # gates joined at one end
     contacts = [(low + high) / 2 for low, high in gates]
-    x_gate = x_tail - 0.36
-    pen.box(POLY, x_tail - 0.54, gates[0][0], x_tail - 0.17, gates[-1][1])
+    if gate_right:
+        x_gate = x_tail + length + 0.36
+        pen.box(POLY, x_tail + length + 0.17, gates[0][0], x_tail + length + 0.54, gates[-1][1])
+    else:
+        x_gate = x_tail - 0.36
+        pen.box(POLY, x_tail - 0.54, gates[0][0], x_tail - 0.17, gates[-1][1])
     for y_gate in contacts:
         pen.contact(x_gate, y_gate)
     pen.box(METAL[1], x_gate - 0.12, contacts[0] - 0.2, x_gate + 0.12, contacts[-1] + 0.2)
-    y_vbn = contacts[len(contacts) // 2]
-    pen.box(METAL[1], spine["vbn"], y_vbn - 0.12, x_gate, y_vbn + 0.12)
-    pen.via(spine["vbn"], y_vbn, 1, 3)
-    return length, y_top, y_bar
+    return length, y_top, y_bar, (x_gate, contacts[0])
 
 
-def draw_limiter(kit, buffer):
+def draw_limiter(kit, buffer, upper_input):
     cell = gdstk.Cell("zq_lo_core_limiter")
     pen = Pen(cell)
     stages = sorted({name[2] for name in buffer if name.startswith("xq")})
     spine = {"vcc": 0.5, "gnd": 1.5, "vbn": 2.5}
-    # Each stage keeps STAGE_ROOM free between the supply spines and its tail, so a split tail
-    # (two draw_tail calls, each with its own drain bar), an emitter resistor between the bars
-    # and a MIM across it fit without moving the pair or its base lines.
-    x_block, right = 3.5 + STAGE_ROOM, 0.0
+    npn_half = NPN_PITCH / 2
+    cap = max(um(buffer[f"xc{stage}{kind}"][2]["w"]) for stage in stages for kind in "et")
+    links = [LINK_OFFSET + index * LINE_PITCH for index in range(len(stages) - 1)]
+    gap = links[-1] + 1.5
+    tail_room = max(extent(kit.device("nmosHV", w=buffer[f"xm{stage}a"][2]["w"], l=buffer[f"xm{stage}a"][2]["l"],
+                                      ng=buffer[f"xm{stage}a"][2]["ng"]), ACTIV)[1][1] for stage in stages)
+    axis = snap(max(spine["vbn"] + 1.0 + tail_room + gap, spine["vbn"] + 0.8 + cap + 1.2 + links[0] + 0.6))
     y = 0.0
     blocks = []
-    for stage in reversed(stages):
-        qa, qb = (next(v for k, v in buffer.items() if k.startswith(f"xq{stage}{side}")) for side in "ab")
-        count = sum(int(float(v[2].get("Nx", v[2].get("nx", "1")))) for k, v in buffer.items() if k.startswith(f"xq{stage}a"))
-        tail = buffer[f"xm{stage}"]
-        rc, rp, rn = (buffer[f"xr{stage}{k}"] for k in "cpn")
-        x_tail = x_block + 1.0
-        length, y_top, y_bar = draw_tail(pen, kit, tail, x_tail, y, spine)
+    for order, stage in enumerate(reversed(stages)):
+        # Stages alternate which side holds their a device, so every stage-to-stage link stays
+        # on its own side of the axis and no signal line crosses a pair. Stage 1 puts the input
+        # bound for the upper strip on the right, where its line needs no step down.
+        first = 1 if buffer[f"xq{stages[0]}a"][0][1] == upper_input else -1
+        flip = first if stages.index(stage) % 2 == 0 else -first
+        device = {side: buffer[f"xq{stage}{kind}"] for side, kind in ((flip, "a"), (-flip, "b"))}
+        half = {side: buffer[f"xm{stage}{kind}"] for side, kind in ((flip, "a"), (-flip, "b"))}
+        rc, rp, rn, re = (buffer[f"xr{stage}{k}"] for k in "cpne")
+        ce, ct = buffer[f"xc{stage}e"], buffer[f"xc{stage}t"]
+        assert all(float(d[2].get("Nx", "1")) == 1 for d in device.values())
 
-        # bases, pair, collectors
-        y_base = {qa[0][1]: y_top + 1.1 + LINE_PITCH, qb[0][1]: y_top + 1.1}
-        y_npn = y_top + 1.1 + LINE_PITCH + 4.2
-        y_coll = {qa[0][0]: y_npn + 4.5, qb[0][0]: y_npn + 4.5 + LINE_PITCH}
-        order = "".join("ab" if index % 2 == 0 else "ba" for index in range(count))
-        x_mid = x_tail + length - (len(order) - 1) / 2 * NPN_PITCH - 3.35
-        right = max(right, x_tail + length)
-        for index, kind in enumerate(order):
-            device = qa if kind == "a" else qb
-            cx = x_mid + (index - (len(order) - 1) / 2) * NPN_PITCH
-            flip = 1 if kind == "a" else -1
-            pen.place(kit.npn, cx, y_npn, mirror=kind == "b")
-            xc, xb = cx - 0.6 * flip, cx + 0.6 * flip
-            pen.square(VIA[1], xc, y_npn + 1.13, 0.19)
-            pen.square(METAL[2], xc, y_npn + 1.13, 0.72, 0.2)
-            pen.square(VIA[2], xc, y_npn + 1.13, 0.19)
-            pen.square(METAL[3], xc, y_npn + 1.13, 0.39)
-            pen.vline(3, xc, y_npn + 1.13, y_coll[device[0][0]])
-            pen.via(xc, y_coll[device[0][0]], 2, 3)
-            pen.square(VIA[1], xb, y_npn - 1.14, 0.19)
-            pen.square(METAL[2], xb, y_npn - 1.14, 0.72, 0.2)
-            pen.square(VIA[2], xb, y_npn - 1.14, 0.19)
-            pen.square(METAL[3], xb, y_npn - 1.14, 0.39)
-            pen.vline(3, xb, y_npn - 1.14, y_base[device[0][1]])
-            pen.via(xb, y_base[device[0][1]], 2, 3)
+        # split tail, gates facing the axis
+        bars, gates = {}, {}
+        for side in (-1, 1):
+            hv = kit.device("nmosHV", w=half[side][2]["w"], l=half[side][2]["l"], ng=half[side][2]["ng"])
+            length = extent(hv, ACTIV)[1][1]
+            x_tail = axis + gap if side > 0 else axis - gap - length
+            _, y_top, y_bar, gates[side] = draw_tail(pen, kit, half[side], x_tail, y, spine, gate_right=side < 0)
+            bars[side] = x_tail if side > 0 else x_tail + length
+        y_vbn = gates[-1][1]
+        pen.box(METAL[1], gates[-1][0], y_vbn - 0.12, gates[1][0], y_vbn + 0.12)
+        pen.via(axis, y_vbn, 1, 2)
+        pen.vline(2, axis, y_vbn, y - 0.6)
+        pen.hline(2, spine["vbn"], axis, y - 0.6)
+        pen.via(spine["vbn"], y - 0.6, 2, 3)
+
+        # emitter resistor across the axis, level with the drain bars
+        width, length = um(re[2]["w"]), um(re[2]["l"])
+        resistor = kit.device("rppd", w=re[2]["w"], l=re[2]["l"], b="0")
+        pen.cell.add(gdstk.Reference(resistor, (snap(axis + length / 2), snap(y_bar - width / 2)), rotation=math.pi / 2))
+        heads = {side: axis + side * (length / 2 + 0.28) for side in (-1, 1)}
+
+        # bypass cap over the axis, plates tapped under each emitter
+        y_cap = y + 0.6
+        side_e = um(ce[2]["w"])
+        pen.place(kit.device("cmim", w=ce[2]["w"], l=ce[2]["l"]), axis - side_e / 2, y_cap)
+        y_cap_top = y_cap + um(ce[2]["l"])
+        y_land = y_cap_top + 1.3
+        y_npn = snap(y_land + 3.4)
+        for side in (-1, 1):
+            cx = axis + side * npn_half
+            pen.via(heads[side], y_bar, 1, 3)
+            pen.hline(3, bars[side], heads[side], y_bar, 0.39)
+            if device[side] is device[flip]:
+                pen.box(METAL[6], cx - 0.82, y_cap_top - 0.6, cx + 0.82, y_land)
+                pen.via(cx, y_land, 6, 3)
+            else:
+                pen.box(METAL[5], cx - 0.195, y_cap_top + 0.6, cx + 0.195, y_land)
+                pen.via(cx, y_land, 5, 3)
+
+        # The bypass cap's bottom plate faces the ground row and the vbn strap, so the b emitter
+        # would carry about 3 fF more than the a emitter. A Metal4 plate on the a emitter under
+        # the lower part of the cap takes over that share, and its height sets the balance.
+        pen.box(METAL[4], axis - side_e / 2 - 0.6, y, axis + side_e / 2 + 0.6, y + EMITTER_SHIELD[stage])
+        y_shield = y + EMITTER_SHIELD[stage] / 2
+        pen.vline(3, axis + flip * npn_half, y_bar, y_shield)
+        pen.via(axis + flip * npn_half, y_shield, 3, 4)
+
+        # pair, taps on the npn's own leads
+        base, coll = {}, {}
+        for side in (-1, 1):
+            cx = axis + side * npn_half
+            pen.place(kit.npn, cx, y_npn, mirror=side > 0)
+            xb, xc = cx + 0.6 * side, cx - 0.6 * side
+            for x, y_tap in ((xb, y_npn - 1.14), (xc, y_npn + 1.13)):
+                pen.square(VIA[1], x, y_tap, 0.19)
+                pen.square(METAL[2], x, y_tap, 0.72, 0.2)
             pen.drop(cx, y_npn, 2, y_bar, 3)
-        # loads
-        y_r = y_npn + 4.5 + LINE_PITCH + 1.4
-        for resistor, dx in ((rp, -1.5), (rn, 1.5)):
-            width, length = um(resistor[2]["w"]), um(resistor[2]["l"])
-            pen.place(kit.device("rppd", w=resistor[2]["w"], l=resistor[2]["l"], b="0"), x_mid + dx - width / 2, y_r)
-            pen.drop(x_mid + dx, y_r - 0.28, 1, y_coll[resistor[0][1]], 2)
+            base[side], coll[side] = (xb, y_npn - 1.2), (xc, y_npn + 1.2)
+
+        # loads, each above its own device
+        y_r = y_npn + 4.3
+        load = {side: rp if rp[0][1] == device[side][0][0] else rn for side in (-1, 1)}
+        for side in (-1, 1):
+            resistor = load[side]
+            width = um(resistor[2]["w"])
+            pen.place(kit.device("rppd", w=resistor[2]["w"], l=resistor[2]["l"], b="0"), axis + side * 1.5 - width / 2, y_r)
+            pen.drop(axis + side * 1.5, y_r - 0.28, 1, coll[side][1], 2)
+            pen.hline(2, axis + side * 1.5, coll[side][0], coll[side][1], 0.26)
         y_t = y_r + max(um(rp[2]["l"]), um(rn[2]["l"])) + 1.2
-        for resistor, dx in ((rp, -1.5), (rn, 1.5)):
-            pen.drop(x_mid + dx, y_r + um(resistor[2]["l"]) + 0.28, 1, y_t, 2)
-        pen.hline(2, x_mid - 1.5, x_mid + 1.5, y_t)
+
+        # common-mode cap beside the pair, clear of the tail and the links
+        side_t = um(ct[2]["w"])
+        x_ct = axis - links[-1] - 0.75 - 0.6 - side_t
+        y_ct = max(y_top + 0.9, y_cap_top + 0.6 - side_t)
+        y_t = max(y_t, y_ct + side_t + 1.3)
+        pen.place(kit.device("cmim", w=ct[2]["w"], l=ct[2]["l"]), x_ct, y_ct)
+        x_tm = x_ct + side_t - 1.2
+        pen.box(METAL[6], x_tm - 0.82, y_ct + side_t - 0.6, x_tm + 0.82, y_t + 0.82)
+        pen.box(METAL[6], x_tm - 0.82, y_t - 0.82, axis - 3.5 + 0.82, y_t + 0.82)
+        pen.via(axis - 3.5, y_t, 6, 2)
+        pen.box(METAL[5], spine["gnd"] - 0.4, y_ct - 0.6, x_ct, y_ct - 0.2)
+        pen.via(spine["gnd"], y_ct - 0.4, 5, 3)
+
+        for side in (-1, 1):
+            resistor = load[side]
+            pen.drop(axis + side * 1.5, y_r + um(resistor[2]["l"]) + 0.28, 1, y_t, 2)
+        pen.hline(2, axis - 3.5, axis + 1.5, y_t)
         y_rc = y_t + 1.2
         width, length = um(rc[2]["w"]), um(rc[2]["l"])
-        pen.place(kit.device("rppd", w=rc[2]["w"], l=rc[2]["l"], b="0"), x_mid - width / 2, y_rc)
-        pen.drop(x_mid, y_rc - 0.28, 1, y_t, 2)
+        pen.place(kit.device("rppd", w=rc[2]["w"], l=rc[2]["l"], b="0"), axis - width / 2, y_rc)
+        pen.drop(axis, y_rc - 0.28, 1, y_t, 2)
         y_vcc = y_rc + length + 1.2
-        pen.drop(x_mid, y_rc + length + 0.28, 1, y_vcc, 2)
-        pen.hline(2, spine["vcc"], x_mid + 0.5, y_vcc)
+        pen.drop(axis, y_rc + length + 0.28, 1, y_vcc, 2)
+        pen.hline(2, spine["vcc"], axis + 0.5, y_vcc)
         pen.via(spine["vcc"], y_vcc, 2, 3)
-        xs = [x_mid + (index - (len(order) - 1) / 2) * NPN_PITCH for index in range(len(order))]
-        span = (min(xs) - 1.0, max(xs) + 1.0)
-        blocks.append(dict(base=y_base, coll=y_coll, span=span))
+        blocks.append(dict(device=device, base=base, coll=coll))
         y = y_vcc + 1.5
-    # stage to stage links on the inner side, next to the pairs
     height = y
-    link_x = iter(right + 1.0 + index * SPINE_PITCH for index in range(2 * len(blocks)))
-    for lower, upper in zip(blocks[:-1], blocks[1:]):
-        for net, y_c in upper["coll"].items():
-            x = next(link_x)
-            pen.hline(2, upper["span"][0], x, y_c)
-            pen.hline(2, lower["span"][0], x, lower["base"][net])
-            pen.via(x, y_c, 2, 3)
-            pen.vline(3, x, y_c, lower["base"][net])
-            pen.via(x, lower["base"][net], 3, 2)
+
+    # stage to stage links on Metal4, one pair of tracks either side of the axis
+    for index, (lower, upper) in enumerate(zip(blocks[:-1], blocks[1:])):
+        offset = links[len(links) - 1 - index]
+        for side in (-1, 1):
+            net = upper["device"][side][0][0]
+            assert lower["device"][side][0][1] == net
+            x = axis + side * offset
+            (xc, yc), (xb, yb) = upper["coll"][side], lower["base"][side]
+            pen.hline(2, xc, x, yc, 0.26)
+            pen.hline(2, xb, x, yb, 0.26)
+            pen.via(x, yc, 2, 4)
+            pen.vline(4, x, yc, yb)
+            pen.via(x, yb, 4, 2)
+
+    # outputs end just past their taps, inputs leave towards the core
     outputs = {}
-    for net, y_c in blocks[0]["coll"].items():
-        pen.hline(2, blocks[0]["span"][0], blocks[0]["span"][1], y_c)
-        outputs[net] = (blocks[0]["span"][0] + 0.2, y_c)
+    for side in (-1, 1):
+        net = blocks[0]["device"][side][0][0]
+        xc, yc = blocks[0]["coll"][side]
+        outputs[net] = (xc + side * 1.0, yc)
+        pen.hline(2, xc, xc + side * 1.0, yc, 0.26)
+    inputs = {}
+    top = blocks[-1]
+    for side in (-1, 1):
+        xb, yb = top["base"][side]
+        if side < 0:
+            pen.via(xb, yb, 2, 3)
+            pen.vline(3, xb, yb, yb - 1.0)
+            pen.via(xb, yb - 1.0, 3, 2)
+            yb -= 1.0
+        inputs[top["device"][side][0][1]] = (xb, yb)
     for name, x in spine.items():
-        pen.vline(3, x, 0.0, height)
-    return cell, blocks[-1]["base"], outputs, blocks[-1]["span"][0], spine, height
+        pen.vline(3, x, -0.6, height)
+    return cell, inputs, outputs, spine, height
 
 
 def draw_inverters(pen, kit, core, x0, y0):
@@ -712,18 +786,19 @@ def build():
             spine_top[x] = max(spine_top.get(x, -1e9), place(y))
 
     # limiters at the strip ends, I on the left and Q turned on the right
-    limiter, lim_in, lim_out, lim_start, lim_spine, lim_height = draw_limiter(kit, cells["zq_lobuf"])
+    upper = max(zip(core["xbufi"][0][2:4], ["inp", "inn"]), key=lambda pair: rows[pair[0]])[1]
+    limiter, lim_in, lim_out, lim_spine, lim_height = draw_limiter(kit, cells["zq_lobuf"], upper)
     library.add(limiter)
     lim_right = limiter.bounding_box()[1][0]
     x_lim = x_riser - LIMITER_GAP - lim_right
-    y_lim = snap((rows[fi["ap"]] + rows[fi["an"]]) / 2 - sum(lim_in.values()) / 2)
+    y_lim = snap((rows[fi["ap"]] + rows[fi["an"]]) / 2 - sum(y for x, y in lim_in.values()) / 2)
     buffer_ports = ["vcc", "gnd", "inp", "inn", "outp", "outn", "vbn"]
     for side, nodes_of in ((pen, core["xbufi"][0]), (turned, core["xbufq"][0])):
         terms = dict(zip(buffer_ports, nodes_of))
         side.place(limiter, x_lim, y_lim)
-        for net, y in lim_in.items():
+        for net, (x, y) in lim_in.items():
             y_strip = side.real(0, rows[terms[net]])[1]
-            side.hline(2, x_lim + lim_start, x_riser, y_lim + y)
+            side.hline(2, x_lim + x, x_riser, y_lim + y)
             side.via(x_riser, y_lim + y, 2, 3)
             side.vline(3, x_riser, y_lim + y, y_strip)
             side.via(x_riser, y_strip, 3, 6)
