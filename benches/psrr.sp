@@ -19,7 +19,7 @@ destroy all
 alterparam rf_on = 0
 alterparam ripple = 10m
 reset
-tran 1p 35n 0 2p
+tran 1p 30n 0 2p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(vcc)

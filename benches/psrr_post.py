@@ -10,9 +10,9 @@ from record import iq  # noqa: E402
 RF_HZ = 24.2e9
 RIPPLE_HZ = 100e6
 # The ripple tone is only a few tens of uV, so its record starts once the bias rails have
-# settled from the ripple's own start, and only its amplitude, which is all the figure uses,
-# is held to the settling bound.
-RIPPLE_START_S = 15e-9
+# settled from the ripple's own start (8 ns in the samples tried), and only its amplitude,
+# which is all the figure uses, is held to the settling bound.
+RIPPLE_START_S = 10e-9
 RIPPLE_SPAN_S = 20e-9
 
 
