@@ -4,9 +4,9 @@ Zarquad chain: conversion gain, sideband and power at mid trim codes
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(vcc) v(vddl) i(vvcc) i(vvddl)
 
 .control
-tran 1p 15n 0 2p
+tran 1p 13n 0 2p
 let supply = -(i(vvcc)*v(vcc) + i(vvddl)*v(vddl))*1e3
-meas tran pavg avg supply from=10n to=15n
+meas tran pavg avg supply from=8n to=13n
 let power_mw = pavg
 echo "power_mw = $&power_mw"
 

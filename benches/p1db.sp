@@ -9,7 +9,7 @@ set wr_vecnames
 foreach power -40 -15 -12 -9 -6
   alterparam prf_dbm = $power
   reset
-  tran 1p 15n 0 2p
+  tran 1p 13n 0 2p
   let vi = v(ifip) - v(ifin)
   let vq = v(ifqp) - v(ifqn)
   let vrf = v(rfp) - v(rfn)

@@ -8,7 +8,7 @@ set wr_singlescale
 set wr_vecnames
 
 * gain run: RF at -40 dBm, clean supply
-tran 1p 15n 0 2p
+tran 1p 13n 0 2p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(rfp) - v(rfn)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zarquad import iq  # noqa: E402
 
 IF_HZ = 200e6
-SETTLE_S = 5e-9
+SETTLE_S = 3e-9
 RECORD_S = 10e-9
 IF_STEP_S = 25e-12
 # The IF pins carry a few hundred uV of LO, which aliases onto a 25 ps grid through the

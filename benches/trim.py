@@ -15,6 +15,8 @@ from zarquad import iq, trim  # noqa: E402
 
 WANTED_HZ = 24.2e9
 IMAGE_HZ = 23.8e9
+PTRIM_IF_HZ = 3e9
+PTRIM_SETTLE_S = 12 * record.LO_PERIOD_S
 KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # A singular-matrix warning inside gmin stepping that then completes is not a failure. The kit's
 # HBT thermal network gives NaN at the first Newton step of some operating points, and ngspice
@@ -72,7 +74,7 @@ def chain_record(folder, common, label, frequency, ptrim, gtrim):
         f"alterparam ptrim = {ptrim}",
         f"alterparam gtrim = {gtrim}",
         "reset",
-        "tran 1p 15n 0 2p",
+        "tran 1p 13n 0 2p",
         "let vi = v(ifip) - v(ifin)",
         "let vq = v(ifqp) - v(ifqn)",
         "set wr_singlescale",
@@ -107,12 +109,16 @@ def column(table, name, deck):
 
 def ptrim_table(folder, common):
     text = common + (ROOT / "benches" / "trim_ptrim.inc").read_text()
-    output = run_deck(folder, "ptrim_sweep", text)
-    table = code_figures(output, "ptrim")
-    lead = column(table, "lead_deg", "ptrim_sweep")
-    column(table, "ratio_db", "ptrim_sweep")
-    # PTRIM is taken to move phase alone; the second pass takes up what it does to the Q gain.
-    return trim.CodeTable.relative(lead, [0.0] * len(lead))
+    run_deck(folder, "ptrim_sweep", text)
+    phase, gain = [], []
+    for code in trim.CODES:
+        columns = record.load_dump(folder / f"ptrim_{code}")
+        grid, values = record.window(columns, start=PTRIM_SETTLE_S, span=2 / PTRIM_IF_HZ, step=record.LO_PERIOD_S / 4,
+                                     average=record.LO_PERIOD_S)
+        result = iq.analyse(iq.make_record(grid, values["vi"], values["vq"]), PTRIM_IF_HZ)
+        phase.append(result.phase_error_deg)
+        gain.append(result.gain_error_db)
+    return trim.CodeTable.relative(phase, gain)
 
 
 def gtrim_table(folder, common):
@@ -143,9 +149,9 @@ def main():
     first_rejection = after.rejection_db
 
     # second pass from the first codes
-    # The tables leave out what one word does to the other channel's figure (PTRIM moves the Q
-    # gain a little while the quads are not fully switched), so a residual over half a step of
-    # either word is searched again from where the part now sits, and the better capture is kept.
+    # Each table is swept with the other word at 8 and adds to the other's, so a residual over half
+    # a step of either word is searched again from where the part now sits, and the better
+    # capture is kept.
     second_pass = 0
     if (abs(after.phase_error_deg) > ptrim.largest_step(ptrim.phase_deg) / 2
             or abs(after.gain_error_db) > gtrim.largest_step(gtrim.gain_db) / 2):
