@@ -6,10 +6,12 @@ Zarquad p1db: conversion gain against available RF power
 .control
 set wr_singlescale
 set wr_vecnames
-foreach power -40 -15 -12 -9 -6
+* A 2.5 ps step ceiling moves a channel's gain by up to 0.05 dB against 0.5 ps at -40 dBm. The
+* figure is a ratio of one channel's own gains, so an error common to every power drops out.
+foreach power -40 -12 -9 -6
   alterparam prf_dbm = $power
   reset
-  tran 1p 13n 0 2p
+  tran 1p 13n 0 2.5p
   let vi = v(ifip) - v(ifin)
   let vq = v(ifqp) - v(ifqn)
   let vrf = v(rfp) - v(rfn)

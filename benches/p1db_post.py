@@ -7,7 +7,9 @@ import record  # noqa: E402
 from record import iq  # noqa: E402
 from zarquad.figures import compression_point  # noqa: E402
 
-POWERS_DBM = (-40, -15, -12, -9, -6)
+# A channel already 1 dB down at -12 dBm is interpolated from -40 dBm, which places its
+# compression point too low, never too high.
+POWERS_DBM = (-40, -12, -9, -6)
 RF_HZ = 24.2e9
 SPAN_S = 10e-9
 

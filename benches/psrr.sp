@@ -7,8 +7,11 @@ Zarquad psrr: conversion gain run and supply ripple run, LO running
 set wr_singlescale
 set wr_vecnames
 
+* A 2.5 ps step ceiling moves a channel's gain by up to 0.05 dB against 0.5 ps, far inside the
+* margin of this figure, where the I/Q balance needs 2 ps.
+
 * gain run: RF at -40 dBm, clean supply
-tran 1p 13n 0 2p
+tran 1p 13n 0 2.5p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(rfp) - v(rfn)
@@ -19,7 +22,7 @@ destroy all
 alterparam rf_on = 0
 alterparam ripple = 10m
 reset
-tran 1p 30n 0 2p
+tran 1p 30n 0 2.5p
 let vi = v(ifip) - v(ifin)
 let vq = v(ifqp) - v(ifqn)
 let vrf = v(vcc)

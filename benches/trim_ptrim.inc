@@ -48,7 +48,7 @@ xloadq vcc 0 iqp iqn vtop vtop vtop vfloor vtop zq_ifload
 .control
 * 12 LO periods to settle, then two IF periods of eight LO periods each
 let period = 1/24e9
-let nstep = 32
+let nstep = 24
 let tstep = period/nstep
 let tstop = 28*period
 set wr_singlescale

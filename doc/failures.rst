@@ -39,6 +39,9 @@ Limiter offset drifting after the LO starts
 Common-mode oscillation of the split stages
    The split tails left a common-mode loop through the tails and vbn that oscillated near 8.5 GHz with the LO off. The first cut's limiter shows the same loop at 8.8 GHz once vbn has no decoupling. A MIM cap from each stage's common load node to ground drops the common-mode load at that frequency to the stage's own load resistor and removes it.
 
+PTRIM table read at the quad bases
+   The trim bench took each PTRIM code's phase step from the LO drive at the quad bases, and in mismatch samples 1 and 5 at tt the first search overshot by a factor of two (2.72 deg before trim, -2.64 deg after). The quads are not fully switched, so a code that moves the drive amplitude also moves their switching instant, and at the IF each code moved the I/Q phase 1.9 times the drive phase (sample 1, 0.85 deg a code against 0.45). PTRIM barely moves the IF gain (0.003 dB over the word). The sweep now drives an RF tone at 27 GHz, which puts the IF at 3 GHz, and fits the IF of each code over two IF periods with the record check, so the table holds what the code does at the IF.
+
 RF path
 -------
 
