@@ -16,7 +16,7 @@ The plan was reviewed twice before circuit work. Each finding below was shown wi
      - Phase trim range. With only the I bank moving and Q held at 8, extra shunt capacitance makes the step compressive, so a sample that needs +6 to +7.5 degrees ends between 35 and 30 dB of image rejection.
      - medium
      - The Q bank takes 16 - PTRIM through inverters in the LO core and one fixed unit, so both phases carry 8 units at code 8 and the steps are alike. The trim procedure flags a chosen code of 0 or 15 as range-limited.
-     - The trim bench runs a PTRIM sweep of the LO core at every corner and sample and prints ``ptrim_span_low_deg``, ``ptrim_span_high_deg`` and ``ptrim_step_max_deg``.
+     - The trim bench runs a PTRIM sweep of the LO core into its quads, read at the IF, at every corner and sample and prints ``ptrim_span_low_deg``, ``ptrim_span_high_deg`` and ``ptrim_step_max_deg``.
    * - R2
      - LO drive. The limiter input loads each filter output with 16 to 20 fF, so the filter costs 12 to 15 dB and two limiter stages leave no margin at the quads.
      - medium
@@ -75,7 +75,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - V1
      - Unsettled records. The trim words were ramped after the operating point, the GTRIM shifters flipped during the record and their rails recovered over tens of ns, so a 0.66 dB gain error at ss_cold was mostly transient and the trim chose a code for it.
      - high
-     - Trim words are DC from t = 0 in every whole-circuit bench. ``zarquad.iq`` refuses a record whose tone moves between its halves by more than 0.05 dB or 0.2 degree, fitting each tone jointly with an offset and a linear drift, and the trim procedure refuses such a capture too. After the LO starts the IF settles within about 1 ns except for a slow drift of the tail bias (vbn, a few mV over 10 ns), so records run 5 ns of settling and two IF periods. On the extracted core some mismatch samples still drift (the limiters' offset, near 8 ns), and their records are refused, which leaves two rows open.
+     - Trim words are DC from t = 0 in every whole-circuit bench. ``zarquad.iq`` refuses a record whose tone moves between its halves by more than 0.05 dB or 0.2 degree, fitting each tone jointly with an offset and a linear drift, and the trim procedure refuses such a capture too. On the extracted core a third of the mismatch samples still drifted for 10 to 20 ns. The cause was the limiters' self-heating: with a DC gain near 70 the chain sat steered to one side before the LO started, and the HBTs' temperatures moved once it ran. Each limiter stage now has split tails with a bypassed emitter resistor, which holds its DC gain near 1 (doc/failures.rst). Records now run 3 ns of settling and two IF periods, and the PTRIM sweep's records two IF periods of a 3 GHz IF after 12 LO periods.
      - ``tests/test_iq.py`` and ``tests/test_trim.py`` (a record settling with a 5 ns time constant, a 0.6 degree phase drift and an odd record are refused, a settled two-period record and a drifting offset pass). Every chain, p1db, psrr and trim figure goes through the check.
    * - V2
      - Level shifter latch. At ss_cold the pull-downs barely overpowered the cross-coupled PMOS, so a shifter's state depended on Newton's start.
@@ -85,7 +85,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - V3
      - Phase mismatch. About 3.5 degrees sigma before trim against the plan's 0.5, and a trim reaching only -7.0/+6.2 degrees.
      - high
-     - The stage 2 and 3 limiter HBTs dominated the LO core's spread (Nx=2 devices, one area draw each), then the transconductor HBTs. Every limiter HBT is a single Nx=1 with lower early loads, and each transconductor half is two Nx=1. The phase trim unit is 7.9 fF with a 3.8 um switch, about 1 degree a step.
+     - The stage 2 and 3 limiter HBTs dominated the LO core's spread (Nx=2 devices, one area draw each), then the transconductor HBTs. Every limiter HBT is a single Nx=1 with lower early loads, each transconductor half is two Nx=1, and the split limiter stages cut one limiter's delay spread from 1.15 to 0.99 degree at tt. The phase trim unit is 7.9 fF with a 3.8 um switch. The quads, which are not fully switched, move the IF phase about twice as far as the drive phase, so the chain's spread at the IF stays near 1.9 degrees sigma, and the trim's table is now measured at the IF. The span does not reach four sigma (open, ``ptrim_span``).
      - ``make mismatch`` (30 samples at tt and ss_cold, recorded in doc/corners.rst); the trim bench's ``ptrim_span_low_deg``, ``ptrim_span_high_deg`` and ``ptrim_step_max_deg`` at every corner and sample.
    * - V4
      - Power. Every tail copied the reference at a higher drain voltage, 48.4 mW at tt.
@@ -95,7 +95,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - V5
      - CI time of 27 to 42 minutes before extraction, faults and the model.
      - medium
-     - Records of 15 ns in place of 25, five p1db powers in place of six, a shorter PTRIM sweep, limiter tails in ten wide fingers so the extracted core runs near the schematic's speed, per-bench wall times in the CI log.
+     - Records of 13 ns (3 ns of settling and two IF periods) in place of 25, four p1db powers, a 2.5 ps step ceiling in the p1db and psrr benches, the psrr ripple record from 10 ns, trapezoidal integration and the KLU solver, limiter tails in wide fingers so the extracted core runs near the schematic's speed, and per-bench wall times in the CI log.
      - The CI log (``make test`` prints every run folder's wall time and each configuration's).
    * - V6
      - Clean machine. pip into a Debian system Python is refused.
@@ -135,5 +135,5 @@ The first cut was read back window by window, and its figures were found to rest
    * - W5
      - Settled records against record length and CI time.
      - medium
-     - A half may be one IF period, so every IF record is two periods after 5 ns of settling. The ripple record is two ripple periods after 15 ns.
+     - A half may be one IF period, so every IF record is two periods after 3 ns of settling. The ripple record is two ripple periods after 10 ns.
      - ``tests/test_iq.py``; the CI log's per-bench times.

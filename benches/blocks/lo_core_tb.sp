@@ -69,8 +69,8 @@ let nrec = 2
 let tstop = (nsettle+nrec)*tper
 let tstep = tper/100
 save time v(loip) v(loin) v(loqp) v(loqn) v(xlo.fip) v(xlo.fin) v(xlo.fqp) v(xlo.fqn) i(vcc) i(vddl)
-+ v(xlo.xbufi.s1p) v(xlo.xbufi.s1n) v(xlo.xbufi.s2p) v(xlo.xbufi.s2n) v(xlo.xbufi.e1) v(xlo.xbufi.e2) v(xlo.xbufi.e3)
-+ v(xlo.xbufq.s1p) v(xlo.xbufq.s1n) v(xlo.xbufq.s2p) v(xlo.xbufq.s2n) v(xlo.xbufq.e1) v(xlo.xbufq.e2) v(xlo.xbufq.e3)
++ v(xlo.xbufi.s1p) v(xlo.xbufi.s1n) v(xlo.xbufi.s2p) v(xlo.xbufi.s2n) v(xlo.xbufi.e1a) v(xlo.xbufi.e1b) v(xlo.xbufi.e2a) v(xlo.xbufi.e2b) v(xlo.xbufi.e3a) v(xlo.xbufi.e3b)
++ v(xlo.xbufq.s1p) v(xlo.xbufq.s1n) v(xlo.xbufq.s2p) v(xlo.xbufq.s2n) v(xlo.xbufq.e1a) v(xlo.xbufq.e1b) v(xlo.xbufq.e2a) v(xlo.xbufq.e2b) v(xlo.xbufq.e3a) v(xlo.xbufq.e3b)
 tran $&tstep $&tstop
 linearize
 let n = length(time)
@@ -107,40 +107,40 @@ let vce_min_v = 10
 let k = 0
 while k < 12
  if k = 0
-  let ce = v(xlo.xbufi.s1n) - v(xlo.xbufi.e1)
+  let ce = v(xlo.xbufi.s1n) - v(xlo.xbufi.e1a)
  end
  if k = 1
-  let ce = v(xlo.xbufi.s1p) - v(xlo.xbufi.e1)
+  let ce = v(xlo.xbufi.s1p) - v(xlo.xbufi.e1b)
  end
  if k = 2
-  let ce = v(xlo.xbufi.s2n) - v(xlo.xbufi.e2)
+  let ce = v(xlo.xbufi.s2n) - v(xlo.xbufi.e2a)
  end
  if k = 3
-  let ce = v(xlo.xbufi.s2p) - v(xlo.xbufi.e2)
+  let ce = v(xlo.xbufi.s2p) - v(xlo.xbufi.e2b)
  end
  if k = 4
-  let ce = v(loin) - v(xlo.xbufi.e3)
+  let ce = v(loin) - v(xlo.xbufi.e3a)
  end
  if k = 5
-  let ce = v(loip) - v(xlo.xbufi.e3)
+  let ce = v(loip) - v(xlo.xbufi.e3b)
  end
  if k = 6
-  let ce = v(xlo.xbufq.s1n) - v(xlo.xbufq.e1)
+  let ce = v(xlo.xbufq.s1n) - v(xlo.xbufq.e1a)
  end
  if k = 7
-  let ce = v(xlo.xbufq.s1p) - v(xlo.xbufq.e1)
+  let ce = v(xlo.xbufq.s1p) - v(xlo.xbufq.e1b)
  end
  if k = 8
-  let ce = v(xlo.xbufq.s2n) - v(xlo.xbufq.e2)
+  let ce = v(xlo.xbufq.s2n) - v(xlo.xbufq.e2a)
  end
  if k = 9
-  let ce = v(xlo.xbufq.s2p) - v(xlo.xbufq.e2)
+  let ce = v(xlo.xbufq.s2p) - v(xlo.xbufq.e2b)
  end
  if k = 10
-  let ce = v(loqn) - v(xlo.xbufq.e3)
+  let ce = v(loqn) - v(xlo.xbufq.e3a)
  end
  if k = 11
-  let ce = v(loqp) - v(xlo.xbufq.e3)
+  let ce = v(loqp) - v(xlo.xbufq.e3b)
  end
  let hi = vecmax(ce[n1,n2])
  let lo = vecmin(ce[n1,n2])

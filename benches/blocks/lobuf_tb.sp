@@ -33,7 +33,7 @@ xrn vcc ifn 0 rppd w=2u l=5.5u
 
 .options method=gear reltol=1e-4
 .control
-save v(inp) v(inn) v(lop) v(lon) v(xbuf.s1p) v(xbuf.s1n) v(xbuf.s2p) v(xbuf.s2n) v(xbuf.e1) v(xbuf.e2) v(xbuf.e3) v(xbuf.t1) v(xbuf.t2) v(xbuf.t3) i(vcc)
+save v(inp) v(inn) v(lop) v(lon) v(xbuf.s1p) v(xbuf.s1n) v(xbuf.s2p) v(xbuf.s2n) v(xbuf.e1a) v(xbuf.e1b) v(xbuf.e2a) v(xbuf.e2b) v(xbuf.e3a) v(xbuf.e3b) v(xbuf.t1) v(xbuf.t2) v(xbuf.t3) i(vcc)
 tran 0.5p 1.5n
 let tstart = 1.5n - 10/24g
 meas tran vin_pk max v(inp) from=$&tstart to=1.5n
@@ -41,12 +41,12 @@ meas tran out_hi max v(lop) from=$&tstart to=1.5n
 meas tran out_lo min v(lop) from=$&tstart to=1.5n
 let vo = v(lop)-v(lon)
 meas tran out_pk max vo from=$&tstart to=1.5n
-let vce1a = v(xbuf.s1n) - v(xbuf.e1)
-let vce1b = v(xbuf.s1p) - v(xbuf.e1)
-let vce2a = v(xbuf.s2n) - v(xbuf.e2)
-let vce2b = v(xbuf.s2p) - v(xbuf.e2)
-let vce3a = v(lon) - v(xbuf.e3)
-let vce3b = v(lop) - v(xbuf.e3)
+let vce1a = v(xbuf.s1n) - v(xbuf.e1a)
+let vce1b = v(xbuf.s1p) - v(xbuf.e1b)
+let vce2a = v(xbuf.s2n) - v(xbuf.e2a)
+let vce2b = v(xbuf.s2p) - v(xbuf.e2b)
+let vce3a = v(lon) - v(xbuf.e3a)
+let vce3b = v(lop) - v(xbuf.e3b)
 meas tran v1max max vce1a from=$&tstart to=1.5n
 meas tran v1min min vce1a from=$&tstart to=1.5n
 meas tran v2max max vce2a from=$&tstart to=1.5n
@@ -58,6 +58,6 @@ let v23 = v(xbuf.s2p)-v(xbuf.s2n)
 meas tran s1pk max v12 from=$&tstart to=1.5n
 meas tran s2pk max v23 from=$&tstart to=1.5n
 meas tran icc avg i(vcc) from=$&tstart to=1.5n
-print mean(v(xbuf.s1p)) mean(v(xbuf.s2p)) mean(v(lop)) mean(v(xbuf.e1)) mean(v(xbuf.e3))
+print mean(v(xbuf.s1p)) mean(v(xbuf.s2p)) mean(v(lop)) mean(v(xbuf.e1a)) mean(v(xbuf.e3a))
 .endc
 .end
