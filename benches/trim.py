@@ -18,13 +18,13 @@ IMAGE_HZ = 23.8e9
 PTRIM_IF_HZ = 3e9
 PTRIM_SETTLE_S = 12 * record.LO_PERIOD_S
 KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-# A singular-matrix warning inside gmin stepping that then completes is not a failure. The kit's
-# HBT thermal network gives NaN at the first Newton step of some operating points, and ngspice
-# recovers from it by stepping. The models' own messages can land mid-line, so the warning is
-# recognised anywhere on its line.
+# A singular-matrix warning inside gmin stepping, or a dynamic gmin stepping that fails and hands
+# over to true gmin stepping, is not a failure as long as the operating point is then found. The
+# kit's HBT thermal network gives NaN at the first Newton step of some operating points. The
+# models' own messages can land mid-line, so the warning is recognised anywhere on its line.
 NGSPICE_ERRORS = re.compile(
-    r"^(error|.*simulation interrupted|.*timestep too small|.*stepping failed|.*aborted"
-    r"|(?!.*warning:\s*singular matrix).*singular matrix)",
+    r"^(error|.*simulation interrupted|.*timestep too small|.*source stepping failed|.*op failed"
+    r"|.*iteration limit|.*solution failed|.*aborted|(?!.*warning:\s*singular matrix).*singular matrix)",
     re.I | re.M)
 
 

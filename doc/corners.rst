@@ -54,13 +54,23 @@ The phase and gain error of the whole chain at codes 8 set the spans that both t
      - 30 of 30
      - 1.85 deg (-4.95 to +2.84)
      - 0.271 dB (-0.73 to +0.49)
-   * - ``make mismatch JOBS=4``, commit 9e6881f, extracted core
+   * - ``make mismatch JOBS=4``, commit 9e6881f, extracted core, first-cut limiter
      - tt
      - 21 of 30
      - 1.62 deg (-2.61 to +3.37)
      - 0.394 dB (-0.85 to +0.80)
+   * - ``make mismatch JOBS=7``, commit f5807cc, extracted core, split limiter stages
+     - tt
+     - 30 of 30
+     - 1.86 deg (-4.04 to +2.72)
+     - 0.154 dB (-0.46 to +0.26)
+   * - same run
+     - ss_cold
+     - 30 of 30
+     - 1.95 deg (-4.52 to +2.61)
+     - 0.175 dB (-0.49 to +0.27)
 
-In the extracted run the record check refused 9 of the 30 samples (seeds 5, 6, 9, 13, 17, 19, 25, 28 and 29), because one channel's tone still moved by 0.05 to 0.26 dB between the halves of the record. In sample 5 the cause is the limiters' DC offset under mismatch, which settles with a time constant near 8 ns: the stage 2 output offset drifts by 1.6 mV and the quad drive offset by 11 mV over 18 ns, while the filter outputs hold within 0.2 mV. The sigma of the 21 settled samples is therefore no full figure, and the ss_cold half of that run was stopped once the tt half had shown the refusals. Both are open items (signoff/pending).
+In the run at commit 9e6881f the record check refused 9 of the 30 samples, because the limiters' self-heating moved their offset for 10 to 20 ns after the LO started (doc/failures.rst), so its figures are no full sigma. With split limiter stages every record settles. The gain spread fell to less than half, because the quads no longer see a drive offset that drifts. The phase spread at the IF did not fall, although one limiter's own delay spread fell from 1.15 to 0.99 degree: the quads are not fully switched, and they turn each degree of drive phase into about two degrees at the IF (next section).
 
 Where the spread comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

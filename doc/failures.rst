@@ -172,14 +172,11 @@ Limits not yet met
 
 These stand in signoff/pending with their attempts.
 
-Image rejection after trim and supply rejection under mismatch
-   On the extracted core some mismatch samples give records that the record check refuses (9 of 30 at tt, among them two of the eight that CI draws), because the limiters' DC offset settles with a time constant near 8 ns. No attempt has been made on the cause yet. Raising the stage 3 load by 25 % was tried for more quad drive and gave only 6 % more, since stage 3 is limited by its output bandwidth, and was taken back.
-
 Phase trim span against four sigma
-   Three attempts: 4.1 fF units (-6.5/+5.5 deg at ss_cold on the schematic), 7.9 fF units with 3.8 um switches (-7.9/+6.7 deg on the schematic with estimated wire loads), and the same on the extracted core (-3.3/+2.9 deg at ss_cold in the clean-clone CI run of e12d042). About 7.5 deg is needed. The wiring on the filter outputs has to get shorter before a wider bank pays.
+   Four attempts: 4.1 fF units (-6.5/+5.5 deg at ss_cold on the schematic), 7.9 fF units with 3.8 um switches (-7.9/+6.7 deg on the schematic with estimated wire loads), a floorplan that cut the wiring on each filter output from 35 to 26 fF, and 10.9 fF units with 4.5 um switches tried on the extracted wiring (-6.8/+5.9 deg at ss_cold and -8.0/+6.9 deg at tt, read at the IF, not adopted). Four sigma of the spread at the IF is 7.8 deg at ss_cold and 7.4 deg at tt, while the span at the IF is -5.6/+4.8 deg at ss_cold and -6.6/+5.7 deg at tt. The bank loads filter outputs that already carry the limiter input and about 26 fF of wiring, and each unit moves the phase less the more the bank holds, so a larger bank buys little. The cutting of the filter wiring did not raise the quad drive either (0.34 V at tt before and after), because the limiter's own nodes set it.
 
-Gain trim span against four sigma
-   Two attempts: the first cut's legs (-0.86/+0.99 dB) and wider switches with longer legs (-1.01/+1.17 dB at ss_cold), against about 1.1 dB for four sigma of the gain spread.
+Gain trim steps at two crossings
+   Four sigma of the gain spread (0.70 dB at ss_cold) lies inside the span at every corner, but the largest step is 0.161 dB at ff_cold_high and 0.172 dB at passives_wcs, over the plan's 0.16 dB. Three attempts: the first cut's legs (-0.86/+0.99 dB), switches 1.5 times as wide with legs 10 % longer (-1.01/+1.17 dB at ss_cold), and legs re-sized for +/-1.12 dB at every corner, which gave steps of 0.16 to 0.19 dB and was not adopted. With seven codes below code 8 a span of 1.12 dB needs every low step at exactly 0.16 dB, and the step follows the resistor corner through the switch's gate drive.
 
 Noise figure (stretch)
    The frozen-quad estimate reads 13.2 to 13.7 dB against 12 dB. No attempt to lower it has been made.
