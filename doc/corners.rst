@@ -205,23 +205,27 @@ Extracted against schematic
      - Extracted
    * - quad_err_deg, drive I/Q (lo_core)
      - tt
-     - 0.036 deg, 0.460/0.454 V
-     - 0.070 deg, 0.335/0.332 V
+     - 0.012 deg, 0.429/0.430 V
+     - 0.102 deg, 0.380/0.382 V
    * - quad_err_deg, drive I/Q (lo_core)
      - ss_cold
-     - 0.021 deg, 0.393/0.387 V
-     - 0.025 deg, 0.289/0.284 V
+     - 0.025 deg, 0.371/0.371 V
+     - 0.007 deg, 0.329/0.328 V
    * - conversion gain I/Q, sideband (chain)
      - tt
-     - 13.05/13.05 dB, 59.0 dB
-     - 12.98/12.98 dB, 55.4 dB
+     - 13.09/13.09 dB, 55.6 dB
+     - 13.08/13.07 dB, 58.8 dB
    * - conversion gain I/Q, sideband (chain)
      - ss_cold
-     - 13.44/13.44 dB, 51.5 dB
-     - 13.38/13.37 dB, 57.1 dB
-   * - PTRIM span (trim)
+     - 13.47/13.46 dB, 62.9 dB
+     - 13.47/13.47 dB, 63.6 dB
+   * - PTRIM span at the IF (the trim bench's sweep)
+     - tt
+     - -10.5/+8.9 deg
+     - -6.6/+5.7 deg
+   * - PTRIM span at the IF (the trim bench's sweep)
      - ss_cold
-     - -6.1/+5.1 deg (LO core deck)
-     - -3.3/+2.9 deg
+     - -9.4/+7.8 deg
+     - -5.6/+4.8 deg
 
-The extracted rows come from ``signoff sim`` runs at commit 9e6881f and from the clean-clone CI run of commit e12d042 (chain at ss_cold), the schematic ones from ``signoff sim ... --schematic`` at commit 5017004, which differs only in the PTRIM sweep's record length. The layout costs 27 % of quad drive at tt and at ss_cold, where the drive falls under the plan's 0.3 V.
+Every figure comes from ``signoff sim`` runs with and without ``--schematic`` at commits ce4be6c to a1cda3a, which hold the same circuit (the chain and lo_core benches, and the trim bench's PTRIM sweep run alone with the nominal corner's header). The layout costs 11 % of quad drive, which the limiter's own nodes set (cutting 10 fF from each filter output left the drive where it was, and redrawing the limiter raised it from 0.34 to 0.38 V at tt), and about 40 % of the phase trim span, because each filter output carries about 26 fF of wiring that the schematic lacks.
