@@ -131,7 +131,7 @@ The drawn filter outputs carry 34 to 35 fF of wiring each, against the 5 fF esti
 Crossings
 ---------
 
-``make crossings JOBS=3`` ran each block bench (``make blocks``) and the chain and trim benches on the extracted core at five crossings of the ranges, at commit 9e6881f. Supply and temperature corners use the process corner of the MOS devices named, and the passives crossings put the resistors and capacitors at the opposite extreme from the transistors.
+``make crossings`` was run in its two parts at commit f5807cc, with the trim bench's failure check of commit a1cda3a for ss_hot_low: the block benches (``make blocks``) at each crossing, and ``signoff sim benches/crossings.toml chain trim`` on the extracted core with 4 cores (``build/crossings``, and ``build/crossings_ss_hot_low`` for the rerun). Supply and temperature corners use the process corner of the MOS devices named, and the passives crossings put the resistors and capacitors at the opposite extreme from the transistors. The PTRIM span is read at the IF.
 
 .. list-table::
    :header-rows: 1
@@ -146,52 +146,51 @@ Crossings
      - GTRIM span
    * - ss_hot_low
      - ss, wcs passives and HBTs, 3.0 V, 85 C
-     - 11.16/11.12 dB
-     - 52.3 dB
+     - 11.67/11.66 dB
+     - 59.6 dB
      - 38.0 mW
-     - 54.3/41.1 dB
-     - -1.65/+1.47 deg
+     - 54.2/54.2 dB
+     - -4.74/+4.16 deg
      - -0.99/+1.14 dB
    * - ff_hot_low
      - ff, bcs, 3.0 V, 85 C
-     - 12.02/12.02 dB
-     - 64.3 dB
-     - 40.6 mW
-     - 52.4/52.4 dB
-     - -3.42/+3.00 deg
+     - 12.14/12.15 dB
+     - 65.5 dB
+     - 40.7 mW
+     - 52.8/52.8 dB
+     - -5.25/+4.53 deg
      - -0.99/+1.14 dB
    * - ff_cold_high
      - ff, bcs, 3.6 V, -40 C
-     - 14.28/14.28 dB
-     - 60.2 dB
-     - 50.9 mW
-     - 50.8/50.8 dB
-     - -5.65/+4.96 deg
+     - 14.32/14.32 dB
+     - 62.3 dB
+     - 51.0 mW
+     - 51.7/51.7 dB
+     - -5.24/+4.55 deg
      - -1.11/+1.26 dB, a step of 0.161 dB
    * - passives_wcs
      - MOS ff, HBT bcs, passives wcs, 3.3 V, 27 C
-     - 14.15/14.14 dB
-     - 57.3 dB
+     - 14.20/14.19 dB
+     - 61.3 dB
      - 44.3 mW
-     - 57.9/57.9 dB
-     - -4.60/+4.02 deg
+     - 56.3/56.3 dB
+     - -5.67/+4.87 deg
      - -1.14/+1.32 dB, a step of 0.172 dB
    * - passives_bcs
      - MOS ss, HBT wcs, passives bcs, 3.3 V, 27 C
-     - 11.45/11.47 dB
-     - 60.3 dB
+     - 11.73/11.73 dB
+     - 64.6 dB
      - 44.2 mW
-     - 51.9/51.9 dB
-     - -3.68/+3.23 deg
+     - 52.9/52.9 dB
+     - -6.01/+5.22 deg
      - -0.91/+1.05 dB
 
-Every row holds at the crossings, and every record was settled. Three findings are kept open:
+Every row holds at the crossings and every record was settled. The trim kept codes 8 at every crossing, where image rejection before trim is already over 50 dB. The power row is specified at tt; at ff_cold_high the macro draws 51.0 mW. The first ss_hot_low trim run stopped on a dynamic gmin stepping that failed and handed over to true gmin stepping, which the bench took for a failure, and its check was mended before the rerun. Two findings are kept open:
 
-- At ss_hot_low the phase trim shrinks to -1.65/+1.47 deg, in steps of 0.22 deg. The search there chose PTRIM 7 and image rejection fell from 54.3 to 41.1 dB after trim, because PTRIM also moved the Q gain by 0.1 dB, which the search takes as zero. It stays above 30 dB, and it is part of the ``ptrim_span`` item.
-- At ff_cold_high and passives_wcs the largest GTRIM step is 0.161 and 0.172 dB, over the plan's 0.16 dB, and at passives_bcs the gain trim reaches only -0.91 dB, short of the plan's 1 dB. The IF block bench (``if_tb``) reads one step of 0.82 dB there, which the trim bench's sweep through the same shifters does not show. That was not looked into further.
-- The LO core block bench, which biases the core from its own sources, reads a limiter Vce of 1.37 V at ss_hot_low, 1.39 V at ff_cold_high and 1.45 V at passives_wcs, over the plan's 1.3 V window but under the specification's 1.5 V, and 0.56 to 0.58 V at the fast crossings, under the window's 0.6 V. The headroom bench does not run at the crossings.
+- At ff_cold_high and passives_wcs the largest GTRIM step is 0.161 and 0.172 dB, over the plan's 0.16 dB, and at passives_bcs the gain trim reaches -0.91 dB. That still covers four sigma of the gain spread (0.70 dB at ss_cold). The IF block bench (``if_tb``) reads one step of 0.82 dB at ff_cold_high, which the trim bench's sweep through the same shifters does not show, as it did at passives_bcs in the first cut. That was not looked into further.
+- The LO core block bench, which biases the core from its own sources, reads a limiter Vce of up to 1.33 V at ss_hot_low, 1.38 V at ff_cold_high and 1.35 V at passives_wcs, over the plan's 1.3 V window but under the specification's 1.5 V (1.37, 1.39 and 1.45 V with the first-cut limiter). The headroom bench does not run at the crossings.
 
-The level shifters held both levels at every crossing, with at least 0.40 V of margin to the trim switch's threshold, and settled within 112 ns of a code change (``ls_tb``).
+The level shifters held both levels at every crossing, with at least 0.45 V of margin to the trim switch's threshold, and settled within 112 ns of a code change (``ls_tb``).
 
 Extracted against schematic
 ---------------------------
