@@ -4,6 +4,8 @@ Zarquad noise: double-sideband noise figure estimate from .noise, quads frozen
 * the figure is an estimate: frozen-state output noise at the IF over two sidebands of source
 * noise carried by (2/pi) times the frozen gain.
 .include cells/zq_mixer.spice
+* ngspice runs no noise analysis with the KLU solver, so this deck takes the sparse one back.
+.options sparse
 .param ktr='4*1.380649e-23*(273.15+27)*100'
 
 vvcc vcc 0 dc {vdd}
