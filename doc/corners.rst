@@ -104,7 +104,7 @@ The whole chain spreads further, because the transconductor HBTs carry their own
 Trim spans against the spread
 -----------------------------
 
-The phase trim must reach the worst corner's offset plus four sigma on both sides, about 7.5 deg with the 1.85 deg measured at ss_cold, and the gain trim about 1.1 dB with 0.27 dB. Both fall short on the extracted core.
+The phase trim must reach the worst corner's offset plus four sigma on both sides, about 7.9 deg with the 1.95 deg measured at ss_cold, and the gain trim about 0.7 dB with 0.175 dB. The gain trim covers its four sigma at every corner and crossing, the phase trim does not.
 
 .. list-table::
    :header-rows: 1
@@ -113,20 +113,20 @@ The phase trim must reach the worst corner's offset plus four sigma on both side
      - tt
      - ss_cold
      - ff_hot
-   * - PTRIM, schematic core with estimated wire loads (LO core deck, commit 8508611)
-     - -8.2/+7.1 deg
-     - -7.9/+6.7 deg
-     -
-   * - PTRIM, extracted core (trim bench, clean-clone CI run of commit e12d042)
-     - -4.3/+3.8 deg, steps of at most 0.57 deg
-     - -3.3/+2.9 deg, steps of at most 0.44 deg
-     - -4.4/+3.8 deg, steps of at most 0.57 deg
-   * - GTRIM, through the real shifters (trim bench at ss_cold, the same sweep deck with the trim bench's header at tt and ff_hot, commit b373acc)
-     - -1.05/+1.20 dB
+   * - PTRIM, drive phase at the quad bases, extracted core with the first-cut limiter (clean-clone CI run of commit e12d042)
+     - -4.3/+3.8 deg
+     - -3.3/+2.9 deg
+     - -4.4/+3.8 deg
+   * - PTRIM, read at the IF, extracted core with split limiter stages (clean-clone CI run of commit 4e9bd4b)
+     - -6.6/+5.7 deg, steps of at most 0.88 deg
+     - -5.6/+4.8 deg, steps of at most 0.75 deg
+     - -6.3/+5.4 deg, steps of at most 0.83 deg
+   * - GTRIM, through the real shifters (same run)
+     - -1.05/+1.20 dB, steps of at most 0.153 dB
      - -1.01/+1.17 dB, steps of at most 0.151 dB
-     - -1.03/+1.19 dB
+     - -1.03/+1.19 dB, steps of at most 0.150 dB
 
-The drawn filter outputs carry 34 to 35 fF of wiring each, against the 5 fF estimate, and that standing load dilutes the trim units: the extracted span is less than half the schematic's. The limiters' conversion of amplitude into delay adds to the span on the schematic and much less on the extracted core, where the limiter input is smaller.
+The two PTRIM rows measure different things. The quads are not fully switched, so a code that changes the drive amplitude also moves their switching instant, and at the IF each code moves the I/Q phase about 1.9 times as far as at the quad bases. The IF is what image rejection sees, so the trim bench now reads its table there. The same factor doubles the limiters' own delay spread at the IF, which is why the chain's phase spread stays near 1.9 deg sigma. The drawn filter outputs carry about 26 fF of wiring each, and the span on the extracted core is about 60 % of the schematic's (next sections).
 
 Crossings
 ---------

@@ -14,33 +14,33 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit e12d042 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. That run ended in SIGNOFF FAIL on the headroom bench, which probed nets that the extraction leaves unnamed. The bench was mended after the run (benches/make_headroom.py), and its rows are given from the second clean-clone run below (commit d0ada4d), which reproduced every other figure of the table exactly. The same runs read a quad drive of 0.24 to 0.29 V at ss_cold and 0.29 to 0.34 V at tt over the trim codes, under the plan's 0.3 V at ss_cold. Every other miss stands in `signoff/pending`. A second clean-clone run of `.ci/run` on commit d0ada4d, with the mended bench, ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core, exit 0, in 2177 s. The LO core's own configuration, `signoff/zq_lo_core.toml`, ended in SIGNOFF PASS in the same run (DRC, LVS, extraction, its row and the layout fault).
+The figures below come from one clean-clone run of `.ci/run` on commit 4e9bd4b (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, the machine otherwise idle), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. The run ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1660 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. The noise estimate did not run in that CI run, because ngspice has no noise analysis with the KLU solver; the bench was mended at commit 8fb380c and its figures come from `signoff sim` runs there.
 
 | Row | Limit | Worst figure (corner) | tt | Status |
 |---|---|---|---|---|
-| conv_gain_i, conv_gain_q | at least 8 dB | 12.55 / 12.55 dB (ff_hot) | 12.98 / 12.98 dB | met |
-| function_tt, function (sideband of I + jQ) | at least 20 dB | 55.4 dB (tt) | 55.4 dB | met |
-| power | at most 50 mW at tt | 44.2 mW (tt) | 44.2 mW | met |
-| irr_trimmed | at least 30 dB | 52.7 dB (ff_hot) | 69.3 dB | met |
-| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 28.8 dB (sample 3); samples 5 and 6 refused as unsettled | | open |
-| phase_error | at most 3 deg | 0.20 deg (tt) | 0.20 deg | met |
-| p1db | at least -18 dBm | -11.5 dBm (ss_cold) | -10.9 dBm | met |
-| psrr, 8 samples at tt | at least 40 dB | every ripple record refused as unsettled | | open |
-| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.343 V / 0.270 V (ss_cold) | 1.322 / 0.249 V | met |
-| mos_hv_stress (project row) | at most 3.3 V | 3.23 V (ff_hot) | 2.95 V | met |
-| mos_lv_stress (project row) | at most 1.5 V | withheld: 84 trim devices have unnamed nets | | open |
-| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.23 deg (ff_hot) | 0.07 deg | met |
-| irr_untrimmed (stretch) | at least 25 dB | 52.7 dB (ff_hot); 25.4 dB in sample 3 | 69.3 dB | printed only |
-| nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold) | 13.4 dB | missed, printed only |
+| conv_gain_i, conv_gain_q | at least 8 dB | 12.65 / 12.65 dB (ff_hot) | 13.08 / 13.08 dB | met |
+| function_tt, function (sideband of I + jQ) | at least 20 dB | 58.6 dB (tt) | 58.6 dB | met |
+| power | at most 50 mW at tt | 44.3 mW (tt) | 44.3 mW | met |
+| irr_trimmed | at least 30 dB | 52.9 dB (ff_hot) | 61.2 dB | met |
+| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 45.9 dB (sample 7), 45.9 to 52.6 dB | | met |
+| phase_error | at most 3 deg | 0.13 deg (tt) | 0.13 deg | met |
+| p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -11.1 dBm | met |
+| psrr, 8 samples at tt | at least 40 dB | 57.3 dB (sample 5) in six samples; samples 2 and 8 refused | | open |
+| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.355 V / 0.299 V (ss_cold) | | met |
+| mos_hv_stress (project row) | at most 3.3 V | 3.24 V (ff_hot) | 2.96 V | met |
+| mos_lv_stress (project row) | at most 1.5 V | 1.35 V (ff_hot) | 1.23 V | met |
+| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.22 deg (ff_hot) | 0.10 deg | met |
+| irr_untrimmed (stretch) | at least 25 dB | 52.9 dB (ff_hot); 30.4 dB in sample 6 | 61.2 dB | printed only |
+| nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold, commit 8fb380c) | 13.3 dB | missed, printed only |
 | model_gain, trimreg rows (5) | | | | not built yet |
 
-Across the corners the trim bench reported a phase trim span of -3.3/+2.9 deg at ss_cold and -4.3/+3.8 deg at tt in steps of at most 0.57 deg, and a gain trim span of -1.01/+1.17 dB at ss_cold in steps of at most 0.153 dB. The phase span is short of four sigma of the measured spread (1.6 to 1.9 deg), because the drawn filter outputs carry 35 fF of wiring each.
+Across the corners the trim bench read a phase trim span at the IF of -5.6/+4.8 deg at ss_cold, -6.6/+5.7 deg at tt and -6.3/+5.4 deg at ff_hot, in steps of at most 0.88 deg, and a gain trim span of -1.01/+1.17 dB at ss_cold in steps of at most 0.153 dB. The gain span covers four sigma of the measured gain spread (0.70 dB), the phase span does not cover four sigma of the phase spread (7.8 deg at ss_cold). The quad drive read 0.30 to 0.34 V at ss_cold and 0.36 to 0.40 V at tt over the trim codes (headroom bench).
 
 ### Run time
 
-A whole-chain run of 15 ns took 1 min 37 s on the schematic core and 2 min 29 s on the extracted core at tt, with other runs sharing the machine. In the clean-clone CI runs each trim run (four chain records and the two sweeps) took 13 to 16 minutes, and the whole `.ci/run` took 36 minutes on 8 cores on an otherwise idle machine (commit d0ada4d), over the 30-minute aim. Every bench run's wall time is printed in the CI log.
+In the clean-clone CI run each trim run took 9 to 11 minutes, a psrr run 5 minutes and a p1db run 5 to 8 minutes, and the whole `.ci/run` took 1660 s (28 minutes) on 8 cores. Every bench run's wall time is printed in the CI log.
 
-`signoff/pending` lists what is open: the Verilog-A model and the trim register with their rows and faults, two mismatch rows whose records do not settle in some samples on the extracted core, the spans of both trim words against four sigma of the mismatch spread, a short stress peak when PTRIM changes while the LO runs, and the CI time where it is over 30 minutes.
+`signoff/pending` lists what is open: the Verilog-A model and the trim register with their rows and faults, the psrr records refused in two samples, the phase trim span against four sigma of the mismatch spread, the gain trim steps at two crossings, and a short stress peak when PTRIM changes while the LO runs.
 
 | Drawn LO core | Trim tables of the first cut |
 |---|---|
