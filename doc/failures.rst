@@ -167,6 +167,12 @@ Stale open-items row
 Integration error in the whole-chain records
    Gear integration with a 2 ps step ceiling damps the limiters' edges, and the IF tones came out wrong by more than the trim can resolve. On the wanted record of mismatch sample 5 at tt (extracted core), gear at 2 ps gave a gain error of -0.984 dB and a phase error of 0.178 deg, against -0.836 dB and 0.142 deg from gear at 0.5 ps, and the I tone's phase was 2.7 deg off. Trapezoidal integration at 2 ps gave -0.856 dB and 0.104 deg, and at 1 ps -0.835 dB and 0.139 deg, in about the time gear took at 2 ps. Every configuration now integrates with the trapezoidal rule, and the KLU solver, which gave the same tones to six digits, cuts a chain record from 134 to 112 s.
 
+Recovered operating points taken for failures
+   With self-heating on in the limiters, the kit's HBT thermal network gives NaN at the first Newton step of some operating points, and ngspice recovers through gmin stepping. The trim bench took the singular-matrix warning printed on the way, and at ss_hot_low a dynamic gmin stepping that handed over to true gmin stepping, for failures, and at ss_cold the models' own messages landed in the middle of the warning's line. The bench now fails on a stepping that ends the search (source stepping), a failed operating point, an interrupted or aborted run or a singular matrix outside a warning, and still refuses any code whose dump is missing.
+
+Noise analysis under KLU
+   With the KLU solver in every configuration the noise bench stopped with "Noise simulation is not (yet) supported with 'option KLU'", and the clean-clone CI run of commit 4e9bd4b printed the stretch noise row as not measured. The noise deck takes the sparse solver back.
+
 Limits not yet met
 ------------------
 
