@@ -82,7 +82,7 @@ The LO core was run alone into its quads (benches/blocks/lo_core_tb.sp, 30 seeds
 
    * - Device group
      - First cut
-     - Now
+     - Nx=1 limiters, common tails
    * - filter resistors, filter capacitors, trim units
      - 0.09, 0.02, 0.02 deg
      - 0.09, 0.02, 0.02 deg
@@ -99,7 +99,7 @@ The LO core was run alone into its quads (benches/blocks/lo_core_tb.sp, 30 seeds
      - 2.05 deg
      - 0.96 deg (1.00 at ss_cold)
 
-The whole chain spreads further, because the transconductor HBTs carry their own delay at 24 GHz. With one device made 10 % larger at tt (chain deck, all else nominal), a transconductor HBT moved the I/Q phase by 0.51 deg and the gain by 0.09 dB, and a quad HBT moved the phase by 0.20 deg. Four transconductor devices of one area draw each account for about 1 deg of the chain's 1.53 deg, so each transconductor half is now two Nx=1 instances. The 30-sample run was not repeated on the schematic after that change.
+The whole chain spreads further, because the transconductor HBTs carry their own delay at 24 GHz. With one device made 10 % larger at tt (chain deck, all else nominal), a transconductor HBT moved the I/Q phase by 0.51 deg and the gain by 0.09 dB, and a quad HBT moved the phase by 0.20 deg. Four transconductor devices of one area draw each account for about 1 deg of the chain's 1.53 deg, so each transconductor half is now two Nx=1 instances. The 30-sample run was not repeated on the schematic after that change, and this breakdown was not repeated after the limiter stages were split. One split limiter alone, driven as from the filter (30 seeds at tt, schematic), spread 0.99 deg against 1.15 deg for one limiter with common tails.
 
 Trim spans against the spread
 -----------------------------
