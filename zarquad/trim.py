@@ -28,9 +28,7 @@ class CodeTable:
 
     @classmethod
     def relative(cls, phase_deg, gain_db):
-        phase = [value - phase_deg[NOMINAL] for value in phase_deg]
-        gain = [value - gain_db[NOMINAL] for value in gain_db]
-        return cls(tuple(phase), tuple(gain))
+        return cls(tuple(phase_deg), tuple(gain_db)).about(NOMINAL)
 
     def about(self, code):
         """The same table taken relative to another code, for a search that starts there."""
