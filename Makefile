@@ -18,7 +18,7 @@ CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
 JOBS ?= 6
 SIM_FLAGS ?=
 
-.PHONY: all setup chain bench nodeset tables blocks crossings mismatch layout test clean
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step layout test clean
 
 all: test
 
@@ -68,6 +68,11 @@ mismatch: $(STAMP) layout
 	signoff sim benches/mismatch.toml chain --corner tt --samples 30 -j $(JOBS) $(SIM_FLAGS) --out build/mismatch/tt
 	signoff sim benches/mismatch.toml chain --corner ss_cold --samples 30 -j $(JOBS) $(SIM_FLAGS) \
 	  --out build/mismatch/ss_cold
+
+# PTRIM stepped with the LO running, at every corner, outside CI
+trim-step: $(STAMP) layout
+	signoff sim benches/trim_step.toml trim_step --corner tt,ss_cold,ff_hot -j $(JOBS) $(SIM_FLAGS) \
+	  --out build/trim_step
 
 # drawn LO core: GDS under build/layout and its picture in doc
 layout: $(STAMP)

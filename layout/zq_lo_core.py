@@ -19,6 +19,7 @@ FILTER_GAP = 1.0                      # between filter units
 FILTER_CENTER = 6.5                   # between the half-rows, for the middle-node lines
 TRIM_STRIP_GAP = 9.0                  # MIM to MIM between the I and Q banks
 TRIM_LANE = 0.45                      # widens the gap between trim columns for output drops
+TRIM_CAP_LANE = 2.49                  # cap to cap: both Metal5 plate margins and a drop's via pad
 TRIM_CENTER = 8.5                     # between the trim half-arrays, for the middle-node lines
 MIDDLE_PITCH = 2.0                    # middle-node lines, apart to keep the phases from coupling
 SPINE_PITCH = 1.0
@@ -336,7 +337,7 @@ def draw_trim_half(kit, units, bits):
     k_gate = shapes(kp, POLY)[0]
     s_active = extent(sw, ACTIV)
     s_width, s_height = s_active[1][0], s_active[1][1]
-    pitch = snap(2 * k_width + 0.86 + TRIM_LANE)
+    pitch = snap(max(2 * k_width + 0.86 + TRIM_LANE, cap_side + TRIM_CAP_LANE))
     columns = [snap(index * pitch + (TRIM_CENTER if index >= len(units) // 2 else 0)) for index in range(len(units))]
     middle = 0.2 + k_width + 0.26
     x_line, y_line = 0.2 + k_width - 0.15, 0.2 + k_width + 0.52 + 0.15
@@ -367,19 +368,22 @@ def draw_trim_half(kit, units, bits):
         pen.via(x + y_line, t2_stack, 1, 5)
         pen.box(METAL[1], x + y_line - 0.08, t2_stack, x + y_line + 0.08, yk + k_height)
         pen.box(METAL[1], x + middle + s_width / 2 - 0.23, ysw, x + y_line + 0.08, ysw + s_height)
-        # keeper gates to the vddl line
-        for left in (x + 0.2, x + 0.2 + k_width + 0.52):
+        # keeper gates to the vddl line, each pad pushed off its plate line
+        for left, limit in ((x + 0.2, lambda g: min(g, x + x_line - 0.44)),
+                            (x + 0.2 + k_width + 0.52, lambda g: max(g, x + y_line + 0.44))):
             gate = (left + k_gate[0][0] + left + k_gate[1][0]) / 2
-            pen.box(POLY, gate - 0.3, yk + k_gate[1][1] - 0.01, gate + 0.3, yk + 0.8)
-            pen.contact(gate, yk + 0.65)
-            pen.box(METAL[1], gate - 0.25, yk + 0.52, gate + 0.25, yk + 0.78)
-            pen.square(VIA[1], gate, yk + 0.65, 0.19)
+            pad = limit(gate)
+            pen.box(POLY, min(gate, pad) - 0.15, yk + k_gate[1][1] - 0.01, max(gate, pad) + 0.15, yk + 0.8)
+            pen.contact(pad, yk + 0.65)
+            pen.box(METAL[1], pad - 0.18, yk + 0.52, pad + 0.18, yk + 0.78)
+            pen.square(VIA[1], pad, yk + 0.65, 0.19)
         # keeper sources and substrate ties to the gnd line
         for strip in (x + 0.2 + 0.15, x + 0.2 + 2 * k_width + 0.52 - 0.15):
             pen.box(METAL[1], strip - 0.145, yk + 0.15 - 0.165, strip + 0.145, yk + 0.15 + 0.165)
             pen.square(VIA[1], strip, yk + 0.15, 0.19)
-        pen.ptap(x + 0.45, ysw + 0.7, 0.3, 0.45)
-        pen.box(METAL[1], x + 0.37, ysw + 0.7, x + 0.53, yk + 0.1)
+        x_tap = min(0.45, middle - s_width / 2 - 0.5)
+        pen.ptap(x + x_tap, ysw + 0.7, 0.3, 0.45)
+        pen.box(METAL[1], x + x_tap - 0.08, ysw + 0.7, x + x_tap + 0.08, yk + 0.1)
         # switch gate down to its bit line
         pen.box(POLY, x + middle - 0.15, ysw - 0.6, x + middle + 0.15, ysw - 0.18)
         pen.contact(x + middle, ysw - 0.44)
@@ -761,7 +765,7 @@ def build():
         turned.hline(2, min(lower[net]), max(lower[net]), buses[net][1])
 
     # spines beside the trim array, inner to outer: supplies, trim bits
-    edge = centres[0] - 2.2 - 1.2
+    edge = x_trim - 1.2
     names = ["gnd", "vddl"] + [f"b{bit}" for bit in bits if bit != "f"]
     inner = {name: edge - index * SPINE_PITCH for index, name in enumerate(names)}
     x_riser = min(inner.values()) - 1.0
@@ -780,7 +784,7 @@ def build():
             net = terms["bf"] if rail == "f" else rail if rail in ("gnd", "vddl") else terms[f"b{rail}"]
             name = "gnd" if net == terms["gnd"] else "vddl" if net == terms["vddl"] else f"b{rail}"
             x = sign * -inner[name]
-            x_edge = centres[0] - 2.2 - 0.75 if sign < 0 else right_end
+            x_edge = x_trim - 0.75 if sign < 0 else right_end
             pen.hline(2, x_edge, x + sign * 0.15, place(y), 0.26)
             pen.tap(x, place(y), 2)
             spine_top[x] = max(spine_top.get(x, -1e9), place(y))
@@ -845,6 +849,20 @@ def build():
             pen.via(x, straps[name], 3, 4)
     for name, (x, y) in (("gnd", gnd_tap), ("vddl", vddl_tap)):
         pen.drop(x, y, 1, straps[name], 4)
+
+    # trim word entry resistors under the straps, each below its inverter's gate drop
+    entry = {core[name][0][1]: core[name] for name in core if name.startswith("xrt")}
+    y_top = min(straps.values()) - STRAP_WIDTH / 2 - 1.2
+    for net in ptrims:
+        resistor = entry[net]
+        length = um(resistor[2]["l"])
+        body = kit.device("rppd", w=resistor[2]["w"], l=resistor[2]["l"], b="0")
+        x = inverters[net][0]
+        y_body = y_top - length - 0.28
+        pen.place(body, x - um(resistor[2]["w"]) / 2, y_body)
+        pen.drop(x, y_top, 1, line_y[net], 4)
+        pen.drop(x, y_body - 0.28, 1, y_body - 1.5, 4)
+        pen.pin(resistor[0][0], 4, x, y_body - 1.5)
     return library, top
 
 
