@@ -42,6 +42,9 @@ Common-mode oscillation of the split stages
 PTRIM table read at the quad bases
    The trim bench took each PTRIM code's phase step from the LO drive at the quad bases, and in mismatch samples 1 and 5 at tt the first search overshot by a factor of two (2.72 deg before trim, -2.64 deg after). The quads are not fully switched, so a code that moves the drive amplitude also moves their switching instant, and at the IF each code moved the I/Q phase 1.9 times the drive phase (sample 1, 0.85 deg a code against 0.45). PTRIM barely moves the IF gain (0.003 dB over the word). The sweep now drives an RF tone at 27 GHz, which puts the IF at 3 GHz, and fits the IF of each code over two IF periods with the record check, so the table holds what the code does at the IF.
 
+Stress when PTRIM changes with the LO running
+   With every PTRIM bit stepped in 50 ps at ff_hot on the extracted core, an sg13_lv device saw 1.63 V (15 to 0) and 1.54 V (0 to 15) for a moment, against 1.35 V at static codes. A falling switch gate puts its channel charge on the units' bottom plates, and the 1 um keepers (about 20 kohm) let a plate sit up to 0.3 V under ground, so a keeper saw VDDL plus that dip from gate to source. Slower edges at the pins alone did not serve, because the Q bank's inverters sharpen them again (1.45 V with 3 ns input edges). The keepers are now of minimum length (about 3.3 kohm), and a 3.2 kohm rppd in each PTRIM line slows the I bank's gate lines and the inverters' inputs. The largest sg13_lv terminal voltage during the steps is now 1.40 V at ff_hot, 1.30 V at tt and 1.21 V at ss_cold (``make trim-step``, commit 7e4e792). The short keepers also doubled the phase step (Limits not yet met).
+
 RF path
 -------
 
@@ -137,6 +140,9 @@ Floating shield passed LVS
 
 Magic hung writing a netlist
    ext2spice looped for over ten minutes on an infinite coupling capacitance between two trim lines whose pads nearly touched. The geometry that caused it was moved apart (trim bit lines now start 1.1 um below the switch).
+
+Trim units merged through their cap plates
+   With the keepers shortened to 0.13 um the column pitch followed the keeper width down to 3.05 um, and the Metal5 bottom plates of neighbouring units' caps, which reach 0.6 um past the MIM, touched. LVS saw every bottom plate of a bank on one net and VDDL shorted to ground. The pitch now has a floor of the cap's Metal5 plate plus a lane for an output drop's via pad, the keeper gate pads sit off the plate lines, and the bank's supply rails join the spines at the bank's own edge rather than at a distance from its first cap.
 
 Benches
 -------
