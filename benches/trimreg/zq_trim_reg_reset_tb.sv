@@ -37,8 +37,8 @@ module zq_trim_reg_reset_tb;
     samples++;
     unknowns += here;
     if (here != 0)
-      $display("UNKNOWN at %0t ns, %s: SDO = %b, PTRIM = %b, GTRIM = %b", $time, when, sdo, ptrim,
-               gtrim);
+      $display("UNKNOWN at %0.1f ns, %s: SDO = %b, PTRIM = %b, GTRIM = %b", $realtime, when, sdo,
+               ptrim, gtrim);
   endtask
 
   task automatic clock(input int cycles);

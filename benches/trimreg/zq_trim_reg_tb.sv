@@ -32,7 +32,7 @@ module zq_trim_reg_tb;
 
   task automatic fail(input string what);
     failures++;
-    $display("FAIL at %0t ns: %s", $time, what);
+    $display("FAIL at %0.1f ns: %s", $realtime, what);
   endtask
 
   task automatic expect_words(input logic [3:0] p, input logic [3:0] g, input string when);
