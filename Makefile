@@ -18,7 +18,7 @@ CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
 JOBS ?= 6
 SIM_FLAGS ?=
 
-.PHONY: all setup chain bench nodeset tables blocks crossings mismatch layout test clean
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch layout trimreg test clean
 
 all: test
 
@@ -72,6 +72,12 @@ mismatch: $(STAMP) layout
 # drawn LO core: GDS under build/layout and its picture in doc
 layout: $(STAMP)
 	$(PYTHON) layout/zq_lo_core.py
+
+# trim register: its Icarus benches, then the stock OpenROAD flow run with its timing (two cores);
+# flow outputs under build/signoff/zarquad.sim.trimreg_flow
+trimreg:
+	signoff sim $(CONFIG) trimreg
+	signoff sim $(CONFIG) trimreg_flow
 
 # the test command: unit tests, every sign-off configuration, then the open items
 test: $(STAMP) layout
