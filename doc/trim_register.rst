@@ -1,7 +1,7 @@
 Trim register
 =============
 
-zq_trim_reg holds PTRIM and GTRIM for the macro. It is a serial shift register with a parallel latch, clocked from the tester or the transceiver's controller, and both words reset to 8. The register is not built yet. Its serial frame is fixed here so that the tester, the trim procedure and the register's testbench read it the same way.
+zq_trim_reg holds PTRIM and GTRIM for the macro. It is a serial shift register with a parallel latch, clocked from the tester or the transceiver's controller, and both words reset to 8. It is built from ``rtl/zq_trim_reg.sv`` on the kit's sg13g2 standard cells, as the last section describes. Its serial frame is fixed here so that the tester, the trim procedure and the register's testbench read it the same way.
 
 Pins
 ----
@@ -41,3 +41,46 @@ A frame is 8 bits, PTRIM first and each word most significant bit first::
 After eight rising edges of SCLK the shift register holds the frame, and the latched words follow it while SLE is high. SLE must rise at least 20 ns after the last rising SCLK edge and stay high for at least 20 ns, and SCLK must stay low while SLE is high. Shifting never disturbs the latched words.
 
 For example, the tester that wants PTRIM = 3 and GTRIM = 12 sends ``0011 1100``. A register that loaded PTRIM = 12 and GTRIM = 3 from this frame has its word order swapped, and one that loaded PTRIM = 12 and GTRIM = 3 from ``1100 0011`` has its bit order reversed. The testbench therefore loads unequal words whose bit patterns are not palindromes, such as 3 and 12 and then 1 and 14, and reads them back through SDO.
+
+Build and checks
+----------------
+
+``rtl/zq_trim_reg.sv`` holds eight flip-flops that shift on the rising SCLK edge, one flip-flop on the falling edge that drives SDO from the last of them, and eight latches open while SLE is high. RSTN clears the flip-flops and loads 8 into the latches through their own reset pins (sg13g2_dlhrq_1, the two bits that reset to 1 stored inverted), so SLE alone opens the latches and the release of RSTN does not race their data.
+
+``make trimreg`` runs both benches below through ``signoff sim``, which closes the five trimreg rows of the specification.
+
+The bench ``trimreg`` (``benches/trimreg.py``) compiles two benches in Icarus (``iverilog -g2012``) and runs them in ``vvp``. ``benches/trimreg/zq_trim_reg_tb.sv`` resets the register, checks 8 and 8 and a cleared shift register, then sends frames at 10 MHz: 3 and 12, 1 and 14, and PTRIM = k with GTRIM = 15 - k for k = 0 to 15, so that every code of each word is loaded once. While each frame is shifted in, it reads the previous frame back through SDO, sampled before each rising edge, checks that SDO does not move on a rising edge and that the latched words do not move, and after SLE it checks the new words. It prints ``failures = N``. ``benches/trimreg/zq_trim_reg_reset_tb.sv`` asserts RSTN from power-up with SLE low, again with SLE high, while SCLK toggles with SDI unknown, and after a loaded frame, and counts every unknown (x or z) output bit at 19 instants during and after the resets as ``reset_unknowns = N``. The script exits non-zero when Icarus is missing, a compile or a run fails, or a run ends without its figure.
+
+The bench ``trimreg_flow`` (``benches/trimreg_flow.py``) runs the kit's stock OpenROAD flow under ``$FLOW_HOME`` with ``flow/trimreg/config.mk`` on two cores, then the flow's KLayout DRC (``make drc``, the sg13g2_minimal deck), then ``flow/trimreg/sta.tcl``, which times the routed block from its extracted wiring at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once. The flow's own ``make lvs`` fails as installed and is not run, so the routed layout is not compared with its netlist here. Flow settings: CORNERS slow and fast, HOLD_SLACK_MARGIN 0.1 ns, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 for Liberty's fanout limit of 8, tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 with a global routing layer adjustment of 0.3, fillers without decap cells, and a 100 um square core in a 135 um die, since the stock grid's TopMetal straps do not fit a core 52 um wide (PDN-0185). The constraints (``flow/trimreg/constraint.sdc``) time SCLK at 20 MHz, twice its limit, and SLE as a clock that is high while SCLK is low, rising 25 ns after the rising SCLK edge and falling at the next one, so that the latches' hold check covers the shift register moving at the edge where they close. SDI and RSTN change 5 to 15 ns after SCLK falls, SDO has 10 ns of setup at the receiver's rising edge, the latched words reach the pins within an SLE period, the clock uncertainty is 0.25 ns, and every delay is derated by 5 % (late 1.05, early 0.95). ``violations`` adds the detailed router's DRC errors, KLayout DRC markers, antenna violations, slew, capacitance and fanout violations at either corner, and every line that ``check_setup -verbose`` prints (unclocked registers, unconstrained endpoints, ports without a budget). KLayout's global density and coverage rules (15 markers on this block) are printed apart as ``klayout_density_markers`` and not counted, because they are judged over the whole chip with its fill.
+
+Figures of ``signoff sim signoff/zarquad.toml trimreg`` and ``signoff sim signoff/zarquad.toml trimreg_flow`` at commit 1348b18:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - failures
+     - 0, in 496 checks
+     - at most 0
+   * - reset_unknowns
+     - 0, in 19 samples of the 9 output bits
+     - at most 0
+   * - violations
+     - 0 (router DRC 0, KLayout DRC 0, antenna 0, slew, capacitance and fanout 0, check_setup 0); 15 density markers apart
+     - at most 0
+   * - setup_slack_ns
+     - 9.20 ns at slow (9.55 ns at fast): RSTN's recovery at the shift register
+     - at least 0
+   * - hold_slack_ns
+     - 0.107 ns at fast (0.606 ns at slow): shift register flip-flop to flip-flop, repaired to the 0.1 ns margin; 0.134 ns at a latch
+     - at least 0
+   * - cells
+     - 58 standard cells, 1145 um2: 9 flip-flops, 8 latches, 5 inverters, 6 clock buffers and a dummy clock load, 16 hold delay cells, 11 port buffers and 2 buffers that split the fanout of RSTN
+     -
+   * - wall time
+     - 1.7 s for trimreg, 113 s for trimreg_flow (40 s in the flow's steps)
+     -
+
+The planted fault ``tests/faults/trimreg_words_swapped.patch`` makes the latches take PTRIM from the last four bits of the frame and GTRIM from the first four. The bench then reads 12 and 3 for the frame of 3 and 12, and ``signoff run --only faults`` on a scratch configuration holding only this bench and this fault reported it caught by trimreg_failures with 307 failures.
