@@ -1,8 +1,4 @@
-"""Trim register bench: the self-checking bench and the reset test of zq_trim_reg in Icarus.
-
-Prints "failures = N" and "reset_unknowns = N". Exits non-zero when a tool is missing, a compile or
-a simulation fails, or a simulation ends without its figure, so that no such run reads as a pass.
-"""
+"""Trim register bench: self-checking bench and reset test in Icarus."""
 import os
 import re
 import shutil

@@ -1,11 +1,4 @@
-"""Trim register flow bench: zq_trim_reg through the kit's stock OpenROAD flow, then its timing.
-
-Runs the flow under $FLOW_HOME (ORFS, platform ihp-sg13g2) with flow/trimreg/config.mk on 2 cores,
-then the flow's KLayout DRC (make drc), then flow/trimreg/sta.tcl on the routed and extracted block at
-the slow and fast corners with the SDC's 5 % derate. The flow's own `make lvs` fails as installed and
-is not run. Prints "violations = N", "setup_slack_ns = X" and "hold_slack_ns = X", with the parts of
-the violation count. Exits non-zero when a tool is missing, a step fails or a report lacks a figure.
-"""
+"""Trim register through the stock OpenROAD flow, then its timing at the slow and fast corners."""
 import json
 import os
 import re
@@ -106,6 +99,7 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
 
+    # the flow's own make lvs fails as installed, so the routed block is not compared with its netlist
     flow_make(flow_home, work, "finish", log=out / "flow.log")
     flow_make(flow_home, work, "drc", log=out / "drc.log")
     printed = flow_make(flow_home, work, "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES", log=out / "libs.log")

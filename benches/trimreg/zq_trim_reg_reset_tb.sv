@@ -1,8 +1,4 @@
-// Reset test of zq_trim_reg: every output bit (SDO, PTRIM, GTRIM) must be known, 0 or 1, once RSTN
-// has gone low, whatever state the register powered up in. RSTN is asserted four times: from power-up
-// with SLE low, from power-up again with SLE high, with SCLK toggling and SDI unknown, and after a
-// loaded frame. The outputs are sampled during each reset and at several instants after its release,
-// and every unknown (x or z) output bit at a sample counts once in "reset_unknowns = N".
+// Reset test of zq_trim_reg
 `timescale 1ns / 1ps
 
 module zq_trim_reg_reset_tb;

@@ -1,8 +1,4 @@
-// Self-checking bench of zq_trim_reg, frame as in doc/trim_register.rst.
-// It resets the register, then loads PTRIM/GTRIM = 3/12, 1/14 and then every code of each word once
-// (PTRIM = k, GTRIM = 15 - k), a frame at a time at 10 MHz. While each frame is shifted in, it reads
-// the previous frame back through SDO and checks that the latched words do not move; after SLE it
-// checks the new words. It prints one line per mismatch and then "failures = N".
+// Self-checking bench of zq_trim_reg
 `timescale 1ns / 1ps
 
 module zq_trim_reg_tb;
