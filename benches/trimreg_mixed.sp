@@ -104,9 +104,9 @@ shell iverilog -g2012 -o zq_trim_reg_cosim.vvp $ROOT/benches/trimreg/zq_trim_reg
 * the LO is off, so a 2 ns step ceiling serves
 tran 1n 3u 0 2n
 
-* trim gate levels at three instants
-* Each instant is the last before an SLE pulse, so it also shows that shifting leaves the
-* latched words alone. A PTRIM gate must lie within 0.1 V of VDDL or GND. A shifter output
+* trim gate levels after the reset and after each frame
+* The first two instants are the last before an SLE pulse, so they also show that shifting leaves
+* the latched words alone. A PTRIM gate must lie within 0.1 V of VDDL or GND. A shifter output
 * must lie within 0.2 V of vtop when its switch is off and of the bias clamp level
 * (xbias.vclamp, about VCC - 2.1 V) when it is on.
 let wrong_levels = 0
