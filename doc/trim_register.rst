@@ -84,3 +84,70 @@ Figures of ``signoff sim signoff/zarquad.toml trimreg`` and ``signoff sim signof
      -
 
 The planted fault ``tests/faults/trimreg_words_swapped.patch`` makes the latches take PTRIM from the last four bits of the frame and GTRIM from the first four. The bench then reads 12 and 3 for the frame of 3 and 12, and ``signoff run --only faults`` on a scratch configuration holding only this bench and this fault reported it caught by trimreg_failures with 307 failures.
+
+In the macro
+------------
+
+The bench ``trimreg_mixed`` (``benches/trimreg_mixed.sp``) runs the register inside the macro's own transient, with ngspice's d_cosim model hosting the Icarus simulation, and checks that the latched codes reach the trim switches. The deck compiles ``rtl/zq_trim_reg.sv`` with the wrapper ``benches/trimreg/zq_trim_reg_cosim.sv`` in its run folder, so every run simulates the RTL as it stands. The wrapper gives d_cosim one input vector (SCLK, SDI, SLE, RSTN), one output vector (SDO, PTRIM, GTRIM) and the timescale it needs. ngspice maps the nodes of each vector most significant bit first.
+
+The serial lines come from sources with 1 ns edges through 50 ohm and 1 pF, and enter the register through an ADC bridge with a single threshold at VDDL/2. We do not give the bridge two thresholds, because a level between them reaches Icarus as x, and Icarus takes 0 to x and then x to 1 as two rising SCLK edges. The register's outputs leave through a DAC bridge that swings from 0 V to VDDL in 300 ps, with 500 ohm for each output driver, into the macro's PTRIM and GTRIM pins. VDDL is the corner's ``vddl`` throughout. Supplies, IBIAS and the IF loads are those of ``benches/harness.inc``, whose fixed trim sources the deck leaves out, and the LO and RF sources stay at 0 V.
+
+The deck resets the register from power-up, releases RSTN at 100 ns and sends two frames at 10 MHz. The first holds PTRIM = 3 and GTRIM = 13 (``0011 1101``). A register with its words swapped would load 13 and 3, one with each word's bits reversed 12 and 11, and one that shifts the frame in backwards 11 and 12. The second frame holds the complements, 12 and 2, so every gate is seen at both of its levels. SDI moves 10 ns after each falling SCLK edge, and SLE is high for 100 ns from 100 ns after each frame's last rising edge. The 16 trim gates are read at 990 ns against 8 and 8, at 1990 ns against the first frame's codes and at 2990 ns against the second's. The first two readings are the last instants before an SLE pulse, at the end of a frame being shifted in, so they also show that shifting leaves the latched words alone. ``wrong_levels`` counts the gates away from their wanted level over the three readings, 48 in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gates
+     - Bit set
+     - Bit clear
+     - Margin
+   * - ``xdut.xlo.pgate0`` to ``pgate3`` (I bank)
+     - VDDL
+     - GND
+     - 0.1 V
+   * - ``xdut.xlo.pbar0`` to ``pbar3`` (Q bank)
+     - GND
+     - VDDL
+     - 0.1 V
+   * - ``xdut.gh0`` to ``gh3`` (I load)
+     - vtop (switch off)
+     - ``xbias.vclamp`` (switch on)
+     - 0.2 V
+   * - ``xdut.gl0`` to ``gl3`` (Q load)
+     - ``xbias.vclamp`` (switch on)
+     - vtop (switch off)
+     - 0.2 V
+
+The shifter levels are those of ``zq_ls``. An output whose pull-down is off returns to vtop, and a pulled output stops on the clamp, near VCC - 2.1 V, which ``zq_bias`` copies on ``vclamp``. At ss_cold the pulled output sits 0.12 V above ``vclamp``, because ``vcasp`` reaches GND there. The 0.2 V margin is less than half the smallest switch margin that ``benches/blocks/ls_tb.sp`` reports at the crossings (0.45 V off).
+
+Note that the operating point sees every register output low, since d_cosim's outputs start at 0 before Icarus runs. The reset code reaches the pins about 1 ns into the transient, long before the first reading.
+
+Figures of ``signoff sim signoff/zarquad.toml trimreg_mixed`` at commit 3823eee, one corner at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wrong_levels
+     - Largest PTRIM gate error
+     - Largest shifter error
+     - Wall time
+   * - tt
+     - 0
+     - 9 uV
+     - 38 mV
+     - 27 s
+   * - ss_cold
+     - 0
+     - 6 uV
+     - 117 mV
+     - 25 s
+   * - ff_hot
+     - 0
+     - 42 uV
+     - 13 mV
+     - 34 s
+
+In the waveforms of these runs SDI was steady from 39.5 ns before to 60.5 ns after each rising SCLK edge, and SDO gave back the first frame while the second was shifted in. The trim pins moved 2.3 to 2.5 ns after SLE rose, and ``pgate0`` and ``pbar0`` switched in 0.25 to 0.43 ns (10 to 90 %). Every gate was within 10 mV of its final level 97 ns after SLE rose. The slowest are the shifter outputs returning to vtop on their small load currents.
+
+To see that the count catches a broken register, we ran the ff_hot deck of that commit by hand with altered copies. The words swapped as in ``tests/faults/trimreg_words_swapped.patch`` gave 24, a frame shifted in backwards 8, each word's bits reversed in the wrapper 32, an ADC bridge whose threshold the lines never reach 16, and a DAC bridge held at 0 V 20. Without the compiled register ngspice printed "Unable to open input file", which voids the run.

@@ -34,6 +34,7 @@ The figures below come from one clean-clone run of `.ci/run` on commit 4e9bd4b (
 | nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold, commit 8fb380c) | 13.3 dB | missed, printed only |
 | trimreg_failures, trimreg_reset_unknowns, trimreg_violations | at most 0 | not in this run; 0, 0, 0 in `signoff sim` at commit 1348b18 | | met there |
 | trimreg_setup_slack, trimreg_hold_slack | at least 0 ns | not in this run; 9.20 / 0.107 ns in `signoff sim` at commit 1348b18 | | met there |
+| trimreg_mixed_levels (project row) | at most 0 | not in this run; 0 at tt, ss_cold and ff_hot in `signoff sim` at commit 3823eee | | met there |
 | model_gain | | | | not built yet |
 
 Across the corners the trim bench read a phase trim span at the IF of -5.6/+4.8 deg at ss_cold, -6.6/+5.7 deg at tt and -6.3/+5.4 deg at ff_hot, in steps of at most 0.88 deg, and a gain trim span of -1.01/+1.17 dB at ss_cold in steps of at most 0.153 dB. The gain span covers four sigma of the measured gain spread (0.70 dB), the phase span does not cover four sigma of the phase spread (7.8 deg at ss_cold). The quad drive read 0.30 to 0.34 V at ss_cold and 0.36 to 0.40 V at tt over the trim codes (headroom bench).
@@ -92,6 +93,7 @@ Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from th
 | trim | image rejection and phase error before trim, per-code tables of PTRIM (read at a 3 GHz IF) and GTRIM on transistors, the code search, a second search from the first codes when the residual exceeds half a step, and the same figures after trim |
 | trimreg | trim register `zq_trim_reg` in Icarus: frames loaded and read back through SDO, latched words held while shifting, unknown outputs after RSTN |
 | trimreg_flow | trim register through the kit's stock OpenROAD flow: router and KLayout DRC, antennas, slew, capacitance and fanout, worst setup and hold slack at the slow and fast corners with a 5 % derate |
+| trimreg_mixed | trim register in Icarus inside the macro's transient (ngspice d_cosim), LO and RF off: after reset and two frames at 10 MHz, the PTRIM switch gates in the LO core and the gain trim shifter outputs against the levels the latched codes ask for |
 | lo_core (`signoff/zq_lo_core.toml`) | I/Q drive phase error at the quad bases and the drive amplitudes, extracted core into its two quads, PTRIM 8 |
 
 The image-rejection, phase and gain code is in `zarquad/iq.py`, and the code search of the trim procedure in `zarquad/trim.py`. Records are CSV files of time and the two differential IF voltages. Every IF record is two IF periods (10 ns) after 3 ns of settling, and each IF sample is the mean over one LO period. A record that is short, unevenly sampled, not coherent with the IF, garbled or not settled is refused with an error, and never gives a figure. A record counts as settled when the tone of each channel, fitted jointly with an offset and a linear drift, agrees between the record's two halves within 0.05 dB and 0.2 deg.
