@@ -19,7 +19,7 @@ from zarquad import iq, model, trim  # noqa: E402
 
 BenchError = trim_bench.BenchError
 
-GM_POWERS_DBM = (-40, -20, -15, -12, -9, -6, -3)
+GM_POWERS_DBM = (-40, -20, -15, -12, -9, -6)
 GM_HZ = 24.2e9
 GM_SETTLE_PERIODS = 36
 QUAD_RF_HZ = 27e9
@@ -28,8 +28,8 @@ LO_PERIOD_S = 1 / model.LO_HZ
 # The PTRIM sweep is the longest block run, so its codes are shared between three simulators.
 QUAD_GROUPS = ((0, 1, 2, 3, 4, 5), (6, 7, 8, 9, 10), (11, 12, 13, 14, 15))
 QUAD_SWEEP = "foreach code " + " ".join(str(code) for code in trim.CODES)
-# PTRIM 12 and GTRIM 4 move the phase and the gain the same way, so a sign slip in either table
-# shows in the image rejection and in the signed errors.
+# Image rejection depends on the size of the phase and gain errors and hardly on their signs, so
+# the signed errors at this pair are printed beside it. A table of the wrong sign shows there.
 OFF_NOMINAL = (12, 4)
 SIMULATORS = 3
 
@@ -183,6 +183,7 @@ def main():
         if model.reversed_steps(table):
             print(f"note: {name} steps run backwards after codes {model.reversed_steps(table)}")
     (folder / "model_parameters.spice").write_text(parameters.card())
+    parameters.save(folder / "model_parameters.json")
 
     # the model
     model_folder = folder / "model"

@@ -27,10 +27,11 @@ vcqn cqn 0 dc {vdd-1.42}
 
 .control
 * 36 RF periods to settle, then 24 in the record, 32 steps a period
-* The emitters and tail take about 1 ns to settle at the top of the sweep.
+* The sweep stops at -6 dBm, 2 dB into compression, because at -3 dBm the current still drifts by
+* 0.006 dB every 0.12 ns after 2 ns at ss_cold.
 set wr_singlescale
 set wr_vecnames
-foreach power -40 -20 -15 -12 -9 -6 -3
+foreach power -40 -20 -15 -12 -9 -6
   alterparam prf_dbm = $power
   reset
   let tstep = 1/24.2e9/32

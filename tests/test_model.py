@@ -102,6 +102,12 @@ def test_table_of_the_wrong_length_fails():
         parameters(gtrim_db=(0.0,) * 15)
 
 
+def test_parameters_survive_a_file(tmp_path):
+    part = parameters().loaded(1.0, -0.2)
+    part.save(tmp_path / "part.json")
+    assert model.Parameters.load(tmp_path / "part.json") == part
+
+
 def test_pole_fit_recovers_a_single_pole():
     response = 700 / (1 + 1j * 200e6 / 1.3e9)
     resistance, pole = model.pole_fit(response)
@@ -138,3 +144,15 @@ def test_model_run_gives_its_imbalance_and_gain(tmp_path):
     assert capture.phase_error_deg == pytest.approx(phase, abs=0.05)
     assert capture.gain_error_db == pytest.approx(gain, abs=0.01)
     assert capture.rejection_db == pytest.approx(trim.predicted_rejection_db(gain, phase), abs=0.3)
+
+
+def test_compile_without_openvaf_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model.ModelError, match="openvaf"):
+        model.compile_model(tmp_path / "model")
+
+
+def test_failed_model_run_fails(tmp_path):
+    model.compile_model(tmp_path)
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model.simulate(tmp_path, "broken", "Broken deck\nnbad 1 0 no_such_model\n.control\ntran 1p 1n\n.endc\n.end\n")

@@ -1,5 +1,6 @@
 """Verilog-A model of the mixer: parameter fits from block runs, and runs of the model."""
 import cmath
+import json
 import math
 import re
 import subprocess
@@ -85,6 +86,15 @@ class Parameters:
             for code, value in enumerate(getattr(self, name)):
                 named[f"{name}_{code}"] = value
         return named
+
+    def save(self, path):
+        named = {item.name: getattr(self, item.name) for item in fields(self)}
+        Path(path).write_text(json.dumps(named, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        named = json.loads(Path(path).read_text())
+        return cls(**{key: tuple(value) if key in TABLES else value for key, value in named.items()})
 
     def card(self, name="zq_mixer_model"):
         """A .model card for the compiled model, and a zq_mixer subcircuit that uses it."""
