@@ -120,13 +120,13 @@ The first cut was read back window by window, and its figures were found to rest
    * - W2
      - Faults that cannot be caught in a drawn block's schematic.
      - high
-     - The circuit fault swaps the Q quad's LO pins in zq_mixer, which stays schematic, and fails ``function`` at every corner. The layout fault puts the bit 0 trim switches on the bit 1 line in the layout script and fails LVS. The fault that moves a model figure comes with the model.
+     - The circuit fault swaps the Q quad's LO pins in zq_mixer, which stays schematic, and fails ``function`` at every corner. The layout fault puts the bit 0 trim switches on the bit 1 line in the layout script and fails LVS. The fault that moves a model figure strings the five degeneration units of each zq_gm side in series, which cuts the transconductance that the model is fitted to and fails ``conv_gain_i`` (-6.3 dB at tt on the patched copy).
      - The [[fault]] entries of both configurations.
    * - W3
      - The model met by construction.
      - medium
-     - Not built yet. The model takes its parameters from block runs and is compared with one whole-chain run.
-     - Listed in signoff/pending as ``zq_model`` and ``zarquad:spec:model_gain``.
+     - The model takes its parameters from three block runs at the bench's own corner, none of them the whole chain, and is compared with one whole-chain run (doc/model.rst).
+     - The ``model_gain`` row of the model bench.
    * - W4
      - The drawn core in the configuration: subcircuits only from listed cells, wire estimates refused by LVS, flat extracted names, the trim bench's cell list.
      - medium

@@ -32,15 +32,16 @@ The figures below come from one clean-clone run of `.ci/run` on commit 4e9bd4b (
 | lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.22 deg (ff_hot) | 0.10 deg | met |
 | irr_untrimmed (stretch) | at least 25 dB | 52.9 dB (ff_hot); 30.4 dB in sample 6 | 61.2 dB | printed only |
 | nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold, commit 8fb380c) | 13.3 dB | missed, printed only |
-| model_gain, trimreg rows (5) | | | | not built yet |
+| model_gain (Verilog-A model against transistors, worse channel; `signoff sim` at commit f926878, `doc/model.rst`) | at most 1 dB | 0.19 dB (ss_cold) | 0.17 dB | met |
+| trimreg rows (5) | | | | not built yet |
 
 Across the corners the trim bench read a phase trim span at the IF of -5.6/+4.8 deg at ss_cold, -6.6/+5.7 deg at tt and -6.3/+5.4 deg at ff_hot, in steps of at most 0.88 deg, and a gain trim span of -1.01/+1.17 dB at ss_cold in steps of at most 0.153 dB. The gain span covers four sigma of the measured gain spread (0.70 dB), the phase span does not cover four sigma of the phase spread (7.8 deg at ss_cold). The quad drive read 0.30 to 0.34 V at ss_cold and 0.36 to 0.40 V at tt over the trim codes (headroom bench).
 
 ### Run time
 
-In the clean-clone CI run each trim run took 9 to 11 minutes, a psrr run 5 minutes and a p1db run 5 to 8 minutes, and the whole `.ci/run` took 1660 s (28 minutes) on 8 cores. Every bench run's wall time is printed in the CI log.
+In the clean-clone CI run each trim run took 9 to 11 minutes, a psrr run 5 minutes and a p1db run 5 to 8 minutes, and the whole `.ci/run` took 1660 s (28 minutes) on 8 cores. The model bench, which came later, took 159 to 268 s a corner in `signoff sim` runs at commit f926878, on three simulators at once and with other work on the machine. Every bench run's wall time is printed in the CI log.
 
-`signoff/pending` lists what is open: the Verilog-A model and the trim register with their rows and faults, the psrr records refused in two samples, the phase trim span against four sigma of the mismatch spread, the gain trim steps at two crossings, and a short stress peak when PTRIM changes while the LO runs.
+`signoff/pending` lists what is open: the trim register with its rows and fault, the psrr records refused in two samples, the phase trim span against four sigma of the mismatch spread, the gain trim steps at two crossings, and a short stress peak when PTRIM changes while the LO runs.
 
 | Drawn LO core | Trim tables of the first cut |
 |---|---|
@@ -50,7 +51,7 @@ The layout picture is written by `make layout`, beside the block diagram above. 
 
 ## Getting started
 
-The project needs a machine with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Python 3 with its venv module, GNU make and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every item that is not met or not built yet stands in `signoff/pending`. The Python packages (numpy, pytest, gdstk and klayout) are installed into a virtual environment under `build/`.
+The project needs a machine with ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Python 3 with its venv module, GNU make and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every item that is not met or not built yet stands in `signoff/pending`. The Python packages (numpy, pytest, gdstk and klayout) are installed into a virtual environment under `build/`.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole chain at the typical corner, and prints the conversion gain of each channel, the sideband selection and the power:
 
@@ -78,7 +79,7 @@ Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corn
 
 ## How it is checked
 
-Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. Sign-off extracts it (capacitance only), and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
+Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. Sign-off extracts it (capacitance only), and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
 
 | Bench | What it measures |
 |---|---|
@@ -88,13 +89,14 @@ Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from th
 | headroom | HBT Vce and forward Vbc, largest sg13_hv and sg13_lv terminal voltages, limiter input and quad drive amplitudes, at PTRIM and GTRIM 0, 8 and 15 (generated by `benches/make_headroom.py` from the cells) |
 | noise | double-sideband noise figure, an estimate from `.noise` with the quads frozen |
 | trim | image rejection and phase error before trim, per-code tables of PTRIM (read at a 3 GHz IF) and GTRIM on transistors, the code search, a second search from the first codes when the residual exceeds half a step, and the same figures after trim |
+| model | the Verilog-A model against transistors: fits from three block runs (transconductors, the LO core into its quads, the IF loads with shifters and followers), the model compiled from `model/zq_mixer.va` by OpenVAF into the run folder, one whole-chain run at codes 8 and a wanted and an image run at PTRIM 12 and GTRIM 4, conversion gain error of the worse channel (`doc/model.rst`) |
 | lo_core (`signoff/zq_lo_core.toml`) | I/Q drive phase error at the quad bases and the drive amplitudes, extracted core into its two quads, PTRIM 8 |
 
 The image-rejection, phase and gain code is in `zarquad/iq.py`, and the code search of the trim procedure in `zarquad/trim.py`. Records are CSV files of time and the two differential IF voltages. Every IF record is two IF periods (10 ns) after 3 ns of settling, and each IF sample is the mean over one LO period. A record that is short, unevenly sampled, not coherent with the IF, garbled or not settled is refused with an error, and never gives a figure. A record counts as settled when the tone of each channel, fitted jointly with an offset and a linear drift, agrees between the record's two halves within 0.05 dB and 0.2 deg.
 
-Two planted faults check the checks: `tests/faults/q_quad_lo_swapped.patch` swaps the Q quad's LO pins in `zq_mixer` and must fail the `function` row, and `tests/faults/trim_bit0_on_bit1.patch` puts the bit 0 trim switches on the bit 1 line in the layout script and must fail LVS.
+Three planted faults check the checks: `tests/faults/q_quad_lo_swapped.patch` swaps the Q quad's LO pins in `zq_mixer` and must fail the `function` row, `tests/faults/gm_degeneration_in_series.patch` strings the five degeneration units of each `zq_gm` side in series and must fail `conv_gain_i`, and `tests/faults/trim_bit0_on_bit1.patch` puts the bit 0 trim switches on the bit 1 line in the layout script and must fail LVS.
 
-The design review is kept in `doc/design_review.rst`, the failures met on the way in `doc/failures.rst`, and the trim register's serial frame in `doc/trim_register.rst`.
+The design review is kept in `doc/design_review.rst`, the failures met on the way in `doc/failures.rst`, the Verilog-A model and its fits in `doc/model.rst`, and the trim register's serial frame in `doc/trim_register.rst`.
 
 ## Packages
 
