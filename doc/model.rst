@@ -143,7 +143,7 @@ From Python, with the parameters of the part's corner (for example ``model_param
 Figures
 -------
 
-The figures below are from ``signoff sim signoff/zarquad.toml model --corner CORNER`` on commit f926878, one corner a run, with the LO core extracted and the other blocks schematic. Off nominal is PTRIM 12 and GTRIM 4. Image rejection there depends on the size of the phase and gain errors and hardly on their signs (a PTRIM table of the wrong sign moves it by 0.7 dB at ss_cold), so the bench prints the signed errors at that pair beside it, and a table of the wrong sign shows there at once.
+The figures below are from ``signoff sim signoff/zarquad.toml model --corner CORNER`` on commit f926878, one corner a run, with the LO core extracted and the other blocks schematic. Off nominal is PTRIM 12 and GTRIM 4. Image rejection there depends on the size of the phase and gain errors and hardly on their signs (from the equations with the parameters of these runs, a PTRIM table of the wrong sign would move it by only 0.6 to 1.1 dB), so the bench prints the signed errors at that pair beside it, and a table of the wrong sign shows there at once.
 
 .. list-table::
    :header-rows: 1
