@@ -10,13 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import model as model_bench  # noqa: E402
 import record  # noqa: E402
-from zarquad import iq, trim  # noqa: E402
+from zarquad import iq, model, trim  # noqa: E402
 
 WANTED_HZ = 24.2e9
 IMAGE_HZ = 23.8e9
-PTRIM_IF_HZ = 3e9
-PTRIM_SETTLE_S = 12 * record.LO_PERIOD_S
 KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # A singular-matrix warning inside gmin stepping, or a dynamic gmin stepping that fails and hands
 # over to true gmin stepping, is not a failure as long as the operating point is then found. The
@@ -109,97 +108,71 @@ def column(table, name, deck):
     return [values[code] for code in trim.CODES]
 
 
-def ptrim_table(folder, common):
-    text = common + (ROOT / "benches" / "trim_ptrim.inc").read_text()
-    run_deck(folder, "ptrim_sweep", text)
-    phase, gain = [], []
-    for code in trim.CODES:
-        columns = record.load_dump(folder / f"ptrim_{code}")
-        grid, values = record.window(columns, start=PTRIM_SETTLE_S, span=2 / PTRIM_IF_HZ, step=record.LO_PERIOD_S / 4,
-                                     average=record.LO_PERIOD_S)
-        result = iq.analyse(iq.make_record(grid, values["vi"], values["vq"]), PTRIM_IF_HZ)
-        phase.append(result.phase_error_deg)
-        gain.append(result.gain_error_db)
-    return trim.CodeTable.relative(phase, gain)
-
-
-def gtrim_table(folder, common):
-    text = common + (ROOT / "benches" / "trim_gtrim.inc").read_text()
-    output = run_deck(folder, "gtrim_sweep", text)
-    table = code_figures(output, "gtrim")
-    lag = column(table, "lag_deg", "gtrim_sweep")
-    gain = column(table, "gain_db", "gtrim_sweep")
-    return trim.CodeTable.relative(lag, gain)
+def largest_step(table):
+    return max(abs(table[code + 1] - table[code]) for code in range(len(table) - 1))
 
 
 def main():
     folder, header_path, netlist_path = environment()
+    vdd, vddl = model_bench.corner_supplies()
     write_spiceinit(folder)
     common = header("Zarquad trim bench", header_path, netlist_path)
+    nominal = trim.NOMINAL
 
-    before = trim.measure(chain_record(folder, common, "wanted_before", WANTED_HZ, trim.NOMINAL, trim.NOMINAL),
-                          chain_record(folder, common, "image_before", IMAGE_HZ, trim.NOMINAL, trim.NOMINAL),
-                          record.IF_HZ)
+    # tester records at codes 8 and the model's block runs
+    jobs = [
+        ("wanted_before", lambda: chain_record(folder, common, "wanted_before", WANTED_HZ, nominal, nominal)),
+        ("image_before", lambda: chain_record(folder, common, "image_before", IMAGE_HZ, nominal, nominal)),
+        ("gm", lambda: model_bench.gm_runs(folder, common)),
+        ("if", lambda: model_bench.load_run(folder, common)),
+    ]
+    jobs += [(f"quad {codes[0]}-{codes[-1]}", lambda codes=codes: model_bench.quad_runs(folder, common, codes))
+             for codes in model_bench.QUAD_GROUPS]
+    results, _ = model_bench.run_all(jobs)
+    quads, _ = model_bench.quad_fit()
+    parameters = model.fit(model_bench.gm_fit(), quads, model_bench.load_fit(results["if"]))
+    parameters.save(folder / "model_parameters.json")
 
-    ptrim = ptrim_table(folder, common)
-    gtrim = gtrim_table(folder, common)
-    choice = trim.search(before.phase_error_deg, before.gain_error_db, ptrim, gtrim)
+    # search on the model
+    before = trim.intake(results["wanted_before"], results["image_before"])
+    choice = trim.plan(before, parameters, folder / "model", vdd, vddl, model_bench.SIMULATORS)
 
-    after = trim.measure(chain_record(folder, common, "wanted_after", WANTED_HZ, choice.ptrim, choice.gtrim),
-                         chain_record(folder, common, "image_after", IMAGE_HZ, choice.ptrim, choice.gtrim),
-                         record.IF_HZ)
-    first_rejection = after.rejection_db
+    # confirmation on transistors
+    jobs = [(name, lambda name=name, frequency=frequency: chain_record(folder, common, name, frequency, choice.ptrim,
+                                                                      choice.gtrim))
+            for name, frequency in (("wanted_after", WANTED_HZ), ("image_after", IMAGE_HZ))]
+    results, _ = model_bench.run_all(jobs)
+    report = trim.confirm(before, results["wanted_after"], results["image_after"], choice)
+    after = report.after
 
-    # second pass from the first codes
-    # Each table is swept with the other word at 8 and adds to the other's, so a residual over half
-    # a step of either word is searched again from where the part now sits, and the better
-    # capture is kept.
-    second_pass = 0
-    if (abs(after.phase_error_deg) > ptrim.largest_step(ptrim.phase_deg) / 2
-            or abs(after.gain_error_db) > gtrim.largest_step(gtrim.gain_db) / 2):
-        retry = trim.search(after.phase_error_deg, after.gain_error_db, ptrim, gtrim,
-                            start=(choice.ptrim, choice.gtrim))
-        if (retry.ptrim, retry.gtrim) != (choice.ptrim, choice.gtrim):
-            second_pass = 1
-            second = trim.measure(
-                chain_record(folder, common, "wanted_second", WANTED_HZ, retry.ptrim, retry.gtrim),
-                chain_record(folder, common, "image_second", IMAGE_HZ, retry.ptrim, retry.gtrim),
-                record.IF_HZ)
-            if second.rejection_db > after.rejection_db:
-                choice, after = retry, second
-
-    low, high = ptrim.span(ptrim.phase_deg)
-    gain_low, gain_high = gtrim.span(gtrim.gain_db)
     figures = {
         "irr_before_db": before.rejection_db,
         "phase_err_before_deg": before.phase_error_deg,
         "gain_err_before_db": before.gain_error_db,
         "ptrim_code": choice.ptrim,
         "gtrim_code": choice.gtrim,
-        "range_limited": len(choice.range_limited),
+        "range_limited": len(report.range_limited),
         "irr_predicted_db": choice.rejection_db,
-        "irr_first_pass_db": first_rejection,
-        "second_pass": second_pass,
         "irr_after_db": after.rejection_db,
         "phase_err_after_deg": abs(after.phase_error_deg),
         "gain_err_after_db": after.gain_error_db,
-        "ptrim_span_low_deg": low,
-        "ptrim_span_high_deg": high,
-        "ptrim_step_max_deg": ptrim.largest_step(ptrim.phase_deg),
-        "gtrim_span_low_db": gain_low,
-        "gtrim_span_high_db": gain_high,
-        "gtrim_step_max_db": gtrim.largest_step(gtrim.gain_db),
+        "ptrim_span_low_deg": min(parameters.ptrim_deg),
+        "ptrim_span_high_deg": max(parameters.ptrim_deg),
+        "ptrim_step_max_deg": largest_step(parameters.ptrim_deg),
+        "gtrim_span_low_db": min(parameters.gtrim_db),
+        "gtrim_span_high_db": max(parameters.gtrim_db),
+        "gtrim_step_max_db": largest_step(parameters.gtrim_db),
     }
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if choice.range_limited:
-        print(f"note: range-limited codes: {', '.join(choice.range_limited)}")
+    for name in report.range_limited:
+        print(f"note: {name} ended at the end of its range")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, iq.RecordError, ValueError) as error:
+    except (BenchError, iq.RecordError, model.ModelError, ValueError) as error:
         sys.exit(f"trim: {error}")

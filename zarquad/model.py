@@ -1,5 +1,6 @@
 """Verilog-A model of the mixer: parameter fits from block runs, and runs of the model."""
 import cmath
+import concurrent.futures
 import json
 import math
 import re
@@ -361,25 +362,8 @@ def deck(parameters, ptrim, gtrim, frequency, vdd, vddl, name):
 
 def simulate(folder, name, text):
     """Run one deck in a folder set up by compile_model; returns the dump's columns."""
-    folder = Path(folder)
-    if not (folder / ".spiceinit").is_file():
-        raise ModelError(f"{folder} is not set up for model runs; call compile_model first")
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
-    if result.returncode != 0 or SIMULATOR_ERRORS.search(log.read_text(errors="replace")):
-        raise ModelError(f"ngspice failed on {folder / name}.sp; see {log}")
-    dump = folder / f"{name}.dat"
-    if not dump.is_file():
-        raise ModelError(f"no dump at {dump}")
-    with dump.open() as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(dump, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names):
-        raise ModelError(f"{dump}: {len(names)} names but {data.shape[1]} columns")
-    return {column: data[:, index] for index, column in enumerate(names)}
+    simulate_many(folder, name, text)
+    return read_dump(Path(folder) / f"{name}.dat")
 
 
 def if_record(columns):
@@ -412,3 +396,82 @@ def capture(folder, parameters, ptrim, gtrim, vdd, vddl):
     wanted = run(folder, parameters, ptrim, gtrim, WANTED_HZ, vdd, vddl)
     image = run(folder, parameters, ptrim, gtrim, IMAGE_HZ, vdd, vddl)
     return trim.measure(wanted, image, IF_HZ)
+
+
+def sweep_deck(parameters, ptrim, gtrims, vdd, vddl, prefix):
+    """One deck that runs the wanted tone at one PTRIM code and several GTRIM codes, a dump each."""
+    period = 1 / LO_HZ
+    step = period / STEPS_PER_LO
+    stop = (SETTLE_LO_PERIODS + RECORD_LO_PERIODS) * period
+    lines = [
+        f"Zarquad model: PTRIM {ptrim}, GTRIM {gtrims[0]} to {gtrims[-1]}, wanted tone",
+        f".param vdd={vdd:.6g} vddl={vddl:.6g}",
+        parameters.card(),
+        f".include {HARNESS}",
+        ".save v(ifip) v(ifin) v(ifqp) v(ifqn)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"alterparam frf = {WANTED_HZ:.6g}",
+        f"alterparam ptrim = {ptrim}",
+    ]
+    for gtrim in gtrims:
+        lines += [
+            f"alterparam gtrim = {gtrim}",
+            "reset",
+            f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+            "let vi = v(ifip) - v(ifin)",
+            "let vq = v(ifqp) - v(ifqn)",
+            "linearize vi vq",
+            f"wrdata {prefix}_{gtrim}.dat vi vq",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def imbalance_grid(folder, parameters, vdd, vddl, simulators=3):
+    """Phase and gain error of the model at every code pair, from one wanted-tone run each.
+
+    Both tones land on the same IF, so the image rejection of a pair follows from its imbalance.
+    """
+    def one_ptrim(ptrim):
+        prefix = f"grid_p{ptrim}"
+        simulate_many(folder, prefix, sweep_deck(parameters, ptrim, list(trim.CODES), vdd, vddl, prefix))
+        found = {}
+        for gtrim in trim.CODES:
+            dump = Path(folder) / f"{prefix}_{gtrim}.dat"
+            result = iq.analyse(if_record(read_dump(dump)), IF_HZ)
+            found[(ptrim, gtrim)] = (result.phase_error_deg, result.gain_error_db)
+            dump.unlink()
+        return found
+
+    grid = {}
+    with concurrent.futures.ThreadPoolExecutor(simulators) as pool:
+        for found in pool.map(one_ptrim, trim.CODES):
+            grid.update(found)
+    return grid
+
+
+def simulate_many(folder, name, text):
+    """Run a deck that writes its own dumps, in a folder set up by compile_model."""
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        raise ModelError(f"{folder} is not set up for model runs; call compile_model first")
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
+    if result.returncode != 0 or SIMULATOR_ERRORS.search(log.read_text(errors="replace")):
+        raise ModelError(f"ngspice failed on {folder / name}.sp; see {log}")
+
+
+def read_dump(dump):
+    if not dump.is_file():
+        raise ModelError(f"no dump at {dump}")
+    with dump.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(dump, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise ModelError(f"{dump}: {len(names)} names but {data.shape[1]} columns")
+    return {column: data[:, index] for index, column in enumerate(names)}

@@ -1,45 +1,21 @@
-"""Trim code search from measured imbalance and per-code tables."""
+"""Production trim: records at codes 8, a code search on the Verilog-A model, and the report after trim."""
+import argparse
+import json
 import math
-from dataclasses import dataclass
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
 
 from zarquad import iq
 from zarquad.iq import predicted_rejection_db
 
 CODES = range(16)
 NOMINAL = 8
+IF_HZ = 200e6
 
 
-@dataclass(frozen=True)
-class CodeTable:
-    """Per-code shifts of one trim word, taken relative to the nominal code.
-
-    phase_deg is the added lag of Q behind I at the IF, gain_db the added Q over I gain.
-    """
-
-    phase_deg: tuple
-    gain_db: tuple
-
-    def __post_init__(self):
-        if len(self.phase_deg) != len(CODES) or len(self.gain_db) != len(CODES):
-            raise ValueError("a trim table needs one entry for each of the 16 codes")
-        values = list(self.phase_deg) + list(self.gain_db)
-        if any(not math.isfinite(value) for value in values):
-            raise ValueError("a trim table holds a value that is not finite")
-
-    @classmethod
-    def relative(cls, phase_deg, gain_db):
-        return cls(tuple(phase_deg), tuple(gain_db)).about(NOMINAL)
-
-    def about(self, code):
-        """The same table taken relative to another code, for a search that starts there."""
-        return CodeTable(tuple(value - self.phase_deg[code] for value in self.phase_deg),
-                         tuple(value - self.gain_db[code] for value in self.gain_db))
-
-    def span(self, values):
-        return min(values), max(values)
-
-    def largest_step(self, values):
-        return max(abs(values[code + 1] - values[code]) for code in range(len(CODES) - 1))
+class TrimError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -51,11 +27,26 @@ class Capture:
     rejection_db: float
 
 
-def measure(wanted, image, if_hz):
+def measure(wanted, image, if_hz=IF_HZ):
     """Both records must be coherent and settled, or the capture is refused."""
     result = iq.analyse(wanted, if_hz)
     rejection = iq.image_rejection_db(wanted, image, if_hz)
     return Capture(result.phase_error_deg, result.gain_error_db, rejection)
+
+
+def intake(wanted, image, if_hz=IF_HZ):
+    """The tester's two records of one code pair, with I, Q and the tones checked for their order.
+
+    The wanted tone lands on the upper side of I + jQ and the image tone on the lower side, so a
+    record with I and Q swapped, or the two records swapped, shows on the wrong side.
+    """
+    if iq.analyse(wanted, if_hz).sideband_db <= 0:
+        raise TrimError("the wanted record's tone is on the lower side of I + jQ: "
+                        "I and Q swapped, or the image record given as the wanted one")
+    if iq.analyse(image, if_hz).sideband_db >= 0:
+        raise TrimError("the image record's tone is on the upper side of I + jQ: "
+                        "I and Q swapped, or the wanted record given as the image one")
+    return measure(wanted, image, if_hz)
 
 
 @dataclass(frozen=True)
@@ -70,22 +61,114 @@ class Choice:
     def range_limited(self):
         return [name for name, code in (("PTRIM", self.ptrim), ("GTRIM", self.gtrim)) if code in (0, 15)]
 
+    @property
+    def frame(self):
+        """The trim register's serial frame, PTRIM first and each word MSB first."""
+        return f"{self.ptrim:04b} {self.gtrim:04b}"
 
-def predict(phase_error_deg, gain_error_db, ptrim_table, gtrim_table, ptrim, gtrim):
-    phase = phase_error_deg + ptrim_table.phase_deg[ptrim] + gtrim_table.phase_deg[gtrim]
-    gain = gain_error_db + ptrim_table.gain_db[ptrim] + gtrim_table.gain_db[gtrim]
-    return phase, gain
 
+def choose(grid):
+    """Best code pair of a grid of (phase error, gain error) at every pair.
 
-def search(phase_error_deg, gain_error_db, ptrim_table, gtrim_table, start=(NOMINAL, NOMINAL)):
-    """Best of the 256 code pairs for the imbalance measured at the start codes."""
-    ptrim_table, gtrim_table = ptrim_table.about(start[0]), gtrim_table.about(start[1])
+    Among pairs of equal image rejection the one nearest codes 8 wins.
+    """
+    missing = [(ptrim, gtrim) for ptrim in CODES for gtrim in CODES if (ptrim, gtrim) not in grid]
+    if missing:
+        raise TrimError(f"the search grid lacks {len(missing)} code pairs, the first {missing[0]}")
     best = None
-    for ptrim in CODES:
-        for gtrim in CODES:
-            phase, gain = predict(phase_error_deg, gain_error_db, ptrim_table, gtrim_table, ptrim, gtrim)
-            rejection = predicted_rejection_db(gain, phase)
-            key = (rejection, -abs(ptrim - start[0]) - abs(gtrim - start[1]))
-            if best is None or key > best[0]:
-                best = (key, Choice(ptrim, gtrim, phase, gain, rejection))
+    for (ptrim, gtrim), (phase, gain) in sorted(grid.items()):
+        if not (math.isfinite(phase) and math.isfinite(gain)):
+            raise TrimError(f"the search grid holds a value that is not finite at {ptrim}, {gtrim}")
+        rejection = predicted_rejection_db(gain, phase)
+        key = (rejection, -abs(ptrim - NOMINAL) - abs(gtrim - NOMINAL))
+        if best is None or key > best[0]:
+            best = (key, Choice(ptrim, gtrim, phase, gain, rejection))
     return best[1]
+
+
+def plan(capture, parameters, folder, vdd, vddl, simulators=3):
+    """Load the part's imbalance into the model and search the 256 code pairs on it."""
+    from zarquad import model
+
+    part = parameters.loaded(capture.phase_error_deg, capture.gain_error_db)
+    model.compile_model(folder)
+    return choose(model.imbalance_grid(folder, part, vdd, vddl, simulators))
+
+
+@dataclass(frozen=True)
+class Report:
+    before: Capture
+    after: Capture
+    choice: Choice
+
+    @property
+    def range_limited(self):
+        return self.choice.range_limited
+
+
+def confirm(before, wanted, image, choice, if_hz=IF_HZ):
+    """The records at the chosen codes against those at codes 8."""
+    return Report(before, intake(wanted, image, if_hz), choice)
+
+
+def save_plan(path, before, choice):
+    Path(path).write_text(json.dumps({"before": asdict(before), "choice": asdict(choice)}, indent=1) + "\n")
+
+
+def load_plan(path):
+    try:
+        saved = json.loads(Path(path).read_text())
+        return Capture(**saved["before"]), Choice(**saved["choice"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TrimError(f"{path} is not a trim plan written by this procedure ({error})") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zarquad.trim", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    search = commands.add_parser("search", help="codes 8 records in, chosen codes out")
+    search.add_argument("model", help="model parameters of the part's corner (JSON from the model bench)")
+    search.add_argument("wanted", help="record of the 24.2 GHz tone at codes 8 (CSV of time, I, Q)")
+    search.add_argument("image", help="record of the 23.8 GHz tone at codes 8")
+    search.add_argument("--vdd", type=float, default=3.3)
+    search.add_argument("--vddl", type=float, default=1.2)
+    search.add_argument("--work", default="build/trim", help="folder for the model runs")
+    search.add_argument("--out", default="trim_plan.json", help="where the chosen codes are written")
+    report = commands.add_parser("report", help="records at the chosen codes in, figures out")
+    report.add_argument("plan", help="the file written by search")
+    report.add_argument("wanted", help="record of the 24.2 GHz tone at the chosen codes")
+    report.add_argument("image", help="record of the 23.8 GHz tone at the chosen codes")
+    arguments = parser.parse_args(argv)
+
+    from zarquad import model
+
+    try:
+        if arguments.command == "search":
+            parameters = model.Parameters.load(arguments.model)
+            before = intake(iq.read_record(arguments.wanted), iq.read_record(arguments.image))
+            choice = plan(before, parameters, Path(arguments.work), arguments.vdd, arguments.vddl)
+            save_plan(arguments.out, before, choice)
+            print(f"PTRIM = {choice.ptrim}")
+            print(f"GTRIM = {choice.gtrim}")
+            print(f"frame = {choice.frame}")
+            print(f"irr_before_db = {before.rejection_db:.2f}")
+            print(f"irr_predicted_db = {choice.rejection_db:.2f}")
+        else:
+            before, choice = load_plan(arguments.plan)
+            result = confirm(before, iq.read_record(arguments.wanted), iq.read_record(arguments.image), choice)
+            print(f"PTRIM = {choice.ptrim}")
+            print(f"GTRIM = {choice.gtrim}")
+            print(f"irr_before_db = {result.before.rejection_db:.2f}")
+            print(f"irr_after_db = {result.after.rejection_db:.2f}")
+            print(f"phase_err_before_deg = {result.before.phase_error_deg:.3f}")
+            print(f"phase_err_after_deg = {result.after.phase_error_deg:.3f}")
+            for name in result.range_limited:
+                print(f"note: {name} ended at the end of its range")
+    except (OSError, ValueError, model.ModelError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
