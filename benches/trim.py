@@ -135,7 +135,8 @@ def main():
 
     # search on the model
     before = trim.intake(results["wanted_before"], results["image_before"])
-    choice = trim.plan(before, parameters, folder / "model", vdd, vddl, model_bench.SIMULATORS)
+    choice, grid = trim.plan(before, parameters, folder / "model", vdd, vddl, model_bench.SIMULATORS)
+    trim.save_grid(folder / "model_grid.json", grid)
 
     # confirmation on transistors
     jobs = [(name, lambda name=name, frequency=frequency: chain_record(folder, common, name, frequency, choice.ptrim,

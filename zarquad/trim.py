@@ -87,12 +87,21 @@ def choose(grid):
 
 
 def plan(capture, parameters, folder, vdd, vddl, simulators=3):
-    """Load the part's imbalance into the model and search the 256 code pairs on it."""
+    """Load the part's imbalance into the model and search the 256 code pairs on it.
+
+    Returns the choice and the model's imbalance at every pair."""
     from zarquad import model
 
     part = parameters.loaded(capture.phase_error_deg, capture.gain_error_db)
     model.compile_model(folder)
-    return choose(model.imbalance_grid(folder, part, vdd, vddl, simulators))
+    grid = model.imbalance_grid(folder, part, vdd, vddl, simulators)
+    return choose(grid), grid
+
+
+def save_grid(path, grid):
+    rows = [{"ptrim": ptrim, "gtrim": gtrim, "phase_error_deg": phase, "gain_error_db": gain,
+             "rejection_db": predicted_rejection_db(gain, phase)} for (ptrim, gtrim), (phase, gain) in sorted(grid.items())]
+    Path(path).write_text(json.dumps(rows, indent=1) + "\n")
 
 
 @dataclass(frozen=True)
@@ -146,7 +155,7 @@ def main(argv=None):
         if arguments.command == "search":
             parameters = model.Parameters.load(arguments.model)
             before = intake(iq.read_record(arguments.wanted), iq.read_record(arguments.image))
-            choice = plan(before, parameters, Path(arguments.work), arguments.vdd, arguments.vddl)
+            choice, _ = plan(before, parameters, Path(arguments.work), arguments.vdd, arguments.vddl)
             save_plan(arguments.out, before, choice)
             print(f"PTRIM = {choice.ptrim}")
             print(f"GTRIM = {choice.gtrim}")
