@@ -18,7 +18,7 @@ CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
 JOBS ?= 6
 SIM_FLAGS ?=
 
-.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step layout trimreg test clean
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step trim-compare layout trimreg test clean
 
 all: test
 
@@ -73,6 +73,11 @@ mismatch: $(STAMP) layout
 trim-step: $(STAMP) layout
 	signoff sim benches/trim_step.toml trim_step --corner tt,ss_cold,ff_hot -j $(JOBS) $(SIM_FLAGS) \
 	  --out build/trim_step
+
+# model search against transistors around its choice, two mismatch parts at tt, outside CI
+trim-compare: $(STAMP) layout
+	signoff sim benches/trim_compare.toml trim_compare --corner tt --samples 2 -j 1 $(SIM_FLAGS) \
+	  --out build/trim_compare
 
 # drawn LO core: GDS under build/layout and its picture in doc
 layout: $(STAMP)

@@ -112,14 +112,9 @@ def largest_step(table):
     return max(abs(table[code + 1] - table[code]) for code in range(len(table) - 1))
 
 
-def main():
-    folder, header_path, netlist_path = environment()
-    vdd, vddl = model_bench.corner_supplies()
-    write_spiceinit(folder)
-    common = header("Zarquad trim bench", header_path, netlist_path)
+def records_and_model(folder, common):
+    """Tester records at codes 8 and the model's parameters from this part's own block runs."""
     nominal = trim.NOMINAL
-
-    # tester records at codes 8 and the model's block runs
     jobs = [
         ("wanted_before", lambda: chain_record(folder, common, "wanted_before", WANTED_HZ, nominal, nominal)),
         ("image_before", lambda: chain_record(folder, common, "image_before", IMAGE_HZ, nominal, nominal)),
@@ -132,17 +127,31 @@ def main():
     quads, _ = model_bench.quad_fit()
     parameters = model.fit(model_bench.gm_fit(), quads, model_bench.load_fit(results["if"]))
     parameters.save(folder / "model_parameters.json")
+    return results["wanted_before"], results["image_before"], parameters
+
+
+def main():
+    folder, header_path, netlist_path = environment()
+    vdd, vddl = model_bench.corner_supplies()
+    write_spiceinit(folder)
+    common = header("Zarquad trim bench", header_path, netlist_path)
+    wanted, image, parameters = records_and_model(folder, common)
 
     # search on the model
-    before = trim.intake(results["wanted_before"], results["image_before"])
+    before = trim.intake(wanted, image)
     choice, grid = trim.plan(before, parameters, folder / "model", vdd, vddl, model_bench.SIMULATORS)
     trim.save_grid(folder / "model_grid.json", grid)
 
     # confirmation on transistors
-    jobs = [(name, lambda name=name, frequency=frequency: chain_record(folder, common, name, frequency, choice.ptrim,
-                                                                      choice.gtrim))
-            for name, frequency in (("wanted_after", WANTED_HZ), ("image_after", IMAGE_HZ))]
-    results, _ = model_bench.run_all(jobs)
+    # At codes 8 the records at codes 8 are already the part at its chosen codes.
+    if (choice.ptrim, choice.gtrim) == (trim.NOMINAL, trim.NOMINAL):
+        results = {"wanted_after": wanted, "image_after": image}
+        print("note: codes 8 chosen, so the records at codes 8 confirm them")
+    else:
+        jobs = [(name, lambda name=name, frequency=frequency: chain_record(folder, common, name, frequency,
+                                                                          choice.ptrim, choice.gtrim))
+                for name, frequency in (("wanted_after", WANTED_HZ), ("image_after", IMAGE_HZ))]
+        results, _ = model_bench.run_all(jobs)
     report = trim.confirm(before, results["wanted_after"], results["image_after"], choice)
     after = report.after
 
