@@ -341,7 +341,8 @@ def draw_trim_half(kit, units, bits):
     columns = [snap(index * pitch + (TRIM_CENTER if index >= len(units) // 2 else 0)) for index in range(len(units))]
     middle = 0.2 + k_width + 0.26
     x_line, y_line = 0.2 + k_width - 0.15, 0.2 + k_width + 0.52 + 0.15
-    yk = -2.1
+    yk = -1.8 - k_height
+    yv = yk + k_height + 0.35
     ysw = yk - 0.6 - s_height
     first = min(-5.2, snap(ysw - 1.1))
     lines = {bit: first - 0.6 * index for index, bit in enumerate(bits)}
@@ -373,10 +374,10 @@ def draw_trim_half(kit, units, bits):
                             (x + 0.2 + k_width + 0.52, lambda g: max(g, x + y_line + 0.44))):
             gate = (left + k_gate[0][0] + left + k_gate[1][0]) / 2
             pad = limit(gate)
-            pen.box(POLY, min(gate, pad) - 0.15, yk + k_gate[1][1] - 0.01, max(gate, pad) + 0.15, yk + 0.8)
-            pen.contact(pad, yk + 0.65)
-            pen.box(METAL[1], pad - 0.18, yk + 0.52, pad + 0.18, yk + 0.78)
-            pen.square(VIA[1], pad, yk + 0.65, 0.19)
+            pen.box(POLY, min(gate, pad) - 0.15, yk + k_gate[1][1] - 0.01, max(gate, pad) + 0.15, yv + 0.15)
+            pen.contact(pad, yv)
+            pen.box(METAL[1], pad - 0.18, yv - 0.13, pad + 0.18, yv + 0.13)
+            pen.square(VIA[1], pad, yv, 0.19)
         # keeper sources and substrate ties to the gnd line
         for strip in (x + 0.2 + 0.15, x + 0.2 + 2 * k_width + 0.52 - 0.15):
             pen.box(METAL[1], strip - 0.145, yk + 0.15 - 0.165, strip + 0.145, yk + 0.15 + 0.165)
@@ -401,11 +402,11 @@ def draw_trim_half(kit, units, bits):
         pen.box(METAL[1], min(x_tap - 0.15, x_strip), yk + 0.02, max(x_tap + 0.15, x_strip), yk + 0.28)
     x0, x1 = -0.75, columns[-1] + pitch - 0.05
     pen.hline(2, x0, x1, yk + 0.15, 0.24)
-    pen.hline(2, x0, x1, yk + 0.65, 0.26)
+    pen.hline(2, x0, x1, yv, 0.26)
     for y in lines.values():
         pen.hline(2, x0, x1, y)
     strips = {"top": cap_side / 2, "bottom": t2_top - cap_side / 2}
-    rails = {"gnd": yk + 0.15, "vddl": yk + 0.65, **lines}
+    rails = {"gnd": yk + 0.15, "vddl": yv, **lines}
     return cell, [x + middle for x in columns], strips, rails, nodes, t2_top - cap_side
 
 
