@@ -15,7 +15,7 @@ import make_headroom  # noqa: E402
 FOLDER = ROOT / "build" / "nodeset"
 LEAVES = ["zq_ppf", "zq_ptrim", "zq_lobuf", "zq_lo_core", "zq_rfin", "zq_gm", "zq_quad", "zq_ifload", "zq_ls", "zq_sf",
           "zq_bias"]
-BENCHES = {"chain": "benches/chain.sp", "noise": "benches/noise.sp"}
+BENCHES = {"chain": "benches/chain.sp", "noise": "benches/noise.sp", "model_if": "benches/model_if.inc"}
 # Drawn cells run from their flat extracted netlist, where an inner net x1/n is x1_n.
 DRAWN = {"xdut.xlo": "zq_lo_core"}
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
@@ -70,7 +70,9 @@ def nodeset(name, bench):
                                 env=os.environ | {"PDK": "ihp-sg13g2"}, stdin=subprocess.DEVNULL, check=False)
     dump = FOLDER / f"{name}_op.dat"
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or not dump.is_file() or "failed" in text or "Transient op" in text:
+    # A stepping that fails and hands over to the next one is fine once source stepping completes.
+    recovered = "failed" not in text or "Source stepping completed" in text
+    if result.returncode != 0 or not dump.is_file() or not recovered or "Transient op" in text:
         sys.exit(f"the typical operating point of {name} failed; see {log}")
     names, values = (line.split() for line in dump.read_text().splitlines()[:2])
     # wrdata puts the plot's scale first, and the scale is one of the node voltages again

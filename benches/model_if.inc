@@ -66,6 +66,7 @@ rifqp ifqp 0 10k
 rifqn ifqn 0 10k
 iprobp 0 ifip dc 0 ac 0
 iprobn ifin 0 dc 0 ac 0
+.include benches/nodeset_model_if.inc
 
 .control
 op
