@@ -128,6 +128,37 @@ The phase trim must reach the worst corner's offset plus four sigma on both side
 
 The two PTRIM rows measure different things. The quads are not fully switched, so a code that changes the drive amplitude also moves their switching instant, and at the IF each code moves the I/Q phase about 1.9 times as far as at the quad bases. The IF is what image rejection sees, so the trim bench now reads its table there. The same factor doubles the limiters' own delay spread at the IF, which is why the chain's phase spread stays near 1.9 deg sigma. The drawn filter outputs carry about 26 fF of wiring each, and the span on the extracted core is about 60 % of the schematic's (next sections).
 
+PTRIM changes with the LO running
+---------------------------------
+
+Trim words are static in use, but a register load with the LO running must not overstress the trim devices. ``make trim-step`` runs the headroom probes (``benches/trim_step.sp``, generated with the headroom deck) while every PTRIM bit steps in 50 ps, 15 to 0 and 0 to 15, at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest sg13_lv terminal voltage (1.5 V)
+     - 1.30 V
+     - 1.21 V
+     - 1.40 V
+   * - largest sg13_hv terminal voltage (3.3 V)
+     - 2.95 V
+     - 2.67 V
+     - 3.24 V
+   * - largest HBT Vce (1.5 V)
+     - 1.325 V
+     - 1.355 V
+     - 1.322 V
+   * - largest forward HBT Vbc (0.4 V)
+     - 0.219 V
+     - 0.233 V
+     - 0.233 V
+
+These are from ``make trim-step`` at commit 3d95fc0. Before the keepers were shortened and the PTRIM lines given their series resistors, the same steps put 1.63 V on an sg13_lv device at ff_hot (doc/failures.rst).
+
 Crossings
 ---------
 

@@ -33,6 +33,9 @@ Limiter Vce checked on a stand-in bias
 Phase trim span short of four sigma
    The whole chain spreads more than the LO core (1.53 degrees sigma at tt and 1.85 at ss_cold over 30 samples), so the 4.1 fF unit's -6.4/+5.5 degrees at ss_cold fell short of four sigma. Larger units alone barely helped, since the switch's on-resistance at ss_cold limits them, and the unit became 7.9 fF with a 3.8 um switch (-7.9/+6.7 degrees at ss_cold). The transconductor was found to carry about 1 degree of the spread (next section).
 
+Phase trim span held back by its keepers
+   Four attempts on the units and the wiring left the span at the IF at -5.6/+4.8 deg at ss_cold against four sigma of 7.8 deg: 4.1 fF units, 7.9 fF units with 3.8 um switches, a floorplan that cut the wiring on each filter output from 35 to 26 fF, and 10.9 fF units with 4.5 um switches (-6.8/+5.9 deg at ss_cold, not adopted). A larger bank buys little, because each unit moves the phase less the more the bank holds. The lever turned out to be the keepers. A 0.15/1 um keeper leaves the bottom plate of an off unit nearly floating (about 20 kohm), so an off unit is a small series capacitance. With a short keeper the off unit is a MIM into about 1.5 kohm, a lossy branch whose loading differs from the on unit's far more, at no cost in drive. On the schematic core at ss_cold the drive phase span went from -6.6/+5.6 deg with 0.15/1 um keepers to -12.4/+10.6 deg at 0.15/0.13 um and -15.6/+13.5 deg at 0.6/0.13 um, while the limiter input at code 8 fell by 5 % (LO core block testbench). On the extracted core the span at the IF is now -12.5/+10.8 deg at ss_cold and -13.7/+11.8 deg at tt, in steps of at most 1.8 deg (trim bench, commit 3d95fc0), against four sigma plus the offset of 8.1 deg at ss_cold. Wider caps did not serve: 2.5 um units gave 2 % more span for 8 % less limiter input.
+
 Limiter offset drifting after the LO starts
    On the extracted core about a third of the mismatch samples gave records that drifted past the settling bound, with a time constant near 10 ns. A probe of sample 5 at tt found the cause. The extracted HBTs carry the kit's self-heating (rth times cth is about 5 ns for Nx=1), which the schematic had switched off, and the DC-coupled limiter had a DC gain near 70. Before the LO started, a few mV of offset steered stages 2 and 3 to one side, so one HBT of a pair ran hot and the other cold, and once the LO evened out the power the Vbe moved the Q drive's average by 12 mV over 25 ns. With self-heating off the same netlist settled within 5 ns but still carried a 113 mV average offset on the Q drive. Each stage now has its tail split under the two emitters with a resistor between them, bypassed at 24 GHz by a MIM cap, which holds the DC gain per stage near 1. Over 30 samples at tt (one limiter, schematic, self-heating on) the offset before the LO starts fell from 190 to 9.4 mV sigma, the drift between 5-10 and 10-15 ns from 4.0 to 0.03 mV worst, and the phase spread from 1.15 to 0.99 degrees. Self-heating is on in every limiter HBT, as in the extracted netlist.
 
@@ -43,7 +46,7 @@ PTRIM table read at the quad bases
    The trim bench took each PTRIM code's phase step from the LO drive at the quad bases, and in mismatch samples 1 and 5 at tt the first search overshot by a factor of two (2.72 deg before trim, -2.64 deg after). The quads are not fully switched, so a code that moves the drive amplitude also moves their switching instant, and at the IF each code moved the I/Q phase 1.9 times the drive phase (sample 1, 0.85 deg a code against 0.45). PTRIM barely moves the IF gain (0.003 dB over the word). The sweep now drives an RF tone at 27 GHz, which puts the IF at 3 GHz, and fits the IF of each code over two IF periods with the record check, so the table holds what the code does at the IF.
 
 Stress when PTRIM changes with the LO running
-   With every PTRIM bit stepped in 50 ps at ff_hot on the extracted core, an sg13_lv device saw 1.63 V (15 to 0) and 1.54 V (0 to 15) for a moment, against 1.35 V at static codes. A falling switch gate puts its channel charge on the units' bottom plates, and the 1 um keepers (about 20 kohm) let a plate sit up to 0.3 V under ground, so a keeper saw VDDL plus that dip from gate to source. Slower edges at the pins alone did not serve, because the Q bank's inverters sharpen them again (1.45 V with 3 ns input edges). The keepers are now of minimum length (about 3.3 kohm), and a 3.2 kohm rppd in each PTRIM line slows the I bank's gate lines and the inverters' inputs. The largest sg13_lv terminal voltage during the steps is now 1.40 V at ff_hot, 1.30 V at tt and 1.21 V at ss_cold (``make trim-step``, commit 7e4e792). The short keepers also doubled the phase step (Limits not yet met).
+   With every PTRIM bit stepped in 50 ps at ff_hot on the extracted core, an sg13_lv device saw 1.63 V (15 to 0) and 1.54 V (0 to 15) for a moment, against 1.35 V at static codes. A falling switch gate puts its channel charge on the units' bottom plates, and the 1 um keepers (about 20 kohm) let a plate sit up to 0.3 V under ground, so a keeper saw VDDL plus that dip from gate to source. Slower edges at the pins alone did not serve, because the Q bank's inverters sharpen them again (1.45 V with 3 ns input edges). The keepers are now 0.6/0.13 um (about 1.5 kohm at ss_cold), and a 3.2 kohm rppd in each PTRIM line slows the I bank's gate lines and the inverters' inputs. The largest sg13_lv terminal voltage during the steps is now 1.40 V at ff_hot, 1.30 V at tt and 1.21 V at ss_cold (``make trim-step``, commit 3d95fc0), the same within 5 mV as with 0.15/0.13 um keepers at commit 7e4e792. The short keepers also widened the phase span (Phase trim span held back by its keepers, above).
 
 RF path
 -------
@@ -179,13 +182,16 @@ Recovered operating points taken for failures
 Noise analysis under KLU
    With the KLU solver in every configuration the noise bench stopped with "Noise simulation is not (yet) supported with 'option KLU'", and the clean-clone CI run of commit 4e9bd4b printed the stretch noise row as not measured. The noise deck takes the sparse solver back.
 
+IF load runs of the model without a start
+   The model's IF load deck (shifters, transconductors, quads held in one state, loads and followers) found its operating point at tt only through source stepping, and in both mismatch samples of the first ``make trim-compare`` run it failed ("Transient op failed, timestep too small"), so the trim bench could not have fitted the model on a mismatch part. The deck now starts from a nodeset of its own typical operating point, written by ``make nodeset`` like those of the chain and noise benches, and both samples converge.
+
 Limits not yet met
 ------------------
 
 These stand in signoff/pending with their attempts.
 
-Phase trim span against four sigma
-   Four attempts: 4.1 fF units (-6.5/+5.5 deg at ss_cold on the schematic), 7.9 fF units with 3.8 um switches (-7.9/+6.7 deg on the schematic with estimated wire loads), a floorplan that cut the wiring on each filter output from 35 to 26 fF, and 10.9 fF units with 4.5 um switches tried on the extracted wiring (-6.8/+5.9 deg at ss_cold and -8.0/+6.9 deg at tt, read at the IF, not adopted). Four sigma of the spread at the IF is 7.8 deg at ss_cold and 7.4 deg at tt, while the span at the IF is -5.6/+4.8 deg at ss_cold and -6.6/+5.7 deg at tt. The bank loads filter outputs that already carry the limiter input and about 26 fF of wiring, and each unit moves the phase less the more the bank holds, so a larger bank buys little. The cutting of the filter wiring did not raise the quad drive either (0.34 V at tt before and after), because the limiter's own nodes set it.
+Supply rejection records in two samples
+   In mismatch samples 2 and 8 at tt the record check refuses the ripple record, because the weaker channel's ripple tone (7 to 8 uV, 12 to 15 dB under the other channel's) moves by about 1 % between the record's halves, while the channel that sets the figure is settled. The six other samples give 57.3 to 74.3 dB against 40 dB (commit f5807cc). Three attempts: the ripple record moved from 15-35 ns to 10-30 ns once the limiters' self-heating drift was gone, the same two samples rerun with a 2 ps step ceiling in place of 2.5 ps, and both samples run on the schematic core, where they settle.
 
 Gain trim steps at two crossings
    Four sigma of the gain spread (0.70 dB at ss_cold) lies inside the span at every corner, but the largest step is 0.161 dB at ff_cold_high and 0.172 dB at passives_wcs, over the plan's 0.16 dB. Three attempts: the first cut's legs (-0.86/+0.99 dB), switches 1.5 times as wide with legs 10 % longer (-1.01/+1.17 dB at ss_cold), and legs re-sized for +/-1.12 dB at every corner, which gave steps of 0.16 to 0.19 dB and was not adopted. With seven codes below code 8 a span of 1.12 dB needs every low step at exactly 0.16 dB, and the step follows the resistor corner through the switch's gate drive.
