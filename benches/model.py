@@ -31,7 +31,8 @@ QUAD_SWEEP = "foreach code " + " ".join(str(code) for code in trim.CODES)
 # Image rejection depends on the size of the phase and gain errors and hardly on their signs, so
 # the signed errors at this pair are printed beside it. A table of the wrong sign shows there.
 OFF_NOMINAL = (12, 4)
-SIMULATORS = 3
+# ZARQUAD_SIMULATORS lowers the count on a machine shared with other runs.
+SIMULATORS = max(1, int(os.environ.get("ZARQUAD_SIMULATORS", "3")))
 
 
 def corner_supplies():
