@@ -143,6 +143,7 @@ def main(argv=None):
     search.add_argument("--vddl", type=float, default=1.2)
     search.add_argument("--work", default="build/trim", help="folder for the model runs")
     search.add_argument("--out", default="trim_plan.json", help="where the chosen codes are written")
+    search.add_argument("--simulators", type=int, default=3, help="model runs at once")
     report = commands.add_parser("report", help="records at the chosen codes in, figures out")
     report.add_argument("plan", help="the file written by search")
     report.add_argument("wanted", help="record of the 24.2 GHz tone at the chosen codes")
@@ -155,7 +156,8 @@ def main(argv=None):
         if arguments.command == "search":
             parameters = model.Parameters.load(arguments.model)
             before = intake(iq.read_record(arguments.wanted), iq.read_record(arguments.image))
-            choice, _ = plan(before, parameters, Path(arguments.work), arguments.vdd, arguments.vddl)
+            choice, _ = plan(before, parameters, Path(arguments.work), arguments.vdd, arguments.vddl,
+                             max(1, arguments.simulators))
             save_plan(arguments.out, before, choice)
             print(f"PTRIM = {choice.ptrim}")
             print(f"GTRIM = {choice.gtrim}")
