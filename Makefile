@@ -17,8 +17,9 @@ comma := ,
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high passives_wcs passives_bcs
 JOBS ?= 6
 SIM_FLAGS ?=
+DATASHEET := build/datasheet
 
-.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step layout trimreg test clean
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step layout trimreg datasheet test clean
 
 all: test
 
@@ -83,6 +84,27 @@ layout: $(STAMP)
 trimreg:
 	signoff sim $(CONFIG) trimreg
 	signoff sim $(CONFIG) trimreg_flow
+
+# named runs behind the datasheet plots, then the plots
+# A run that misses a row still gives its figures, so signoff's exit code is kept in wall_times and
+# the plot script refuses a run whose figures are missing.
+define datasheet_run
+	start=$$(date +%s); status=0; \
+	$(2) > $(DATASHEET)/$(1).log 2>&1 || status=$$?; \
+	cat $(DATASHEET)/$(1).log; \
+	echo "$(1) $$(( $$(date +%s) - start )) $$status" >> $(DATASHEET)/wall_times
+endef
+
+datasheet: $(STAMP) layout
+	mkdir -p $(DATASHEET)
+	git describe --always --dirty --abbrev=7 > $(DATASHEET)/commit
+	rm -f $(DATASHEET)/wall_times
+	$(call datasheet_run,chain,signoff sim $(CONFIG) chain --corner tt --at temp=-40$(comma)27$(comma)85 \
+	  --at vdd=3.0$(comma)3.6 --samples 0 -j 2 --out $(DATASHEET)/chain)
+	$(call datasheet_run,p1db,signoff sim $(CONFIG) p1db --corner tt --samples 0 -j 1 --out $(DATASHEET)/p1db)
+	$(call datasheet_run,trim,ZARQUAD_SIMULATORS=2 signoff sim $(CONFIG) trim --corner tt --samples 0 -j 1 \
+	  --out $(DATASHEET)/trim)
+	$(PYTHON) doc/plots.py $(DATASHEET)
 
 # the test command: unit tests, every sign-off configuration, then the open items
 test: $(STAMP) layout
