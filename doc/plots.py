@@ -50,14 +50,14 @@ class Runs:
     def label(self, name, command):
         if name not in self.wall:
             raise RunError(f"{self.folder / 'wall_times'} has no {name} run")
-        return f"{self.folder / name}: signoff sim ... {command}, commit {self.commit}"
+        return f"{self.folder / name}, signoff sim {command}, commit {self.commit}"
 
     def spec(self, bench):
         return self.folder / bench / "spec" / bench
 
 
-def caption(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=6.5, color="0.35", ha="left", va="bottom")
+def caption(figure, *lines):
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.35", ha="left", va="bottom")
 
 
 def save(figure, name):
@@ -102,9 +102,9 @@ def compression(runs, parameters):
     curve = small + 20 * np.log10(parameters.i_sat * model.fundamental(drive) / (parameters.gm * amplitude))
 
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(POWERS_DBM, gain_i, "o-", label="I, transistors")
-    axis.plot(POWERS_DBM, gain_q, "s--", label="Q, transistors", markerfacecolor="none")
-    axis.plot(powers, curve, "-", color="0.5", linewidth=1, label="model (tanh fit of the trim run)")
+    axis.plot(POWERS_DBM, gain_i, "o", markersize=7, label="I, transistors")
+    axis.plot(POWERS_DBM, gain_q, "s", markersize=9, markerfacecolor="none", label="Q, transistors")
+    axis.plot(powers, curve, "-", color="0.5", linewidth=1, label="model, tanh fit of the trim run")
     reference = min(gain_i[0], gain_q[0]) - 1
     axis.axhline(reference, color="0.7", linestyle=":", linewidth=1)
     axis.axvline(p1db, color="C3", linestyle=":", linewidth=1)
@@ -115,8 +115,9 @@ def compression(runs, parameters):
     axis.set_title("Conversion gain against RF power, tt, codes 8", fontsize=10)
     axis.grid(True, alpha=0.4)
     axis.legend(fontsize=8, loc="lower left")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, runs.label("p1db", "p1db --corner tt") + "; model: " + runs.label("trim", "trim --corner tt"))
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    caption(figure, "Transistors: " + runs.label("p1db", "p1db --corner tt"),
+            "Model: model_parameters.json, " + runs.label("trim", "trim --corner tt"))
     save(figure, "ds_compression.png")
 
 
@@ -152,7 +153,7 @@ def temperature(runs):
         axis.legend(fontsize=8)
     figure.suptitle("tt process, PTRIM and GTRIM 8, -40 dBm RF", fontsize=10)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, runs.label("chain", "chain --corner tt --at temp=-40,27,85 --at vdd=3.0,3.6"))
+    caption(figure, "Transistors: " + runs.label("chain", "chain --corner tt --at temp=-40,27,85 --at vdd=3.0,3.6"))
     save(figure, "ds_temperature.png")
     return points
 
@@ -165,9 +166,9 @@ def image_rejection(runs):
         grid[row["ptrim"], row["gtrim"]] = row["rejection_db"]
     if np.isnan(grid).any():
         raise RunError(f"{folder / 'model_grid.json'} lacks some code pairs")
-    chosen = need(figures(folder / "command.log"), ["ptrim_code", "gtrim_code", "irr_before_db", "irr_after_db"],
-                  folder / "command.log")
-    ptrim, gtrim, before, after = chosen
+    chosen = need(figures(folder / "command.log"), ["ptrim_code", "gtrim_code", "irr_before_db", "irr_predicted_db",
+                                                    "irr_after_db"], folder / "command.log")
+    ptrim, gtrim, before, predicted, after = chosen
 
     figure, axis = plt.subplots(figsize=SIZE)
     codes = np.arange(17) - 0.5
@@ -181,12 +182,12 @@ def image_rejection(runs):
     axis.set_ylabel("PTRIM")
     axis.set_xticks(range(0, 16, 2))
     axis.set_yticks(range(0, 16, 2))
-    axis.set_aspect("equal")
-    figure.colorbar(mesh, ax=axis, label="predicted image rejection (dB)")
-    axis.set_title(f"Model's image rejection for the tt part; codes 8 (o) {before:.1f} dB,\n"
-                   f"chosen {int(ptrim)}/{int(gtrim)} (x) {after:.1f} dB on transistors", fontsize=9)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, runs.label("trim", "trim --corner tt") + ", model_grid.json")
+    figure.colorbar(mesh, ax=axis, label="image rejection, model (dB)")
+    axis.set_title("Model's image rejection over the trim codes, for the part of the tt trim run", fontsize=9)
+    caption(figure, f"Codes 8 (o): {before:.1f} dB on transistors. Chosen PTRIM {int(ptrim)}, GTRIM {int(gtrim)} (x): "
+                    f"{predicted:.1f} dB on the model, {after:.1f} dB on transistors after trim",
+            "Model: model_grid.json, " + runs.label("trim", "trim --corner tt"))
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     save(figure, "ds_image_rejection.png")
 
 
@@ -207,10 +208,10 @@ def if_response(runs, parameters):
     upper.legend(fontsize=7, ncol=2, loc="lower left")
     upper.set_title(f"Model IF response, tt fit (I pole {parameters.f_if / 1e9:.2f} GHz, "
                     f"r_out {parameters.r_out:.0f} ohm into 1 pF || 10 kohm)", fontsize=9)
-    lower.set_ylabel("Q lag over I (deg)")
+    lower.set_ylabel("Q lag over I,\nIF poles (deg)", fontsize=9)
     lower.set_xlabel("IF frequency (GHz)")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    caption(figure, runs.label("trim", "trim --corner tt") + ", model_parameters.json")
+    caption(figure, "Model: model_parameters.json, " + runs.label("trim", "trim --corner tt"))
     save(figure, "ds_if_response.png")
 
 

@@ -45,11 +45,11 @@ In the clean-clone CI run each trim run took 9 to 11 minutes, a psrr run 5 minut
 
 `signoff/pending` lists what is open: the psrr records refused in two samples, the phase trim span against four sigma of the mismatch spread and the gain trim steps at two crossings.
 
-| Drawn LO core | Trim tables of the first cut |
+| Drawn LO core | Image rejection over the trim codes, model |
 |---|---|
-| ![LO core layout](doc/zq_lo_core_layout.png) | ![Trim codes](doc/trim_codes.png) |
+| ![LO core layout](doc/zq_lo_core_layout.png) | ![Image rejection over the trim codes](doc/ds_image_rejection.png) |
 
-The layout picture is written by `make layout`, beside the block diagram above. The trim plot is drawn by `doc/plots.py` from a trim bench run folder and dates from the first cut, before the trim units and the layout changed. The corners, the mismatch spread, the crossings and the comparison of the extracted core with its schematic are in `doc/corners.rst`.
+The layout picture is written by `make layout`, beside the block diagram above. The trim plot and the other datasheet curves are drawn by `doc/plots.py` from the runs of `make datasheet`, and the datasheet itself is `doc/datasheet.rst`. The corners, the mismatch spread, the crossings and the comparison of the extracted core with its schematic are in `doc/corners.rst`.
 
 ## Getting started
 
@@ -63,7 +63,7 @@ Both draw the LO core first (`make layout`). The second installs the Python pack
 
     make test
 
-Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness and noise benches start from, and `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner). Two longer runs stay outside CI and are recorded in `doc/corners.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, and `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core).
+Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness and noise benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (about 16 minutes). Two longer runs stay outside CI and are recorded in `doc/corners.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, and `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core).
 
 ## Ports
 
