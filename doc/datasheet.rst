@@ -174,7 +174,7 @@ Using the macro
 
 **IBIAS.** Sink 100 uA into IBIAS from a reference current source. The pin sits at 0.88 to 0.91 V at tt over temperature, and every bench feeds it from a 100 uA source from VCC with 1 Mohm in parallel. All tail currents and bias levels are copied from it in ``zq_bias``.
 
-**Trim words.** PTRIM and GTRIM are static VDDL CMOS levels. Code 8 is the midpoint of each word, where the I and Q banks are equal, and it is the reset value of the trim register. A higher PTRIM adds Q lag behind I at the IF, and a higher GTRIM lowers the Q channel's gain against I. In the tt trim run of this datasheet (commit 810e9ff) PTRIM spans -11.1 to +9.6 degrees of Q lag in steps of at most 1.47 degrees, and GTRIM +1.24 to -1.08 dB of Q over I gain in steps of at most 0.158 dB. PTRIM can be changed with the LO running without overstressing the trim switches (``make trim-step``, ``doc/failures.rst``), and the gain trim's level shifters settle within 112 ns of a code change.
+**Trim words.** PTRIM and GTRIM are static VDDL CMOS levels. Code 8 is the midpoint of each word, where the I and Q banks are equal, and it is the reset value of the trim register. A higher PTRIM adds Q lag behind I at the IF, and a higher GTRIM lowers the Q channel's gain against I. In the tt trim run of this datasheet (commit 80d42aa) PTRIM spans -11.1 to +9.6 degrees of Q lag in steps of at most 1.47 degrees, and GTRIM +1.24 to -1.08 dB of Q over I gain in steps of at most 0.158 dB. PTRIM can be changed with the LO running without overstressing the trim switches (``make trim-step``, ``doc/failures.rst``), and the gain trim's level shifters settle within 112 ns of a code change.
 
 **Trim register.** ``zq_trim_reg`` is a small standard-cell block (``rtl/zq_trim_reg.sv``) that holds both words and drives the macro's trim pins at VDDL levels. It is loaded through a serial frame of 8 bits, PTRIM first and each word most significant bit first, and its latched words follow the shift register while SLE is high.
 
@@ -373,7 +373,7 @@ Main curves
 
 The curves below are drawn by ``doc/plots.py`` from the runs of ``make datasheet`` in ``build/datasheet``, each named under its plot. They are the typical process only, and the corner figures are those of the specification table.
 
-The runs are those of ``make datasheet`` at commit 810e9ff, on the extracted LO core with the other blocks schematic.
+The runs are those of ``make datasheet`` at commit 80d42aa, on the extracted LO core with the other blocks schematic. The whole target took 18 minutes 49 seconds with other work on the machine, and a first run at commit 810e9ff gave the same figures and records to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -385,15 +385,15 @@ The runs are those of ``make datasheet`` at commit 810e9ff, on the extracted LO 
      - Plots
    * - chain
      - ``signoff sim signoff/zarquad.toml chain --corner tt --at temp=-40,27,85 --at vdd=3.0,3.6 --samples 0 -j 2``
-     - 313 s
+     - 442 s
      - ``ds_temperature.png``
    * - p1db
      - ``signoff sim signoff/zarquad.toml p1db --corner tt --samples 0 -j 1``
-     - 283 s
+     - 390 s
      - ``ds_compression.png``
    * - trim
      - ``ZARQUAD_SIMULATORS=2 signoff sim signoff/zarquad.toml trim --corner tt --samples 0 -j 1``
-     - 350 s
+     - 290 s
      - ``ds_compression.png`` (model), ``ds_image_rejection.png``, ``ds_if_response.png``
 
 We looked at every chain and p1db record and the trim run's four tester records in sliding windows of one IF period. From 3 ns on, the tone of each stayed within 0.015 dB and 0.015 deg of its last window.
@@ -473,7 +473,7 @@ The I channel is 3 dB down at about 0.7 GHz, because the 1.22 GHz pole of the IF
 Trim procedure
 --------------
 
-Every part is trimmed once at test. The tester measures the part's I/Q imbalance at codes 8, the code pair is searched on the Verilog-A model of ``model/zq_mixer.va`` loaded with that imbalance, and the chosen codes are then confirmed on the part. The search needs the model's parameters for the part's corner (``model_parameters.json``, written by the ``model`` and ``trim`` benches), OpenVAF and ngspice on the tester's host, and the project's Python packages. Both steps are one command of ``zarquad/trim.py``, run from the project's root.
+Every part is trimmed once at test. The tester measures the part's I/Q imbalance at codes 8, the code pair is searched on the Verilog-A model of ``model/zq_mixer.va`` loaded with that imbalance, and the chosen codes are then confirmed on the part. The search needs the model's parameters for the part's corner (``model_parameters.json``, written by the ``model`` and ``trim`` benches), OpenVAF and ngspice on the tester's host, and the project's Python packages. Both steps are one command of ``zarquad/trim.py``, run with the project's root on the Python path.
 
 #. Power the macro, reset the trim register (RSTN low, then high), so that both words are 8, and drive the LO at 0 dBm.
 #. Apply the wanted tone (24.2 GHz) at -40 dBm available and record I and Q, then do the same with the image tone (23.8 GHz). A record is a CSV file of time, I and Q (differential volts) that holds a whole, even number of IF periods, two at least, after the IF has settled, sampled evenly with four or more samples a period. The benches record two periods from 3 ns after the RF starts, and each of their samples is the mean over one LO period.
@@ -485,14 +485,14 @@ Every part is trimmed once at test. The tester measures the part's I/Q imbalance
 Example
 ~~~~~~~
 
-The example below is the tt trim run of ``make datasheet`` (commit 810e9ff), whose four records are ``wanted_before.csv``, ``image_before.csv``, ``wanted_after.csv`` and ``image_after.csv`` in ``build/datasheet/trim/spec/trim/tt``. The trim bench runs the same steps on transistors, and we ran the two commands by hand on copies of its records and its ``model_parameters.json`` in one folder. Each record holds 400 samples at 25 ps from 3 to 13 ns::
+The example below is the tt trim run of ``make datasheet`` (commit 80d42aa), whose four records are ``wanted_before.csv``, ``image_before.csv``, ``wanted_after.csv`` and ``image_after.csv`` in ``build/datasheet/trim/spec/trim/tt``. The trim bench runs the same steps on transistors, and we ran the two commands by hand in a folder that holds copies of its records and its ``model_parameters.json``, with the project's root on PYTHONPATH. Each record holds 400 samples at 25 ps from 3 to 13 ns::
 
     # wanted_before: 24.2 GHz, PTRIM 8, GTRIM 8
     time_s,i_v,q_v
     3e-09,-0.00970324310342,-0.0173744516777
     3.025e-09,-0.0091520759542,-0.0176717384609
 
-The search ran the model at all 256 code pairs in 76 s on two simulators::
+The search ran the model at all 256 code pairs in 58 s on two simulators::
 
     $ python3 -m zarquad.trim search model_parameters.json wanted_before.csv image_before.csv \
           --work model --out trim_plan.json --simulators 2
@@ -524,7 +524,7 @@ The curves of the image rejection map, the IF response and the model line of the
 ``signoff/pending`` lists three open items.
 
 - The ``psrr`` row is open, because in two of the eight mismatch samples (2 and 8) the record check refuses the ripple record, because the weaker channel's ripple tone, 12 to 15 dB under the other channel's, moves by about 1 % between the record's halves. The six other samples give 57.3 to 74.3 dB against the 40 dB limit (``signoff sim`` at tt, commit f5807cc). Supply rejection is therefore not signed off.
-- Under ``ptrim_span``, the phase trim does not reach the worst corner's offset plus four sigma of the mismatch spread (7.8 degrees at ss_cold and 7.4 degrees at tt, ``make mismatch`` at commit f5807cc). The span that this item quotes, -6.6/+5.7 degrees at tt in steps of at most 0.88 degree, predates the shorter keepers of the trim units, which doubled the phase step (``doc/failures.rst``). The tt trim run of this datasheet (commit 810e9ff) reads -11.1/+9.6 degrees in steps of at most 1.47 degrees. The other corners and the spread have not been rerun since.
+- Under ``ptrim_span``, the phase trim does not reach the worst corner's offset plus four sigma of the mismatch spread (7.8 degrees at ss_cold and 7.4 degrees at tt, ``make mismatch`` at commit f5807cc). The span that this item quotes, -6.6/+5.7 degrees at tt in steps of at most 0.88 degree, predates the shorter keepers of the trim units, which doubled the phase step (``doc/failures.rst``). The tt trim run of this datasheet (commit 80d42aa) reads -11.1/+9.6 degrees in steps of at most 1.47 degrees. The other corners and the spread have not been rerun since.
 - Under ``gtrim_span``, the gain trim covers four sigma of the gain spread at every corner, but its largest step exceeds 0.16 dB at two crossings (0.161 dB at ff_cold_high and 0.172 dB at passives_wcs). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
 
 The other blocks of the macro are still schematic, and only the LO core is simulated from its extracted netlist. Every figure here holds for that netlist.

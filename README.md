@@ -63,7 +63,7 @@ Both draw the LO core first (`make layout`). The second installs the Python pack
 
     make test
 
-Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness and noise benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (about 16 minutes). Two longer runs stay outside CI and are recorded in `doc/corners.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, and `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core).
+Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness and noise benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (16 to 19 minutes with two simulators). Two longer runs stay outside CI and are recorded in `doc/corners.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, and `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core).
 
 ## Ports
 
