@@ -72,7 +72,7 @@ The SPICE subcircuit is ``zq_mixer`` in ``cells/zq_mixer.spice``, with its pins 
 Operating conditions
 --------------------
 
-Every figure in this datasheet was simulated within these conditions, with the sources and loads of ``benches/harness.inc``. Nothing outside them has been simulated.
+Every bench drives the macro within these conditions, most of them through the sources and loads of ``benches/harness.inc``, and nothing outside them has been simulated.
 
 .. list-table::
    :header-rows: 1
