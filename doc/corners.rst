@@ -69,6 +69,26 @@ The phase and gain error of the whole chain at codes 8 set the spans that both t
      - 30 of 30
      - 1.95 deg (-4.52 to +2.61)
      - 0.175 dB (-0.49 to +0.27)
+   * - ``make mismatch JOBS=4``, commit 7e4e792, trim keepers 0.15/0.13 um and series resistors in the PTRIM lines
+     - tt
+     - 30 of 30
+     - 1.84 deg (-3.89 to +4.90)
+     - 0.181 dB (-0.37 to +0.34)
+   * - same run
+     - ss_cold
+     - 30 of 30
+     - 1.95 deg (-4.22 to +5.21)
+     - 0.205 dB (-0.46 to +0.33)
+   * - ``make mismatch JOBS=4``, commit 3d95fc0, trim keepers 0.6/0.13 um
+     - tt
+     - 30 of 30
+     - 1.72 deg (-4.31 to +3.55), mean +0.10
+     - 0.182 dB (-0.37 to +0.34), mean -0.035
+   * - same run
+     - ss_cold
+     - 30 of 30
+     - 1.90 deg (-4.68 to +4.03), mean -0.01
+     - 0.207 dB (-0.45 to +0.33), mean -0.044
 
 In the run at commit 9e6881f the record check refused 9 of the 30 samples, because the limiters' self-heating moved their offset for 10 to 20 ns after the LO started (doc/failures.rst), so its figures are no full sigma. With split limiter stages every record settles. The gain spread fell to less than half, because the quads no longer see a drive offset that drifts. The phase spread at the IF did not fall, although one limiter's own delay spread fell from 1.15 to 0.99 degree: the quads are not fully switched, and they turn each degree of drive phase into about two degrees at the IF (next section).
 
@@ -104,7 +124,7 @@ The whole chain spreads further, because the transconductor HBTs carry their own
 Trim spans against the spread
 -----------------------------
 
-The phase trim must reach the worst corner's offset plus four sigma on both sides, about 7.9 deg with the 1.95 deg measured at ss_cold, and the gain trim about 0.7 dB with 0.175 dB. The gain trim covers its four sigma at every corner and crossing, the phase trim does not.
+The phase trim must reach the worst corner's offset plus four sigma on both sides, 7.6 deg with the 1.90 deg measured at ss_cold with the present keepers (commit 3d95fc0), and the gain trim 0.87 dB with 0.207 dB. Both now cover it at every corner. The phase trim's span grew with the short keepers (doc/failures.rst), and its largest step, 1.8 deg at tt, stays under the 2.5 deg at which half a step still leaves about 39 dB.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +145,14 @@ The phase trim must reach the worst corner's offset plus four sigma on both side
      - -1.05/+1.20 dB, steps of at most 0.153 dB
      - -1.01/+1.17 dB, steps of at most 0.151 dB
      - -1.03/+1.19 dB, steps of at most 0.150 dB
+   * - PTRIM, from the model's fit (quad currents at a 3 GHz IF), keepers 0.6/0.13 um (trim bench, ``signoff sim``, commit 3d95fc0)
+     - -13.65/+11.83 deg, steps of at most 1.78 deg
+     - -12.53/+10.84 deg, steps of at most 1.64 deg
+     - -12.38/+10.79 deg, steps of at most 1.60 deg
+   * - GTRIM, from the model's IF load run through the real shifters (same run)
+     - -1.08/+1.24 dB, steps of at most 0.158 dB
+     - -1.08/+1.24 dB, steps of at most 0.158 dB
+     - -1.06/+1.21 dB, steps of at most 0.155 dB
 
 The two PTRIM rows measure different things. The quads are not fully switched, so a code that changes the drive amplitude also moves their switching instant, and at the IF each code moves the I/Q phase about 1.9 times as far as at the quad bases. The IF is what image rejection sees, so the trim bench now reads its table there. The same factor doubles the limiters' own delay spread at the IF, which is why the chain's phase spread stays near 1.9 deg sigma. The drawn filter outputs carry about 26 fF of wiring each, and the span on the extracted core is about 60 % of the schematic's (next sections).
 

@@ -85,7 +85,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - V3
      - Phase mismatch. About 3.5 degrees sigma before trim against the plan's 0.5, and a trim reaching only -7.0/+6.2 degrees.
      - high
-     - The stage 2 and 3 limiter HBTs dominated the LO core's spread (Nx=2 devices, one area draw each), then the transconductor HBTs. Every limiter HBT is a single Nx=1 with lower early loads, each transconductor half is two Nx=1, and the split limiter stages cut one limiter's delay spread from 1.15 to 0.99 degree at tt. The phase trim unit is 7.9 fF with a 3.8 um switch. The quads, which are not fully switched, move the IF phase about twice as far as the drive phase, so the chain's spread at the IF stays near 1.9 degrees sigma, and the trim's table is now measured at the IF. The span does not reach four sigma (open, ``ptrim_span``).
+     - The stage 2 and 3 limiter HBTs dominated the LO core's spread (Nx=2 devices, one area draw each), then the transconductor HBTs. Every limiter HBT is a single Nx=1 with lower early loads, each transconductor half is two Nx=1, and the split limiter stages cut one limiter's delay spread from 1.15 to 0.99 degree at tt. The phase trim unit is 7.9 fF with a 3.8 um switch. The quads, which are not fully switched, move the IF phase about twice as far as the drive phase, so the chain's spread at the IF stays near 1.9 degrees sigma, and the trim's table is now measured at the IF. Short trim keepers (0.6/0.13 um) then widened the span at the IF to -12.5/+10.8 deg at ss_cold and -13.7/+11.8 deg at tt in steps of at most 1.8 deg, which covers the offset plus four sigma (7.6 deg at ss_cold, 30 samples at commit 3d95fc0) at every corner.
      - ``make mismatch`` (30 samples at tt and ss_cold, recorded in doc/corners.rst); the trim bench's ``ptrim_span_low_deg``, ``ptrim_span_high_deg`` and ``ptrim_step_max_deg`` at every corner and sample.
    * - V4
      - Power. Every tail copied the reference at a higher drain voltage, 48.4 mW at tt.
@@ -115,7 +115,7 @@ The first cut was read back window by window, and its figures were found to rest
    * - W1
      - Trim span against its step. Four sigma of a 3.5 to 4.4 degree spread is 14 to 17.6 degrees, which 1 degree steps cannot reach.
      - high
-     - The spread was brought to 1.5 to 1.9 degrees sigma first (V3), then the step set near 1 degree for the worse corner's four sigma.
+     - The spread was brought to 1.7 to 1.9 degrees sigma first (V3), then the span widened by short keepers, so that the worse corner's offset plus four sigma (7.6 deg) lies inside the span at every corner with steps of at most 1.8 deg.
      - The trim bench's span and step figures; ``make mismatch``.
    * - W2
      - Faults that cannot be caught in a drawn block's schematic.
