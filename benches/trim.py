@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import model as model_bench  # noqa: E402
 import record  # noqa: E402
 from zarquad import iq, model, trim  # noqa: E402
 
@@ -114,6 +113,9 @@ def largest_step(table):
 
 def records_and_model(folder, common):
     """Tester records at codes 8 and the model's parameters from this part's own block runs."""
+    # benches/model.py imports this file, so it is imported here and not at the top
+    import model as model_bench
+
     nominal = trim.NOMINAL
     jobs = [
         ("wanted_before", lambda: chain_record(folder, common, "wanted_before", WANTED_HZ, nominal, nominal)),
@@ -131,6 +133,8 @@ def records_and_model(folder, common):
 
 
 def main():
+    import model as model_bench
+
     folder, header_path, netlist_path = environment()
     vdd, vddl = model_bench.corner_supplies()
     write_spiceinit(folder)
