@@ -373,7 +373,7 @@ Main curves
 
 The curves below are drawn by ``doc/plots.py`` from the runs of ``make datasheet`` in ``build/datasheet``, each named under its plot. They are the typical process only, and the corner figures are those of the specification table.
 
-The runs are those of ``make datasheet`` at commit 80d42aa, on the extracted LO core with the other blocks schematic. The whole target took 18 minutes 49 seconds with other work on the machine, and a first run at commit 810e9ff gave the same figures and records to the last digit.
+The runs are those of ``make datasheet`` at commit 07dbcf9, on the extracted LO core with the other blocks schematic. The working tree then differed from that commit only in doc/trim.rst, which the plot captions show as 07dbcf9-dirty. The whole target took 13 minutes with other work on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -385,15 +385,15 @@ The runs are those of ``make datasheet`` at commit 80d42aa, on the extracted LO 
      - Plots
    * - chain
      - ``signoff sim signoff/zarquad.toml chain --corner tt --at temp=-40,27,85 --at vdd=3.0,3.6 --samples 0 -j 2``
-     - 442 s
+     - 261 s
      - ``ds_temperature.png``
    * - p1db
      - ``signoff sim signoff/zarquad.toml p1db --corner tt --samples 0 -j 1``
-     - 390 s
+     - 291 s
      - ``ds_compression.png``
    * - trim
      - ``ZARQUAD_SIMULATORS=2 signoff sim signoff/zarquad.toml trim --corner tt --samples 0 -j 1``
-     - 290 s
+     - 223 s
      - ``ds_compression.png`` (model), ``ds_image_rejection.png``, ``ds_if_response.png``
 
 We looked at every chain and p1db record and the trim run's four tester records in sliding windows of one IF period. From 3 ns on, the tone of each stayed within 0.015 dB and 0.015 deg of its last window.
@@ -416,32 +416,32 @@ The gain falls by 1.6 to 1.7 dB from -40 to 85 C and rises by 0.4 to 0.5 dB from
    * - 3.0 V
      - -40 C
      - 13.69 / 13.69 dB
-     - 62.1 dB
+     - 61.2 dB
      - 36.5 mW
    * - 3.0 V
      - 27 C
      - 12.82 / 12.82 dB
-     - 58.9 dB
+     - 58.3 dB
      - 38.2 mW
    * - 3.0 V
      - 85 C
-     - 12.00 / 12.00 dB
-     - 58.3 dB
+     - 11.99 / 11.99 dB
+     - 57.9 dB
      - 39.3 mW
    * - 3.6 V
      - -40 C
      - 14.12 / 14.12 dB
-     - 62.1 dB
+     - 61.1 dB
      - 49.1 mW
    * - 3.6 V
      - 27 C
      - 13.30 / 13.30 dB
-     - 58.2 dB
+     - 57.7 dB
      - 50.7 mW
    * - 3.6 V
      - 85 C
-     - 12.53 / 12.53 dB
-     - 57.6 dB
+     - 12.52 / 12.52 dB
+     - 57.2 dB
      - 51.8 mW
 
 .. figure:: ds_compression.png
@@ -449,14 +449,14 @@ The gain falls by 1.6 to 1.7 dB from -40 to 85 C and rises by 0.4 to 0.5 dB from
 
    Conversion gain against available RF power at tt, codes 8 (p1db run), and the model's compression from the parameters that the trim run fitted.
 
-The bench runs four powers (-40, -12, -9 and -6 dBm) and interpolates the 1 dB point of the worse channel between them, -11.1 dBm here. The model compresses only in its transconductor tanh. It sits 0.13 dB under the transistors at -40 dBm, meets them at -12 dBm and stays above them beyond, by 0.5 dB at -6 dBm, so compression figures must come from transistors.
+The bench runs four powers (-40, -12, -9 and -6 dBm) and interpolates the 1 dB point of the worse channel between them, -11.1 dBm here. The model compresses only in its transconductor tanh. It sits 0.12 dB under the transistors at -40 dBm, meets them at -12 dBm and stays above them beyond, by 0.5 dB at -6 dBm, so compression figures must come from transistors.
 
 .. figure:: ds_image_rejection.png
    :width: 600px
 
    Image rejection that the model predicts at every code pair for the part of the tt trim run, from ``model_grid.json`` of the trim run.
 
-This part is the nominal one, and its image rejection at codes 8 is already 61.3 dB, so the search kept codes 8. The map shows how fast rejection falls off the right codes. One step of either word from codes 8 costs 18 to 20 dB here (a PTRIM step is about 1.4 degree), and rejection stays at 30 dB or more within PTRIM 6 to 10 at GTRIM 8 and GTRIM 5 to 11 at PTRIM 8. The model's figure at a pair comes from the phase and gain error of the wanted tone alone, so at codes 8 it reads 58.4 dB where the two records on transistors give 61.3 dB.
+This part is the nominal one, and its image rejection at codes 8 is already 62.2 dB, so the search kept codes 8. The map shows how fast rejection falls off the right codes. One step of either word from codes 8 costs 17 to 22 dB here (a PTRIM step is about 1.7 degree at tt), and rejection stays at 30 dB or more within PTRIM 6 to 10 at GTRIM 8 and GTRIM 5 to 11 at PTRIM 8. The model's figure at a pair comes from the phase and gain error of the wanted tone alone, so at codes 8 it reads 57.8 dB where the two records on transistors give 62.2 dB.
 
 .. figure:: ds_if_response.png
    :width: 600px
@@ -468,7 +468,7 @@ The I channel is 3 dB down at about 0.7 GHz, because the 1.22 GHz pole of the IF
 .. figure:: zq_lo_core_layout.png
    :width: 600px
 
-   The drawn LO core (``zq_lo_core``, 273.4 x 198.1 um), written by ``make layout`` from ``layout/zq_lo_core.py``.
+   The drawn LO core (``zq_lo_core``, 273.3 x 197.8 um), written by ``make layout`` from ``layout/zq_lo_core.py``.
 
 Trim procedure
 --------------
@@ -485,34 +485,33 @@ Every part is trimmed once at test. The tester measures the part's I/Q imbalance
 Example
 ~~~~~~~
 
-The example below is the tt trim run of ``make datasheet`` (commit 80d42aa), whose four records are ``wanted_before.csv``, ``image_before.csv``, ``wanted_after.csv`` and ``image_after.csv`` in ``build/datasheet/trim/spec/trim/tt``. The trim bench runs the same steps on transistors, and we ran the two commands by hand in a folder that holds copies of its records and its ``model_parameters.json``, with the project's root on PYTHONPATH. Each record holds 400 samples at 25 ps from 3 to 13 ns::
+Mismatch sample 2 at tt, from the ``make trim-compare`` run at commit 9ffaf28, shows 2.17 degrees of phase error and -0.03 dB of gain error at codes 8, which is 35.0 dB of image rejection. Its records and model parameters are in ``build/trim_compare/spec/trim_compare/tt_sample_2``, and we ran the two commands by hand on copies of them, with the project's root on PYTHONPATH. Each record holds 400 samples at 25 ps from 3 to 13 ns::
 
     # wanted_before: 24.2 GHz, PTRIM 8, GTRIM 8
     time_s,i_v,q_v
-    3e-09,-0.00970324310342,-0.0173744516777
-    3.025e-09,-0.0091520759542,-0.0176717384609
+    3e-09,-0.0131676924769,-0.0210092846616
 
-The search ran the model at all 256 code pairs in 58 s on two simulators::
+The search ran the model at all 256 code pairs in 39 s on three simulators::
 
     $ python3 -m zarquad.trim search model_parameters.json wanted_before.csv image_before.csv \
-          --work model --out trim_plan.json --simulators 2
-    PTRIM = 8
+          --work model --out part.json
+    PTRIM = 7
     GTRIM = 8
-    frame = 1000 1000
-    irr_before_db = 61.32
-    irr_predicted_db = 58.38
+    frame = 0111 1000
+    irr_before_db = 34.98
+    irr_predicted_db = 46.16
 
-At codes 8 the part showed a phase error of 0.136 degree and a gain error of -0.002 dB, and no other pair does better on the model, so the search kept codes 8. The frame ``1000 1000`` is PTRIM and then GTRIM, most significant bit first, and it loads the register's reset value again. The records at the chosen codes give::
+The frame ``0111 1000`` is PTRIM and then GTRIM, most significant bit first. After it is loaded, the records at the chosen codes give::
 
-    $ python3 -m zarquad.trim report trim_plan.json wanted_after.csv image_after.csv
-    PTRIM = 8
+    $ python3 -m zarquad.trim report part.json wanted_p7_g8.csv image_model.csv
+    PTRIM = 7
     GTRIM = 8
-    irr_before_db = 61.32
-    irr_after_db = 61.32
-    phase_err_before_deg = 0.136
-    phase_err_after_deg = 0.136
+    irr_before_db = 34.98
+    irr_after_db = 48.62
+    phase_err_before_deg = 2.174
+    phase_err_after_deg = 0.527
 
-The nominal part needs no trim, so this example only shows the flow. A part off nominal by mismatch gets other codes in the same way, and the row ``irr_trimmed_mismatch`` judges the whole procedure over eight mismatch samples at tt.
+One PTRIM step (about 1.7 degrees at tt) takes most of the phase error out. On transistors no pair within two codes of PTRIM 7 and GTRIM 8 does better (doc/trim.rst). The row ``irr_trimmed_mismatch`` judges the whole procedure over eight mismatch samples at tt.
 
 Estimates and open items
 ------------------------
@@ -521,10 +520,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 The curves of the image rejection map, the IF response and the model line of the compression plot come from the Verilog-A model. The model is checked against transistors only for its conversion gain (row ``model_gain``) and, in ``doc/model.rst``, for the phase and gain error at two code pairs.
 
-``signoff/pending`` lists three open items.
+``signoff/pending`` lists two open items.
 
 - The ``psrr`` row is open, because in two of the eight mismatch samples (2 and 8) the record check refuses the ripple record, because the weaker channel's ripple tone, 12 to 15 dB under the other channel's, moves by about 1 % between the record's halves. The six other samples give 57.3 to 74.3 dB against the 40 dB limit (``signoff sim`` at tt, commit f5807cc). Supply rejection is therefore not signed off.
-- Under ``ptrim_span``, the phase trim does not reach the worst corner's offset plus four sigma of the mismatch spread (7.8 degrees at ss_cold and 7.4 degrees at tt, ``make mismatch`` at commit f5807cc). The span that this item quotes, -6.6/+5.7 degrees at tt in steps of at most 0.88 degree, predates the shorter keepers of the trim units, which doubled the phase step (``doc/failures.rst``). The tt trim run of this datasheet (commit 80d42aa) reads -11.1/+9.6 degrees in steps of at most 1.47 degrees. The other corners and the spread have not been rerun since.
-- Under ``gtrim_span``, the gain trim covers four sigma of the gain spread at every corner, but its largest step exceeds 0.16 dB at two crossings (0.161 dB at ff_cold_high and 0.172 dB at passives_wcs). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
+- Under ``gtrim_span``, the gain trim covers four sigma of the gain spread plus its offset at every corner (0.87 dB at ss_cold, ``make mismatch`` at commit 3d95fc0), but its largest step exceeds 0.16 dB at two crossings (0.161 dB at ff_cold_high and 0.172 dB at passives_wcs, ``make crossings`` at commit f5807cc). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
 
 The other blocks of the macro are still schematic, and only the LO core is simulated from its extracted netlist. Every figure here holds for that netlist.

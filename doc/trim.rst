@@ -18,33 +18,57 @@ Steps
 Example
 -------
 
-A part whose records at codes 8 give 3.0 deg of phase error and 0.5 dB of gain error (28.2 dB of image rejection) is trimmed like this::
+Mismatch sample 2 at tt from the ``make trim-compare`` run at commit 9ffaf28 shows 2.17 deg of phase error and -0.03 dB of gain error at codes 8, which is 35.0 dB of image rejection. Its records and model parameters are in ``build/trim_compare/spec/trim_compare/tt_sample_2``, and the two calls were run by hand on copies of them::
 
-    python3 -m zarquad.trim search tt/model_parameters.json wanted_8_8.csv image_8_8.csv --out part.json
-    PTRIM = 4
-    GTRIM = 5
-    frame = 0100 0101
-    irr_before_db = 28.20
-    irr_predicted_db = 52.10
+    $ python3 -m zarquad.trim search model_parameters.json wanted_before.csv image_before.csv --work model --out part.json
+    PTRIM = 7
+    GTRIM = 8
+    frame = 0111 1000
+    irr_before_db = 34.98
+    irr_predicted_db = 46.16
 
-    python3 -m zarquad.trim report part.json wanted_4_5.csv image_4_5.csv
-    PTRIM = 4
-    GTRIM = 5
-    irr_before_db = 28.20
-    irr_after_db = 49.80
-    phase_err_before_deg = 3.000
-    phase_err_after_deg = 0.210
+    $ python3 -m zarquad.trim report part.json wanted_p7_g8.csv image_model.csv
+    PTRIM = 7
+    GTRIM = 8
+    irr_before_db = 34.98
+    irr_after_db = 48.62
+    phase_err_before_deg = 2.174
+    phase_err_after_deg = 0.527
 
-The figures after trim in this example are illustrative of the format; measured ones are in the next sections. A bad input file ends the call with a message that starts with ``trim:`` and a non-zero exit code, and writes no codes.
+The search took 39 s on three simulators. One PTRIM step (1.65 deg at tt) takes most of the phase error out, and the remaining 0.5 deg is less than half a step, so no pair does better. With the two records given the other way round, the search stops with ``trim: the wanted record's tone is on the lower side of I + jQ: I and Q swapped, or the image record given as the wanted one`` and exit code 1, and writes no codes.
 
 On transistors
 --------------
 
 The ``trim`` bench runs the same steps on the transistor netlist at every corner and on eight mismatch parts at tt: it captures the two records on transistors, fits the model from the part's own block runs (transconductors, the LO core into its quads, the IF loads through the real level shifters), searches on the model, and records again at the chosen codes. When the model keeps codes 8, the records at codes 8 are the confirmation. Rows ``irr_trimmed``, ``irr_trimmed_mismatch`` and ``phase_error`` are judged on the records after trim.
 
-The search takes about 50 s on three simulators (256 transients of 13 ns, about 0.45 s each), and a whole trim run at tt about 5.5 minutes.
+The search takes about 40 to 50 s on three simulators (256 transients of 13 ns, about 0.45 s each), and a whole trim run at tt about 5.5 minutes (``signoff sim`` at commit 085feef).
 
 Model choice against transistors
 --------------------------------
 
 ``make trim-compare`` runs the search on two mismatch parts at tt and then records the wanted tone on transistors at every code pair within two codes of the model's choice (25 pairs), and the image tone at the model's choice and at the best of those pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (tt, commit 9ffaf28)
+     - Before trim
+     - Model's choice, predicted
+     - Best pair on transistors
+     - Image rejection at the model's choice
+     - Shortfall
+   * - mismatch sample 1
+     - 42.6 dB (-0.11 deg, +0.11 dB)
+     - PTRIM 8, GTRIM 9, 51.8 dB
+     - PTRIM 8, GTRIM 9
+     - 45.7 dB
+     - 0 dB
+   * - mismatch sample 2
+     - 35.0 dB (+2.17 deg, -0.03 dB)
+     - PTRIM 7, GTRIM 8, 46.2 dB
+     - PTRIM 7, GTRIM 8
+     - 48.6 dB
+     - 0 dB
+
+In both parts the model picked the best of the 25 transistor pairs, so the search on the model loses nothing against an exhaustive search on transistors there. The best pair was ranked by the image rejection that the wanted record's imbalance predicts, and the two ends were confirmed with the image record. The model's prediction at its own choice sits 2 to 6 dB off the transistors' figure, because at 45 to 50 dB a few hundredths of a dB and tenths of a degree decide the figure, and these are below what the model's fits resolve. Two parts are a small draw, and the run took 40 minutes on three simulators, so it stays outside CI.
