@@ -71,4 +71,4 @@ Model choice against transistors
      - 48.6 dB
      - 0 dB
 
-In both parts the model picked the best of the 25 transistor pairs, so the search on the model loses nothing against an exhaustive search on transistors there. The best pair was ranked by the image rejection that the wanted record's imbalance predicts, and the two ends were confirmed with the image record. The model's prediction at its own choice sits 2 to 6 dB off the transistors' figure, because at 45 to 50 dB a few hundredths of a dB and tenths of a degree decide the figure, and these are below what the model's fits resolve. Two parts are a small draw, and the run took 40 minutes on three simulators, so it stays outside CI.
+In both parts the model picked the best of the 25 transistor pairs, so the search on the model loses nothing against an exhaustive search on transistors there. The best pair was ranked by the image rejection that the wanted record's imbalance predicts, and the two ends were confirmed with the image record. The model's prediction at its own choice sits 2 to 6 dB off the transistors' figure, because at 45 to 50 dB a few hundredths of a dB and tenths of a degree decide the figure, and these are below what the model's fits resolve. Two parts are a small draw, and the run took about 35 minutes on three simulators, so it stays outside CI.
