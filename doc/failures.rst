@@ -185,6 +185,9 @@ Noise analysis under KLU
 IF load runs of the model without a start
    The model's IF load deck (shifters, transconductors, quads held in one state, loads and followers) found its operating point at tt only through source stepping, and in both mismatch samples of the first ``make trim-compare`` run it failed ("Transient op failed, timestep too small"), so the trim bench could not have fitted the model on a mismatch part. The deck now starts from a nodeset of its own typical operating point, written by ``make nodeset`` like those of the chain and noise benches, and both samples converge.
 
+Model and trim benches importing each other
+   Once the trim bench fitted the model with the model bench's block runs, each file imported the other at the top, and the model bench stopped at its start with "partially initialized module 'trim' has no attribute 'BenchError'" (``signoff sim`` at ss_cold, commit 6814d6c). The trim bench now imports the model bench inside its functions.
+
 Limits not yet met
 ------------------
 

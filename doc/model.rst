@@ -143,6 +143,47 @@ From Python, with the parameters of the part's corner (for example ``model_param
 Figures
 -------
 
+The clean-clone CI run of commit 4ded097, after the trim keepers became 0.6/0.13 um and the phase step grew, gave these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - conversion gain I / Q, transistors (dB)
+     - 13.07 / 13.07
+     - 13.47 / 13.47
+     - 12.65 / 12.65
+   * - conversion gain I / Q, model (dB)
+     - 12.92 / 12.93
+     - 13.28 / 13.28
+     - 12.63 / 12.63
+   * - ``cg_error_db``, worse channel (row ``model_gain``, at most 1 dB)
+     - 0.152
+     - 0.189
+     - 0.020
+   * - phase error at codes 8, transistors / model (deg)
+     - 0.145 / 0.204
+     - 0.075 / 0.142
+     - -0.051 / -0.027
+   * - image rejection at PTRIM 12, GTRIM 4, transistors / model (dB)
+     - 22.96 / 22.76
+     - 23.59 / 23.54
+     - 23.61 / 23.47
+   * - phase error there, transistors / model (deg)
+     - 6.32 / 6.45
+     - 5.71 / 5.82
+     - 5.58 / 5.64
+   * - gain error there, transistors / model (dB)
+     - 0.623 / 0.648
+     - 0.622 / 0.607
+     - 0.611 / 0.636
+
+The earlier runs below, with 0.15/1 um keepers, show the same agreement at a smaller phase step.
+
 The figures below are from ``signoff sim signoff/zarquad.toml model --corner CORNER`` on commit f926878, one corner a run, with the LO core extracted and the other blocks schematic. Off nominal is PTRIM 12 and GTRIM 4. Image rejection there depends on the size of the phase and gain errors and hardly on their signs (from the equations with the parameters of these runs, a PTRIM table of the wrong sign would move it by only 0.6 to 1.1 dB), so the bench prints the signed errors at that pair beside it, and a table of the wrong sign shows there at once.
 
 .. list-table::

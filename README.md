@@ -14,36 +14,37 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 4e9bd4b (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, the machine otherwise idle), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. The run ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1660 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. The noise estimate did not run in that CI run, because ngspice has no noise analysis with the KLU solver; the bench was mended at commit 8fb380c and its figures come from `signoff sim` runs there.
+The figures below come from one clean-clone run of `.ci/run` on commit 4ded097 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, the machine otherwise idle), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. The run ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1947 s. Every record behind a figure was settled by the record check, except four psrr ripple records, which were refused and are listed in `signoff/pending`. All four planted faults were caught. Later commits changed documents and `signoff/pending` only.
 
-| Row | Limit | Worst figure (corner) | tt | Status |
-|---|---|---|---|---|
-| conv_gain_i, conv_gain_q | at least 8 dB | 12.65 / 12.65 dB (ff_hot) | 13.08 / 13.08 dB | met |
-| function_tt, function (sideband of I + jQ) | at least 20 dB | 58.6 dB (tt) | 58.6 dB | met |
-| power | at most 50 mW at tt | 44.3 mW (tt) | 44.3 mW | met |
-| irr_trimmed | at least 30 dB | 52.9 dB (ff_hot) | 61.2 dB | met |
-| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 45.9 dB (sample 7), 45.9 to 52.6 dB | | met |
-| phase_error | at most 3 deg | 0.13 deg (tt) | 0.13 deg | met |
-| p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -11.1 dBm | met |
-| psrr, 8 samples at tt | at least 40 dB | 57.3 dB (sample 5) in six samples; samples 2 and 8 refused | | open |
-| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.355 V / 0.299 V (ss_cold) | | met |
-| mos_hv_stress (project row) | at most 3.3 V | 3.24 V (ff_hot) | 2.96 V | met |
-| mos_lv_stress (project row) | at most 1.5 V | 1.35 V (ff_hot) | 1.23 V | met |
-| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.22 deg (ff_hot) | 0.10 deg | met |
-| irr_untrimmed (stretch) | at least 25 dB | 52.9 dB (ff_hot); 30.4 dB in sample 6 | 61.2 dB | printed only |
-| nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold, commit 8fb380c) | 13.3 dB | missed, printed only |
-| trimreg_failures, trimreg_reset_unknowns, trimreg_violations | at most 0 | not in this run; 0, 0, 0 in `signoff sim` at commit 1348b18 | | met there |
-| trimreg_setup_slack, trimreg_hold_slack | at least 0 ns | not in this run; 9.20 / 0.107 ns in `signoff sim` at commit 1348b18 | | met there |
-| trimreg_mixed_levels (project row) | at most 0 | not in this run; 0 at tt, ss_cold and ff_hot in `signoff sim` at commit 3823eee | | met there |
-| model_gain (Verilog-A model against transistors, worse channel; `signoff sim` at commit f926878, `doc/model.rst`) | at most 1 dB | 0.19 dB (ss_cold) | 0.17 dB | met |
+| Row | Limit | Worst figure (corner) | tt | Source | Status |
+|---|---|---|---|---|---|
+| conv_gain_i, conv_gain_q | at least 8 dB | 12.65 / 12.65 dB (ff_hot) | 13.08 / 13.08 dB | extracted core | met |
+| function_tt, function (sideband of I + jQ) | at least 20 dB | 58.0 dB (tt) | 58.0 dB | extracted core | met |
+| power | at most 50 mW at tt | 44.3 mW (tt) | 44.3 mW | extracted core | met |
+| irr_trimmed | at least 30 dB | 53.0 dB (ff_hot) | 62.2 dB | extracted core | met |
+| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 45.6 dB (sample 7), 45.6 to 55.3 dB | | extracted core | met |
+| phase_error | at most 3 deg | 0.14 deg (tt); 0.65 deg at most in the samples | 0.14 deg | extracted core | met |
+| p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -11.1 dBm | extracted core | met |
+| psrr, 8 samples at tt | at least 40 dB | 58.3 dB (sample 1) in four samples; samples 2, 3, 5 and 6 refused | | extracted core | open |
+| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.354 V / 0.295 V (ss_cold) | 1.322 V / 0.275 V | extracted core | met |
+| model_gain (Verilog-A model against transistors, worse channel) | at most 1 dB | 0.19 dB (ss_cold) | 0.15 dB | model and extracted core | met |
+| trimreg_failures, trimreg_reset_unknowns | at most 0 | 0, 0 | | RTL in Icarus | met |
+| trimreg_violations | at most 0 | 0 | | stock OpenROAD flow | met |
+| trimreg_setup_slack, trimreg_hold_slack | at least 0 ns | 9.20 / 0.107 ns | | stock OpenROAD flow, slow and fast with a 5 % derate | met |
+| mos_hv_stress (project row) | at most 3.3 V | 3.24 V (ff_hot) | | extracted core | met |
+| mos_lv_stress (project row) | at most 1.5 V | 1.35 V (ff_hot) | 1.23 V | extracted core | met |
+| trimreg_mixed_levels (project row) | at most 0 | 0 at every corner | 0 | RTL in Icarus through d_cosim, extracted core | met |
+| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.21 deg (ff_hot) | 0.09 deg | extracted core | met |
+| irr_untrimmed (stretch) | at least 25 dB | 53.0 dB (ff_hot); 30.5 dB in sample 7 | 62.2 dB | extracted core | printed only |
+| nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold) | 13.3 dB | extracted core | missed, printed only |
 
-Across the corners the trim bench read a phase trim span at the IF of -5.6/+4.8 deg at ss_cold, -6.6/+5.7 deg at tt and -6.3/+5.4 deg at ff_hot, in steps of at most 0.88 deg, and a gain trim span of -1.01/+1.17 dB at ss_cold in steps of at most 0.153 dB. The gain span covers four sigma of the measured gain spread (0.70 dB), the phase span does not cover four sigma of the phase spread (7.8 deg at ss_cold). The quad drive read 0.30 to 0.34 V at ss_cold and 0.36 to 0.40 V at tt over the trim codes (headroom bench).
+On the mismatch samples the trim moved the codes in six of the eight parts (for example sample 7 from 30.5 dB at codes 8 to 45.6 dB at PTRIM 10 and GTRIM 7). The model's fits put the phase trim span at the IF at -12.5/+10.8 deg at ss_cold, -13.7/+11.8 deg at tt and -12.4/+10.8 deg at ff_hot, in steps of at most 1.8 deg, which covers the offset plus four sigma of the measured spread (7.6 deg at ss_cold) at every corner, and the gain trim span at -1.08/+1.24 dB at ss_cold in steps of at most 0.158 dB (0.164 dB at most in the samples). The quad drive read 0.30 to 0.34 V at ss_cold, 0.36 to 0.39 V at tt and 0.40 to 0.43 V at ff_hot over the trim codes (headroom bench).
 
 ### Run time
 
-In the clean-clone CI run each trim run took 9 to 11 minutes, a psrr run 5 minutes and a p1db run 5 to 8 minutes, and the whole `.ci/run` took 1660 s (28 minutes) on 8 cores. The model bench, which came later, took 159 to 268 s a corner in `signoff sim` runs at commit f926878, on three simulators at once and with other work on the machine. Every bench run's wall time is printed in the CI log.
+The whole `.ci/run` took 1947 s on 8 cores, over the 30 minutes it aims at (open item `ci_time`). A trim run took 412 to 518 s at the corners and 469 to 715 s on a mismatch sample, a psrr run about 5 minutes, a p1db run 8 to 9 minutes, a model run 3 to 5 minutes and the register's flow run 115 s, and the three faults of the models configuration took 175 s after the rows. Every bench run's wall time is printed in the CI log.
 
-`signoff/pending` lists what is open: the psrr records refused in two samples, the phase trim span against four sigma of the mismatch spread and the gain trim steps at two crossings.
+`signoff/pending` lists what is open: the psrr records refused in four samples, the gain trim steps in three samples and at two crossings, and the CI time.
 
 | Drawn LO core | Image rejection over the trim codes, model |
 |---|---|
