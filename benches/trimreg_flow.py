@@ -8,6 +8,8 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from trimreg import BenchError, tool
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow/trimreg"
 DESIGN = "zq_trim_reg"
@@ -20,15 +22,6 @@ STA_FIGURES = ["check_setup_lines", "max_slew_violations", "max_cap_violations",
                "hold_slack_ns_fast", "setup_slack_ns", "hold_slack_ns"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on PATH")
-    return path
 
 
 def run(command, log, env=None):
