@@ -54,7 +54,7 @@ The layout picture is written by `make layout`, beside the block diagram above. 
 
 ## Getting started
 
-The project needs a machine with ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD and the kit's stock OpenROAD flow under `$FLOW_HOME` (for the trim register), Python 3 with its venv module, GNU make and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every item that is not met or not built yet stands in `signoff/pending`. The Python packages (numpy, pytest, gdstk and klayout) are installed into a virtual environment under `build/`.
+The project needs a machine with ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD and the kit's stock OpenROAD flow under `$FLOW_HOME` (for the trim register), Python 3 with its venv module, GNU make and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every item that is not met or not built yet stands in `signoff/pending`. The Python packages (numpy, pytest, gdstk, klayout and matplotlib) are installed into a virtual environment under `build/`.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole chain at the typical corner, and prints the conversion gain of each channel, the sideband selection and the power:
 
@@ -106,4 +106,4 @@ The design review is kept in `doc/design_review.rst`, the failures met on the wa
 
 ## Packages
 
-The scripts use numpy, the tests pytest, and the layout gdstk with the kit's PCells through the klayout package. The specification also names scipy and scikit-rf; neither is used yet, because no fit here needs more than a small least-squares solve and nothing reads or writes network parameters.
+The scripts use numpy, the tests pytest, the layout gdstk with the kit's PCells through the klayout package, and the datasheet plots matplotlib. The specification also names scipy and scikit-rf; neither is used yet, because no fit here needs more than a small least-squares solve and nothing reads or writes network parameters.
