@@ -112,7 +112,9 @@ def load_fit(output):
     probes = {match[1]: float(match[2]) for match in re.finditer(r"^probe (\w+) = (\S+)", output, re.M)}
     if set(probes) != {"zout_re", "zout_im"}:
         raise BenchError(f"model_if printed probes {sorted(probes)}, not zout_re and zout_im")
-    pin_dc = trim_bench.column(table, "pin_dc_v", "model_if")[trim.NOMINAL]
+    pin_dc = table.get("pin_dc_v", {}).get(trim.NOMINAL)
+    if pin_dc is None:
+        raise BenchError(f"model_if printed no pin_dc_v at code {trim.NOMINAL}")
     return model.Loads(
         i_channel={code: complex(columns["zi_re"][code], columns["zi_im"][code]) for code in trim.CODES},
         q_channel={code: complex(columns["zq_re"][code], columns["zq_im"][code]) for code in trim.CODES},

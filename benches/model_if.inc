@@ -92,6 +92,7 @@ alter @iprobp[acmag] = 0
 alter @iprobn[acmag] = 0
 
 * GTRIM sweep
+* Each ac finds its own operating point, so an op runs only where the pin level is read.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let word = $code
   let weight = 8
@@ -104,9 +105,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let weight = weight/2
     let bit = bit - 1
   end
-  op
-  let pin_dc = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn))/4
-  echo "if $code pin_dc_v = $&pin_dc"
+  if $code = 8
+    op
+    let pin_dc = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn))/4
+    echo "if $code pin_dc_v = $&pin_dc"
+  end
   ac lin 1 200e6 200e6
   let zi = (v(ifip) - v(ifin))/(i(veip) - i(vein))
   let zq = (v(ifqp) - v(ifqn))/(i(veqp) - i(veqn))
