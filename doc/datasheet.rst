@@ -209,7 +209,7 @@ To load PTRIM = 3 and GTRIM = 12, send ``0011 1100`` on SDI over eight rising SC
 Specification
 -------------
 
-Every row of the specification is listed below with its limit. A row is judged at tt, ss_cold and ff_hot unless its corner is given as tt alone, and the rows with mismatch hold over eight fixed seeds at tt. The source says what was simulated. "Extracted core" means the drawn LO core from its extracted netlist (capacitance only) with every other block schematic. Stretch rows are printed and gate nothing. The worst figures and corners are those of the clean-clone CI run of commit 4ded097 (1947 s, SIGNOFF OPEN for the models configuration with only the items of ``signoff/pending`` open, SIGNOFF PASS for the LO core).
+Every row of the specification is listed below with its limit. A row is judged at tt, ss_cold and ff_hot unless its corner is given as tt alone, and the rows with mismatch hold over eight fixed seeds at tt. The source says what was simulated. "Extracted core" means the drawn LO core from its extracted netlist (capacitance only) with every other block schematic. Stretch rows are printed and gate nothing. The worst figures and corners are those of the clean-clone CI run of commit 4ded097 (SIGNOFF OPEN for the models configuration with only the items of ``signoff/pending`` open, SIGNOFF PASS for the LO core), and the run of commit 0415d10 gave the same figures.
 
 .. list-table::
    :header-rows: 1

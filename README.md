@@ -14,7 +14,7 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 4ded097 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, the machine otherwise idle), with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. The run ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1947 s. Every record behind a figure was settled by the record check, except four psrr ripple records, which were refused and are listed in `signoff/pending`. All four planted faults were caught. Later commits changed documents and `signoff/pending` only.
+The figures below come from the clean-clone runs of `.ci/run` on commits 4ded097 and 0415d10 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), which gave the same figures to the last digit, with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. Both ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1947 s and 2229 s. Every record behind a figure was settled by the record check, except four psrr ripple records, which were refused and are listed in `signoff/pending`. All four planted faults were caught. Commits after 0415d10 changed documents and `signoff/pending` only.
 
 | Row | Limit | Worst figure (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ On the mismatch samples the trim moved the codes in six of the eight parts (for 
 
 ### Run time
 
-The whole `.ci/run` took 1947 s on 8 cores, over the 30 minutes it aims at (open item `ci_time`). A trim run took 412 to 518 s at the corners and 469 to 715 s on a mismatch sample, a psrr run about 5 minutes, a p1db run 8 to 9 minutes, a model run 3 to 5 minutes and the register's flow run 115 s, and the three faults of the models configuration took 175 s after the rows. Every bench run's wall time is printed in the CI log.
+The whole `.ci/run` took 1947 s on 8 cores at commit 4ded097 and 2229 s at commit 0415d10, over the 30 minutes it aims at (open item `ci_time`). Every bench ran 10 to 30 % slower in the second run, the benches that did not change as well, so the machine's own speed moves the figure by minutes. In the first run a trim run took 412 to 518 s at the corners and 469 to 715 s on a mismatch sample, a psrr run about 5 minutes, a p1db run 8 to 9 minutes, a model run 3 to 5 minutes and the register's flow run 115 s, and the three faults of the models configuration took 175 s after the rows. Every bench run's wall time is printed in the CI log.
 
 `signoff/pending` lists what is open: the psrr records refused in four samples, the gain trim steps in three samples and at two crossings, and the CI time.
 
