@@ -14,7 +14,7 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from the clean-clone runs of `.ci/run` on commits 4ded097 and 0415d10 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), which gave the same figures to the last digit, with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. Both ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1947 s and 2229 s. Every record behind a figure was settled by the record check, except four psrr ripple records, which were refused and are listed in `signoff/pending`. All four planted faults were caught. Commits after 0415d10 changed documents and `signoff/pending` only.
+The figures below come from the clean-clone runs of `.ci/run` on commits 4ded097 and 0415d10 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), which gave the same figures to the last digit, with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. Both ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1947 s and 2229 s. Every record behind a figure was settled by the record check, except four psrr ripple records, which were refused and are listed in `signoff/pending`. All four planted faults were caught. The trim bench's records of that run were also read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: between windows the gain error moved by 0.003 dB at most and the phase error by 0.025 deg at most, with no trend. Commits after 0415d10 changed documents and `signoff/pending` only.
 
 | Row | Limit | Worst figure (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
