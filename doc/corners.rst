@@ -190,7 +190,7 @@ These are from ``make trim-step`` at commit 3d95fc0. Before the keepers were sho
 Crossings
 ---------
 
-``make crossings`` was run in its two parts at commit f5807cc, with the trim bench's failure check of commit a1cda3a for ss_hot_low: the block benches (``make blocks``) at each crossing, and ``signoff sim benches/crossings.toml chain trim`` on the extracted core with 4 cores (``build/crossings``, and ``build/crossings_ss_hot_low`` for the rerun). Supply and temperature corners use the process corner of the MOS devices named, and the passives crossings put the resistors and capacitors at the opposite extreme from the transistors. The PTRIM span is read at the IF.
+``make crossings JOBS=6`` was run at commit 0415d10, with the 0.6/0.13 um trim keepers and the trim procedure searching on the model: the block benches (``make blocks``) at each crossing, and ``signoff sim benches/crossings.toml chain trim`` on the extracted core (``build/crossings``). Supply and temperature corners use the process corner of the MOS devices named, and the passives crossings put the resistors and capacitors at the opposite extreme from the transistors. The spans are those of the model's fits in each trim run.
 
 .. list-table::
    :header-rows: 1
@@ -205,51 +205,49 @@ Crossings
      - GTRIM span
    * - ss_hot_low
      - ss, wcs passives and HBTs, 3.0 V, 85 C
-     - 11.67/11.66 dB
-     - 59.6 dB
+     - 11.65/11.63 dB
+     - 59.2 dB
      - 38.0 mW
-     - 54.2/54.2 dB
-     - -4.74/+4.16 deg
-     - -0.99/+1.14 dB
+     - 54.3/54.3 dB
+     - -10.86/+9.48 deg, steps of at most 1.44 deg
+     - -1.04/+1.20 dB, steps of at most 0.154 dB
    * - ff_hot_low
      - ff, bcs, 3.0 V, 85 C
-     - 12.14/12.15 dB
-     - 65.5 dB
+     - 12.14/12.14 dB
+     - 65.6 dB
      - 40.7 mW
-     - 52.8/52.8 dB
-     - -5.25/+4.53 deg
-     - -0.99/+1.14 dB
+     - 52.9/52.9 dB
+     - -10.93/+9.50 deg, steps of at most 1.42 deg
+     - -1.02/+1.17 dB, steps of at most 0.149 dB
    * - ff_cold_high
      - ff, bcs, 3.6 V, -40 C
-     - 14.32/14.32 dB
-     - 62.3 dB
+     - 14.32/14.33 dB
+     - 62.7 dB
      - 51.0 mW
-     - 51.7/51.7 dB
-     - -5.24/+4.55 deg
-     - -1.11/+1.26 dB, a step of 0.161 dB
+     - 51.9/51.9 dB
+     - -11.69/+9.90 deg, steps of at most 1.66 deg
+     - -1.13/+1.29 dB, a step of 0.167 dB
    * - passives_wcs
      - MOS ff, HBT bcs, passives wcs, 3.3 V, 27 C
      - 14.20/14.19 dB
-     - 61.3 dB
+     - 61.5 dB
      - 44.3 mW
      - 56.3/56.3 dB
-     - -5.67/+4.87 deg
-     - -1.14/+1.32 dB, a step of 0.172 dB
+     - -13.68/+11.77 deg, steps of at most 1.83 deg
+     - -1.17/+1.35 dB, a step of 0.172 dB
    * - passives_bcs
      - MOS ss, HBT wcs, passives bcs, 3.3 V, 27 C
-     - 11.73/11.73 dB
-     - 64.6 dB
+     - 11.71/11.71 dB
+     - 64.5 dB
      - 44.2 mW
      - 52.9/52.9 dB
-     - -6.01/+5.22 deg
-     - -0.91/+1.05 dB
+     - -11.99/+10.46 deg, steps of at most 1.55 deg
+     - -0.96/+1.10 dB, steps of at most 0.140 dB
 
-Every row holds at the crossings and every record was settled. The trim kept codes 8 at every crossing, where image rejection before trim is already over 50 dB. The power row is specified at tt; at ff_cold_high the macro draws 51.0 mW. The first ss_hot_low trim run stopped on a dynamic gmin stepping that failed and handed over to true gmin stepping, which the bench took for a failure, and its check was mended before the rerun. Two findings are kept open:
+Every row holds at the crossings and every record was settled, except the power row, which is specified at tt and which signoff sim also applies at the crossings: at ff_cold_high the macro draws 51.0 mW. The trim kept codes 8 at every crossing, where image rejection before trim is already over 50 dB. The PTRIM span covers the 7.6 deg of offset plus four sigma at every crossing. The LO core's block bench (schematic, code 8) reads 0.274 V of quad drive at ss_hot_low, under the plan's 0.3 V, while the chain and trim hold there. Two findings are kept open:
 
-- At ff_cold_high and passives_wcs the largest GTRIM step is 0.161 and 0.172 dB, over the plan's 0.16 dB, and at passives_bcs the gain trim reaches -0.91 dB. That still covers four sigma of the gain spread (0.70 dB at ss_cold). The IF block bench (``if_tb``) reads one step of 0.82 dB at ff_cold_high, which the trim bench's sweep through the same shifters does not show, as it did at passives_bcs in the first cut. That was not looked into further.
-- The LO core block bench, which biases the core from its own sources, reads a limiter Vce of up to 1.33 V at ss_hot_low, 1.38 V at ff_cold_high and 1.35 V at passives_wcs, over the plan's 1.3 V window but under the specification's 1.5 V (1.37, 1.39 and 1.45 V with the first-cut limiter). The headroom bench does not run at the crossings.
-
-The level shifters held both levels at every crossing, with at least 0.45 V of margin to the trim switch's threshold, and settled within 112 ns of a code change (``ls_tb``).
+- At ff_cold_high and passives_wcs the largest GTRIM step is 0.167 and 0.172 dB, over the plan's 0.16 dB, and at passives_bcs the gain trim reaches -0.96 dB. That still covers four sigma of the gain spread plus its offset (0.87 dB at ss_cold).
+- The first crossings run, at commit f5807cc with 0.15/1 um keepers and the trim on per-code tables, gave the same picture with PTRIM spans of -4.7/+4.2 deg (ss_hot_low) to -6.0/+5.2 deg (passives_bcs) and GTRIM steps of 0.161 dB (ff_cold_high) and 0.172 dB (passives_wcs).
 
 Extracted against schematic
 ---------------------------

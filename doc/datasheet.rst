@@ -523,6 +523,6 @@ The curves of the image rejection map, the IF response and the model line of the
 ``signoff/pending`` lists these open items, besides the CI run time.
 
 - The ``psrr`` row is open, because in four of the eight mismatch samples (2, 3, 5 and 6) the record check refuses the ripple record: one channel's ripple tone moves by 0.054 to 0.081 dB or 0.38 to 0.47 degree between the record's halves. The four other samples give 58.3 to 72.0 dB against the 40 dB limit (clean-clone CI run of commit 4ded097). Supply rejection is therefore not signed off.
-- Under ``gtrim_span``, the gain trim covers four sigma of the gain spread plus its offset at every corner (0.87 dB at ss_cold, ``make mismatch`` at commit 3d95fc0), but its largest step exceeds 0.16 dB at two crossings (0.161 dB at ff_cold_high and 0.172 dB at passives_wcs, ``make crossings`` at commit f5807cc). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
+- Under ``gtrim_span``, the gain trim covers four sigma of the gain spread plus its offset at every corner (0.87 dB at ss_cold, ``make mismatch`` at commit 3d95fc0), but its largest step exceeds 0.16 dB at two crossings (0.167 dB at ff_cold_high and 0.172 dB at passives_wcs, ``make crossings`` at commit 0415d10) and in three of the eight mismatch samples (0.161 to 0.164 dB). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
 
 The other blocks of the macro are still schematic, and only the LO core is simulated from its extracted netlist. Every figure here holds for that netlist.

@@ -197,7 +197,7 @@ Supply rejection records in two samples
    In mismatch samples 2 and 8 at tt the record check refuses the ripple record, because the weaker channel's ripple tone (7 to 8 uV, 12 to 15 dB under the other channel's) moves by about 1 % between the record's halves, while the channel that sets the figure is settled. The six other samples give 57.3 to 74.3 dB against 40 dB (commit f5807cc). Three attempts: the ripple record moved from 15-35 ns to 10-30 ns once the limiters' self-heating drift was gone, the same two samples rerun with a 2 ps step ceiling in place of 2.5 ps, and both samples run on the schematic core, where they settle.
 
 Gain trim steps at two crossings
-   Four sigma of the gain spread (0.70 dB at ss_cold) lies inside the span at every corner, but the largest step is 0.161 dB at ff_cold_high and 0.172 dB at passives_wcs, over the plan's 0.16 dB. Three attempts: the first cut's legs (-0.86/+0.99 dB), switches 1.5 times as wide with legs 10 % longer (-1.01/+1.17 dB at ss_cold), and legs re-sized for +/-1.12 dB at every corner, which gave steps of 0.16 to 0.19 dB and was not adopted. With seven codes below code 8 a span of 1.12 dB needs every low step at exactly 0.16 dB, and the step follows the resistor corner through the switch's gate drive.
+   Four sigma of the gain spread plus its offset (0.87 dB at ss_cold, commit 3d95fc0) lies inside the span at every corner and crossing, but the largest step is 0.167 dB at ff_cold_high and 0.172 dB at passives_wcs (``make crossings`` at commit 0415d10), and 0.161 to 0.164 dB in three mismatch samples at tt (CI run of 4ded097), over the plan's 0.16 dB. Three attempts: the first cut's legs (-0.86/+0.99 dB), switches 1.5 times as wide with legs 10 % longer (-1.01/+1.17 dB at ss_cold), and legs re-sized for +/-1.12 dB at every corner, which gave steps of 0.16 to 0.19 dB and was not adopted. With seven codes below code 8 a span of 1.12 dB needs every low step at exactly 0.16 dB, and the step follows the resistor corner through the switch's gate drive.
 
 Noise figure (stretch)
    The frozen-quad estimate reads 13.2 to 13.7 dB against 12 dB. No attempt to lower it has been made.
