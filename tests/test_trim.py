@@ -134,10 +134,12 @@ def test_command_line_report(tmp_path, capsys):
     ["report", "{tmp}/plan.json", "{cases}/truncated.csv", "{cases}/image_g0p5_p3.csv"],
     ["report", "{tmp}/plan.json", "{cases}/wanted_ideal.csv", "{cases}/garbled.csv"],
     ["search", "{tmp}/garbage.json", "{cases}/wanted_ideal.csv", "{cases}/image_g0p5_p3.csv"],
+    ["search", "{tmp}/partial.json", "{cases}/wanted_ideal.csv", "{cases}/image_g0p5_p3.csv"],
     ["search", "{tmp}/model.json", "{cases}/image_g0p5_p3.csv", "{cases}/wanted_g0p5_p3.csv"],
 ])
 def test_command_line_refuses_bad_input_with_an_error(tmp_path, capsys, arguments):
     (tmp_path / "garbage.json").write_text("not json")
+    (tmp_path / "partial.json").write_text(json.dumps({"gm": 0.02}))
     (tmp_path / "model.json").write_text(json.dumps(model_parameters()))
     trim.save_plan(tmp_path / "plan.json", trim.Capture(3.0, 0.5, 28.2), trim.Choice(4, 11, 0.1, 0.0, 55.0))
     argv = [word.format(tmp=tmp_path, cases=CASES) for word in arguments]

@@ -175,7 +175,7 @@ def main(argv=None):
             print(f"phase_err_after_deg = {result.after.phase_error_deg:.3f}")
             for name in result.range_limited:
                 print(f"note: {name} ended at the end of its range")
-    except (OSError, ValueError, model.ModelError) as error:
+    except (OSError, ValueError, KeyError, TypeError, model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     return 0
