@@ -102,13 +102,29 @@ def quad_fit():
     return quads, (tone(drive, model.LO_HZ).amplitude, tone(drive, model.LO_HZ, "q").amplitude)
 
 
+def code_figures(output, prefix):
+    """Per-code figures printed by a sweep deck as 'prefix code name = value'."""
+    table = {}
+    for match in re.finditer(rf"^{prefix} (\d+) (\w+) = (\S+)", output, re.M):
+        code, name, value = int(match[1]), match[2], float(match[3])
+        table.setdefault(name, {})[code] = value
+    return table
+
+
+def column(table, name, deck):
+    values = table.get(name, {})
+    if sorted(values) != list(trim.CODES):
+        raise BenchError(f"{deck} printed {name} for codes {sorted(values)}, not for all 16")
+    return [values[code] for code in trim.CODES]
+
+
 def load_run(folder, common):
     return trim_bench.run_deck(folder, "model_if", common + (ROOT / "benches" / "model_if.inc").read_text())
 
 
 def load_fit(output):
-    table = trim_bench.code_figures(output, "if")
-    columns = {name: trim_bench.column(table, name, "model_if") for name in ("zi_re", "zi_im", "zq_re", "zq_im")}
+    table = code_figures(output, "if")
+    columns = {name: column(table, name, "model_if") for name in ("zi_re", "zi_im", "zq_re", "zq_im")}
     probes = {match[1]: float(match[2]) for match in re.finditer(r"^probe (\w+) = (\S+)", output, re.M)}
     if set(probes) != {"zout_re", "zout_im"}:
         raise BenchError(f"model_if printed probes {sorted(probes)}, not zout_re and zout_im")

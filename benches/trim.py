@@ -91,22 +91,6 @@ def chain_record(folder, common, label, frequency, ptrim, gtrim):
     return iq.read_record(path)
 
 
-def code_figures(output, prefix):
-    """Per-code figures printed by a sweep deck as 'prefix code name = value'."""
-    table = {}
-    for match in re.finditer(rf"^{prefix} (\d+) (\w+) = (\S+)", output, re.M):
-        code, name, value = int(match[1]), match[2], float(match[3])
-        table.setdefault(name, {})[code] = value
-    return table
-
-
-def column(table, name, deck):
-    values = table.get(name, {})
-    if sorted(values) != list(trim.CODES):
-        raise BenchError(f"{deck} printed {name} for codes {sorted(values)}, not for all 16")
-    return [values[code] for code in trim.CODES]
-
-
 def largest_step(table):
     return max(abs(table[code + 1] - table[code]) for code in range(len(table) - 1))
 

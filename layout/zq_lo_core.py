@@ -20,6 +20,7 @@ FILTER_CENTER = 6.5                   # between the half-rows, for the middle-no
 TRIM_STRIP_GAP = 9.0                  # MIM to MIM between the I and Q banks
 TRIM_LANE = 0.45                      # widens the gap between trim columns for output drops
 TRIM_CAP_LANE = 2.49                  # cap to cap: both Metal5 plate margins and a drop's via pad
+TRIM_RAIL_START = -0.75               # where a bank's rails and bit lines start, left of its first column
 TRIM_CENTER = 8.5                     # between the trim half-arrays, for the middle-node lines
 MIDDLE_PITCH = 2.0                    # middle-node lines, apart to keep the phases from coupling
 SPINE_PITCH = 1.0
@@ -400,7 +401,7 @@ def draw_trim_half(kit, units, bits):
     for x_tap, x_strip in ((-0.4, 0.43), (columns[-1] + kn_end + 0.6, columns[-1] + kn_end - 0.23)):
         pen.ptap(x_tap, yk + 0.15, 0.3, 0.45)
         pen.box(METAL[1], min(x_tap - 0.15, x_strip), yk + 0.02, max(x_tap + 0.15, x_strip), yk + 0.28)
-    x0, x1 = -0.75, columns[-1] + pitch - 0.05
+    x0, x1 = TRIM_RAIL_START, columns[-1] + pitch - 0.05
     pen.hline(2, x0, x1, yk + 0.15, 0.24)
     pen.hline(2, x0, x1, yv, 0.26)
     for y in lines.values():
@@ -785,7 +786,7 @@ def build():
             net = terms["bf"] if rail == "f" else rail if rail in ("gnd", "vddl") else terms[f"b{rail}"]
             name = "gnd" if net == terms["gnd"] else "vddl" if net == terms["vddl"] else f"b{rail}"
             x = sign * -inner[name]
-            x_edge = x_trim - 0.75 if sign < 0 else right_end
+            x_edge = x_trim + TRIM_RAIL_START if sign < 0 else right_end
             pen.hline(2, x_edge, x + sign * 0.15, place(y), 0.26)
             pen.tap(x, place(y), 2)
             spine_top[x] = max(spine_top.get(x, -1e9), place(y))
