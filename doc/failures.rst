@@ -145,7 +145,7 @@ Magic hung writing a netlist
    ext2spice looped for over ten minutes on an infinite coupling capacitance between two trim lines whose pads nearly touched. The geometry that caused it was moved apart (trim bit lines now start 1.1 um below the switch).
 
 Trim units merged through their cap plates
-   With the keepers shortened to 0.13 um the column pitch followed the keeper width down to 3.05 um, and the Metal5 bottom plates of neighbouring units' caps, which reach 0.6 um past the MIM, touched. LVS saw every bottom plate of a bank on one net and VDDL shorted to ground. The pitch now has a floor of the cap's Metal5 plate plus a lane for an output drop's via pad, the keeper gate pads sit off the plate lines, and the bank's supply rails join the spines at the bank's own edge rather than at a distance from its first cap.
+   With the keepers shortened to 0.13 um the column pitch followed the keeper width down to 3.05 um, and the Metal5 bottom plates of neighbouring units' caps, which reach 0.6 um past the MIM, touched. LVS saw every bottom plate of a bank on one net and VDDL shorted to ground. The pitch now has a floor of the cap's Metal5 plate plus a lane for an output drop's via pad, the keeper gate pads sit off the plate lines, and the bank's supply rails join the spines at the bank's own edge rather than at a distance from its first cap. The narrower columns also put each substrate tie's pSD 0.175 um from its switch's active (0.18 um needed) and left the new gate pads at 0.075 um2 of Metal1 (0.09 needed), so the tie moves with the switch and the pads are 0.36 um wide.
 
 Benches
 -------
@@ -198,6 +198,9 @@ Supply rejection records in two samples
 
 Gain trim steps at two crossings
    Four sigma of the gain spread plus its offset (0.87 dB at ss_cold, commit 3d95fc0) lies inside the span at every corner and crossing, but the largest step is 0.167 dB at ff_cold_high and 0.172 dB at passives_wcs (``make crossings`` at commit 0415d10), and 0.161 to 0.164 dB in three mismatch samples at tt (CI run of 4ded097), over the plan's 0.16 dB. Three attempts: the first cut's legs (-0.86/+0.99 dB), switches 1.5 times as wide with legs 10 % longer (-1.01/+1.17 dB at ss_cold), and legs re-sized for +/-1.12 dB at every corner, which gave steps of 0.16 to 0.19 dB and was not adopted. With seven codes below code 8 a span of 1.12 dB needs every low step at exactly 0.16 dB, and the step follows the resistor corner through the switch's gate drive.
+
+CI run time
+   The clean-clone ``.ci/run`` took 1947 s at commit 4ded097 and 2229 s at commit 0415d10 against 30 minutes, with the same figures, once the model bench, the trim on the model, the register's flow and the faults had joined it. The trim bench takes most of it (469 to 715 s on a mismatch sample), since each run fits the model from its own block runs and searches 256 code pairs. One attempt so far: the model's IF load run finds one operating point in place of seventeen (31 s in place of 72 s alone), which the slower second run hid.
 
 Noise figure (stretch)
    The frozen-quad estimate reads 13.2 to 13.7 dB against 12 dB. No attempt to lower it has been made.
