@@ -61,7 +61,7 @@ blocks:
 # crossings of the supply, temperature and process ranges, outside CI
 crossings: $(STAMP) layout
 	set -e; for corner in $(CROSSINGS); do $(MAKE) --no-print-directory blocks BLOCK_CORNER=$$corner; done
-	signoff sim benches/crossings.toml chain trim --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
+	signoff sim benches/crossings.toml chain trim stability --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
 	  --samples 0 -j $(JOBS) $(SIM_FLAGS) --out build/crossings
 
 # imbalance before trim over 30 mismatch samples at tt and ss_cold, outside CI
