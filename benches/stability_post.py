@@ -20,6 +20,7 @@ STEP_V = 50e-3
 STEP_TOLERANCE_V = 0.5e-3
 STOP_S = 11e-9
 GRID_STEP_S = 1e-12
+MODES_SHOWN = 6
 
 
 def main():
@@ -51,10 +52,10 @@ def main():
     if result.mode is None:
         print(f"Ring modes: {result.note}")
     else:
-        mode = result.mode
-        print(f"Least damped mode: {mode.frequency_hz / 1e9:.3f} GHz on {mode.waveform}, "
-              f"{mode.amplitude_v * 1e3:.4f} mV at 0.05 ns")
-        print(f"ring_freq_ghz = {mode.frequency_hz / 1e9:.3f}")
+        for mode in result.modes[:MODES_SHOWN]:
+            print(f"Mode on {mode.waveform}: {mode.frequency_hz / 1e9:.3f} GHz, Q {mode.q:.3f}, "
+                  f"{mode.amplitude_v * 1e3:.4f} mV at 0.05 ns")
+        print(f"ring_freq_ghz = {result.mode.frequency_hz / 1e9:.3f}")
     print(f"ring_q = {result.q:.4f}" if math.isfinite(result.q) else "ring_q = inf")
 
 

@@ -207,18 +207,27 @@ def fit_modes(values, step, name=""):
 def ring_q(time, columns, step_time):
     """Q of the least damped mode above 1 GHz over 0.05 to 2 ns after the step, over every waveform.
 
-    If no mode above 1 GHz reaches the amplitude floor, the bench has shown no ringing whose
-    damping it could read, and a Q of zero would pass the row on a measurement that was never
-    made. We report infinity then, so the row fails until a run shows a ring to judge.
+    When no mode above 1 GHz reaches the amplitude floor, which a smooth, overdamped response
+    also gives, the bench has read no damping at all. A Q of zero, or the 0.5 that real poles
+    would allow, would then pass the row on a margin nobody measured, so we report infinity and
+    the row fails until a run shows a ring to judge. A growing mode reads infinity too.
     """
     time, remains = residues(time, columns, step_time, MODE_WINDOW_S)
-    found = []
+    found, faint = [], []
     for name, values in remains.items():
         step, binned = _resample(time, values, PENCIL_STEP_S)
         floor = max(MODE_FLOOR_V, MODE_FLOOR_FRACTION * float(np.max(np.abs(binned))))
-        found += [mode for mode in fit_modes(binned, step, name)
-                  if mode.frequency_hz > MODE_MIN_HZ and mode.amplitude_v >= floor]
+        for mode in fit_modes(binned, step, name):
+            if mode.frequency_hz > MODE_MIN_HZ:
+                (found if mode.amplitude_v >= floor else faint).append(mode)
+
     if not found:
-        return ModeResult(math.inf, None, (), "no mode above 1 GHz reaches the amplitude floor")
+        if faint:
+            largest = max(faint, key=lambda mode: mode.amplitude_v)
+            note = (f"no mode above 1 GHz reaches the amplitude floor; the largest is "
+                    f"{largest.amplitude_v * 1e6:.2f} uV at {largest.frequency_hz / 1e9:.3f} GHz on {largest.waveform}")
+        else:
+            note = "no mode above 1 GHz in the fit; the response is smooth over the window"
+        return ModeResult(math.inf, None, (), note)
     worst = max(found, key=lambda mode: mode.q)
-    return ModeResult(worst.q, worst, tuple(found), "")
+    return ModeResult(worst.q, worst, tuple(sorted(found, key=lambda mode: -mode.q)), "")
