@@ -285,3 +285,30 @@ Extracted against schematic
      - -5.6/+4.8 deg
 
 Every figure comes from ``signoff sim`` runs with and without ``--schematic`` at commits ce4be6c to a1cda3a, which hold the same circuit (the chain and lo_core benches, and the trim bench's PTRIM sweep run alone with the nominal corner's header). The layout costs 11 % of quad drive, which the limiter's own nodes set (cutting 10 fF from each filter output left the drive where it was, and redrawing the limiter raised it from 0.34 to 0.38 V at tt), and about 40 % of the phase trim span, because each filter output carries about 26 fF of wiring that the schematic lacks.
+
+Stability with the LO off
+-------------------------
+
+The stability bench turns the LO and RF off and steps VCC by 50 mV in 20 ps at 1 ns. Its ring row reads the peak-to-peak left at the quad bases 5 to 10 ns after the step once an exponential-plus-linear settle is fitted and taken off, and its Q row reads the least damped mode above 1 GHz that a matrix pencil finds in the first 2 ns. The runs without the caps are on a copy of the tree with xc1t, xc2t and xc3t deleted from the limiter, on the schematic core, because the layout still draws them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt: ring, Q
+     - ss_cold: ring, Q
+     - ff_hot: ring, Q
+   * - extracted
+     - 0.00013 mV, 0.76 (17.3 GHz)
+     - 0.00011 mV, 0.65 (13.7 GHz)
+     - 0.00012 mV, 0.67 (15.7 GHz)
+   * - schematic
+     - 0.00007 mV, 0.54 (5.0 GHz)
+     - 0.00007 mV, 0.52 (3.5 GHz)
+     - 0.00004 mV, no mode above 1 GHz
+   * - schematic without the three caps
+     - 0.00015 mV, 4.41 (4.0 GHz)
+     - 0.00074 mV, 4.72 (3.6 GHz)
+     - 0.00003 mV, 3.55 (4.5 GHz)
+
+These come from ``signoff sim signoff/zarquad.toml stability`` at commit e29676d, one run taking about a minute on one core. With the caps in, the step response at the quad bases is overdamped, and the modes that the pencil returns above 1 GHz are its way of fitting a smooth response, with a Q under 0.8. On the schematic at ff_hot the response holds no mode above 1 GHz at all, and the Q row then reads infinity and is not measured rather than passing on a damping nobody saw. Without the caps every corner rings in common mode (each quad base swings by 220 to 250 mV peak-to-peak after the step, the differential drives by less than 0.0001 mV), and the ring has died out before the 5 ns window, which is why the Q row exists beside the ring row.

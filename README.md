@@ -64,7 +64,7 @@ Both draw the LO core first (`make layout`). The second installs the Python pack
 
     make test
 
-Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness, noise and model benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (16 to 19 minutes with two simulators). Longer runs stay outside CI and are recorded in `doc/corners.rst` and `doc/trim.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core), `make trim-step` steps PTRIM with the LO running at each corner, and `make trim-compare` compares the model's choice of codes with transistor runs around it.
+Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness, noise and model benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (16 to 19 minutes with two simulators). Longer runs stay outside CI and are recorded in `doc/corners.rst` and `doc/trim.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, `make crossings` runs the block benches and the chain, trim and stability benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core), `make trim-step` steps PTRIM with the LO running at each corner, and `make trim-compare` compares the model's choice of codes with transistor runs around it.
 
 ## Ports
 
@@ -96,9 +96,10 @@ Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from th
 | trimreg_flow | trim register through the kit's stock OpenROAD flow: router and KLayout DRC, antennas, slew, capacitance and fanout, worst setup and hold slack at the slow and fast corners with a 5 % derate |
 | trimreg_mixed | trim register in Icarus inside the macro's transient (ngspice d_cosim), LO and RF off: after reset and two frames at 10 MHz, the PTRIM switch gates in the LO core and the gain trim shifter outputs against the levels the latched codes ask for |
 | model | the Verilog-A model against transistors: fits from three block runs (transconductors, the LO core into its quads, the IF loads with shifters and followers), the model compiled from `model/zq_mixer.va` by OpenVAF into the run folder, one whole-chain run at codes 8 and a wanted and an image run at PTRIM 12 and GTRIM 4, conversion gain error of the worse channel (`doc/model.rst`) |
+| stability | LO and RF off, trim words 8, a 50 mV step with a 20 ps edge on VCC at 1 ns: the ring left at the quad bases 5 to 10 ns after the step once a fitted exponential-plus-linear settle is taken off, and the Q of the least damped mode above 1 GHz in the first 2 ns |
 | lo_core (`signoff/zq_lo_core.toml`) | I/Q drive phase error at the quad bases and the drive amplitudes, extracted core into its two quads, PTRIM 8 |
 
-The image-rejection, phase and gain code is in `zarquad/iq.py`, the production trim procedure with its command line (`python3 -m zarquad.trim`) in `zarquad/trim.py`, and the model's fits and runs in `zarquad/model.py`. Records are CSV files of time and the two differential IF voltages. Every IF record is two IF periods (10 ns) after 3 ns of settling, and each IF sample is the mean over one LO period. A record that is short, unevenly sampled, not coherent with the IF, garbled or not settled is refused with an error, and never gives a figure. A record counts as settled when the tone of each channel, fitted jointly with an offset and a linear drift, agrees between the record's two halves within 0.05 dB and 0.2 deg.
+The image-rejection, phase and gain code is in `zarquad/iq.py`, the production trim procedure with its command line (`python3 -m zarquad.trim`) in `zarquad/trim.py`, the model's fits and runs in `zarquad/model.py`, and the settle fits and mode fits of the stability bench in `zarquad/stability.py`. Records are CSV files of time and the two differential IF voltages. Every IF record is two IF periods (10 ns) after 3 ns of settling, and each IF sample is the mean over one LO period. A record that is short, unevenly sampled, not coherent with the IF, garbled or not settled is refused with an error, and never gives a figure. A record counts as settled when the tone of each channel, fitted jointly with an offset and a linear drift, agrees between the record's two halves within 0.05 dB and 0.2 deg.
 
 Four planted faults check the checks: `tests/faults/q_quad_lo_swapped.patch` swaps the Q quad's LO pins in `zq_mixer` and must fail the `function` row, `tests/faults/gm_degeneration_in_series.patch` strings the five degeneration units of each `zq_gm` side in series and must fail `conv_gain_i`, `tests/faults/trim_bit0_on_bit1.patch` puts the bit 0 trim switches on the bit 1 line in the layout script and must fail LVS, and `tests/faults/trimreg_words_swapped.patch` makes the trim register latch its two words swapped and must fail the `trimreg_failures` row.
 
