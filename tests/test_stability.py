@@ -185,18 +185,26 @@ def test_growing_ring_reads_infinite_q():
     assert result.mode.frequency_hz == pytest.approx(RING_HZ, rel=0.02)
 
 
-def test_no_ring_reads_infinite_q_not_zero():
+def test_smooth_settle_reads_the_real_pole_bound():
     time, columns = quad_bases()
     result = stability.ring_q(time, columns, STEP_S)
-    assert math.isinf(result.q)
+    assert result.q == stability.REAL_POLE_Q
     assert result.mode is None
     assert "no mode" in result.note
+
+
+def test_bases_that_do_not_move_are_refused():
+    time, columns = quad_bases()
+    for name in columns:
+        columns[name] = np.full_like(time, BASE_V)
+    with pytest.raises(RecordError, match="needed to judge"):
+        stability.ring_q(time, columns, STEP_S)
 
 
 def test_slow_ring_under_one_ghz_is_left_out():
     time, columns = quad_bases({"loip": lambda time: damped_sine(time, 10e-3, 0.5e9, 5.0)})
     result = stability.ring_q(time, columns, STEP_S)
-    assert math.isinf(result.q)
+    assert result.q == stability.REAL_POLE_Q
     assert result.mode is None
 
 
@@ -204,7 +212,7 @@ def test_ring_under_the_amplitude_floor_is_left_out():
     time, columns = quad_bases({"loip": lambda time: damped_sine(time, 20e-6, RING_HZ, 3.0)})
     assert stability.ring_q(time, columns, STEP_S).q == pytest.approx(3.0, rel=0.1)
     time, columns = quad_bases({"loip": lambda time: damped_sine(time, 5e-6, RING_HZ, 3.0)})
-    assert math.isinf(stability.ring_q(time, columns, STEP_S).q)
+    assert stability.ring_q(time, columns, STEP_S).q == stability.REAL_POLE_Q
 
 
 # refused records

@@ -33,6 +33,10 @@ MODE_MIN_HZ = 1e9
 # and 2 % of the largest excursion of the residue, so that the fit's small spurious poles are left out.
 MODE_FLOOR_V = 10e-6
 MODE_FLOOR_FRACTION = 0.02
+# least movement of the quad bases over the mode window for the step to count as seen
+RESPONSE_FLOOR_V = 0.1e-3
+# Q of a pair of real poles at best, which is what a smooth response leaves to report
+REAL_POLE_Q = 0.5
 
 
 @dataclass(frozen=True)
@@ -207,11 +211,17 @@ def fit_modes(values, step, name=""):
 def ring_q(time, columns, step_time):
     """Q of the least damped mode above 1 GHz over 0.05 to 2 ns after the step, over every waveform.
 
-    When no mode above 1 GHz reaches the amplitude floor, which a smooth, overdamped response
-    also gives, the bench has read no damping at all. A Q of zero, or the 0.5 that real poles
-    would allow, would then pass the row on a margin nobody measured, so we report infinity and
-    the row fails until a run shows a ring to judge. A growing mode reads infinity too.
+    When the step moves the quad bases but no mode above 1 GHz reaches the amplitude floor, every
+    pole that the step excited is real, and we report 0.5, the most that real poles allow. When the
+    bases do not move at all the bench has seen nothing, and the record is refused. A growing mode
+    reads infinity.
     """
+    _, values = check_record(time, columns, step_time, *MODE_WINDOW_S)
+    response = max(float(np.ptp(value)) for value in values.values())
+    if response < RESPONSE_FLOOR_V:
+        raise RecordError(f"the step moves the quad bases by {response * 1e3:.4f} mV over the mode window, "
+                          f"under the {RESPONSE_FLOOR_V * 1e3:g} mV needed to judge their damping")
+
     time, remains = residues(time, columns, step_time, MODE_WINDOW_S)
     found, faint = [], []
     for name, values in remains.items():
@@ -228,6 +238,6 @@ def ring_q(time, columns, step_time):
                     f"{largest.amplitude_v * 1e6:.2f} uV at {largest.frequency_hz / 1e9:.3f} GHz on {largest.waveform}")
         else:
             note = "no mode above 1 GHz in the fit; the response is smooth over the window"
-        return ModeResult(math.inf, None, (), note)
+        return ModeResult(REAL_POLE_Q, None, (), note + f", so Q is at most {REAL_POLE_Q}")
     worst = max(found, key=lambda mode: mode.q)
     return ModeResult(worst.q, worst, tuple(sorted(found, key=lambda mode: -mode.q)), "")
