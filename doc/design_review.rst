@@ -137,3 +137,73 @@ The first cut was read back window by window, and its figures were found to rest
      - medium
      - A half may be one IF period, so every IF record is two periods after 3 ns of settling. The ripple record is two ripple periods after 10 ns.
      - ``tests/test_iq.py``; the CI log's per-bench times.
+
+Review of the built macro
+-------------------------
+
+The macro as it stood at commit 846ce48 was reviewed from its files, its GDS and the dumps of a clean-clone CI run, and the changed plan was read once more afterwards. X1 to X9 are the findings of the first reading and Y1 to Y5 those of the second. The supply and layout findings (X5 to X8, Y1) are fixed in the drawn core and its benches. The trim findings (X1 to X4, X9, Y2 to Y5) are open and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - The trim search ranks code pairs by the image rejection that the wanted record predicts. A phase error after the mixer reaches the wanted tone as the sum of the LO and IF parts and the image as their difference, so a part with Q 1 degree late after the mixer goes from 41.2 to 35.2 dB after trim.
+     - high
+     - Open. The imbalance is to be split into its LO and IF parts from both records and the pairs ranked by the image tone's own rejection.
+     - Listed in signoff/pending as ``trim_image_ranking``.
+   * - X2
+     - The trim bench fits the model from the part's own block runs and trims again at every corner, which no tester can do.
+     - high
+     - Open. The search is to use the typical model shipped with the macro, capture at 27 C and 3.3 V once, and judge the rows at the corner with those codes.
+     - Listed in signoff/pending as ``trim_at_test``.
+   * - X3
+     - Records are 10 ns and noiseless, and the 0.2 degree settle bound refuses nearly every real capture at the mixer's noise.
+     - high
+     - Open. The capture is to be stated with the accuracy it gives, and the settle check is to weigh drift against its own standard error.
+     - Listed in signoff/pending as ``trim_captures``.
+   * - X4
+     - psrr refused in four samples on a small deterministic movement of the extracted core's ripple response.
+     - medium
+     - Open, with the bound kept.
+     - The ``psrr`` row, listed in signoff/pending.
+   * - X5
+     - Supply and ground of the drawn core. Each limiter ran on 0.3 um Metal3 spines fed through single vias, six to nine times the kit's rated current, and an extraction with resistance gave the Q limiter's tails 260 to 310 mV of ground rise, which vbn, carrying no current, cannot follow.
+     - high
+     - SUPPLY_FIX
+     - SUPPLY_COVER
+   * - X6
+     - Signal paths of the drawn core: middle-node paths of 83 to 144 um, single vias on every head and plate, no dummies, d and a never neighbours, the emitter bypass balance resting on shields sized to the extractor, and ground strips removed that the failure notes still credited.
+     - medium
+     - PATH_FIX
+     - PATH_COVER
+   * - X7
+     - Stability with the LO off. The limiters' common-mode loop once oscillated near 8.5 GHz with the LO off, and every bench ran with the LO on.
+     - medium
+     - STAB_FIX
+     - STAB_COVER
+   * - X8
+     - The layout script was 892 lines that parsed the cell files and inferred placement and lanes from instance names.
+     - low
+     - SCRIPT_FIX
+     - SCRIPT_COVER
+   * - X9
+     - Records carry no header, so an image capture taken 6 dB low turns 28.2 dB into 34.2 dB, and ``report`` exits 0 for a part under 30 dB.
+     - medium
+     - Open. Records are to carry their tone, power and codes, the two main responses are to be compared, and ``report`` is to fail a failing part.
+     - Listed in signoff/pending as ``trim_captures``.
+   * - Y1
+     - The stability figure as first written could not tell ringing from settling, because vbn settles over several ns, and a bound 5 to 10 ns after the step sees only a loop that already oscillates.
+     - high
+     - ``zarquad.stability`` subtracts a fitted exponential-plus-linear settle before it reads the ring, and a project row bounds the Q of the least damped mode above 1 GHz in the first 2 ns after the step.
+     - ``tests/test_stability.py`` (a pure settle reads under 0.1 uV, a damped 8.5 GHz sine reads back its size within 3 % and its Q within 10 %); ``stability_lo_off`` and ``stability_q`` at every corner.
+   * - Y2 to Y5
+     - A noise-aware settle check must not close psrr by calling a deterministic movement noise, must be tested with a drift it can actually refuse, must not fail good parts as worse, and must compare the two main responses whatever the headers say.
+     - medium to high
+     - Open, with X3, X4 and X9.
+     - Listed in signoff/pending with those items.
