@@ -19,7 +19,7 @@ JOBS ?= 6
 SIM_FLAGS ?=
 DATASHEET := build/datasheet
 
-.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step trim-compare layout trimreg datasheet test clean
+.PHONY: all setup chain bench nodeset tables blocks crossings mismatch trim-step trim-compare rc-check layout trimreg datasheet test clean
 
 all: test
 
@@ -79,6 +79,16 @@ trim-step: $(STAMP) layout
 trim-compare: $(STAMP) layout
 	signoff sim benches/trim_compare.toml trim_compare --corner tt --samples 2 -j 1 $(SIM_FLAGS) \
 	  --out build/trim_compare
+
+# LO core extracted with resistance against capacitance only, tt and ss_cold, outside CI
+RC_CHECK := build/run_rc
+rc-check: $(STAMP) layout
+	mkdir -p $(RC_CHECK)
+	start=$$(date +%s); \
+	signoff sim benches/rc_check.toml rc_check --corner tt,ss_cold -j 2 --out $(RC_CHECK)/rc && \
+	signoff sim benches/rc_check.toml rc_check -D parasitics=c --corner tt,ss_cold -j 2 --out $(RC_CHECK)/c && \
+	echo "rc-check: both extractions in $$(( $$(date +%s) - start )) s"
+	$(PYTHON) benches/rc_table.py $(RC_CHECK)
 
 # drawn LO core: GDS under build/layout and its picture in doc
 layout: $(STAMP)

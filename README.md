@@ -64,7 +64,7 @@ Both draw the LO core first (`make layout`). The second installs the Python pack
 
     make test
 
-Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness, noise and model benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (16 to 19 minutes with two simulators). Longer runs stay outside CI and are recorded in `doc/corners.rst` and `doc/trim.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core), `make trim-step` steps PTRIM with the LO running at each corner, and `make trim-compare` compares the model's choice of codes with transistor runs around it.
+Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make trimreg` runs the trim register's Icarus benches and its stock OpenROAD flow run, `make layout` draws the LO core into `build/layout` and its picture into `doc/`, `make tables` sweeps the sizing tables into `doc/tables.md`, `make nodeset` rewrites the typical operating points that the harness, noise and model benches start from, `make blocks` runs the block testbenches under `benches/blocks` (`BLOCK_CORNER=ss_cold` for another corner), and `make datasheet` runs the chain at tt over temperature at both supply ends, p1db and trim at tt into `build/datasheet` and draws the datasheet plots from them (16 to 19 minutes with two simulators). Longer runs stay outside CI and are recorded in `doc/corners.rst` and `doc/trim.rst`: `make mismatch` runs the chain over 30 mismatch samples at tt and ss_cold, `make crossings` runs the block benches and the chain and trim benches at the crossings of the supply, temperature and process ranges (`SIM_FLAGS=--schematic` runs either on the schematic core), `make trim-step` steps PTRIM with the LO running at each corner, and `make trim-compare` compares the model's choice of codes with transistor runs around it. Sign-off extracts the LO core with capacitance only, so no bench sees supply drops. `make rc-check` runs the LO core bench on the core extracted with resistance and on the capacitance-only extraction at tt and ss_cold, and prints both side by side: the VCC drop at each limiter stage's load, the ground rise at its tail sources, the stage currents, the quad drive, the quadrature error at PTRIM 8 and the PTRIM span and largest step (`benches/rc_check.toml`, runs in `build/run_rc`).
 
 ## Ports
 
