@@ -285,3 +285,65 @@ Extracted against schematic
      - -5.6/+4.8 deg
 
 Every figure comes from ``signoff sim`` runs with and without ``--schematic`` at commits ce4be6c to a1cda3a, which hold the same circuit (the chain and lo_core benches, and the trim bench's PTRIM sweep run alone with the nominal corner's header). The layout costs 11 % of quad drive, which the limiter's own nodes set (cutting 10 fF from each filter output left the drive where it was, and redrawing the limiter raised it from 0.34 to 0.38 V at tt), and about 40 % of the phase trim span, because each filter output carries about 26 fF of wiring that the schematic lacks.
+
+
+Extracted with resistance
+-------------------------
+
+Sign-off extracts the core with capacitance only, so no bench sees the drop along the supply and ground wiring of the limiters. ``make rc-check`` runs one bench (``benches/rc_check.py`` through ``benches/rc_check.toml``) on the core extracted by signoff with ``parasitics = "rc"``, which runs Magic's extresist on every net, and on the capacitance-only extraction, at tt and ss_cold. The bench is the lo_core bench with the PTRIM word as a parameter. It gives the quad drive and quad_err_deg at PTRIM 8 and the I/Q drive phase at each of the 16 codes, with the lo_core settle check at every code. At PTRIM 8 it also reads the HBT collector currents of every stage and the mean voltage over the record at each tail finger's source and at each stage's load resistor head, against the GND and VCC pins. Those nodes are found in the very netlist that the run simulates, because two extractions of the same layout name the pieces of a net differently.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, RC
+     - tt, C only
+     - ss_cold, RC
+     - ss_cold, C only
+   * - VCC drop at the load heads, I stages 1/2/3
+     - 108/103/87 mV
+     - 0
+     - 91/89/75 mV
+     - 0
+   * - ground rise at the tail sources, I stages 1/2/3
+     - 55/53/53 mV
+     - 0
+     - 47/46/46 mV
+     - 0
+   * - VCC drop at the load heads, Q stages 1/2/3
+     - 98/112/117 mV
+     - 0
+     - 83/97/101 mV
+     - 0
+   * - ground rise at the tail sources, Q stages 1/2/3
+     - 88/89/89 mV
+     - 0
+     - 76/76/77 mV
+     - 0
+   * - I limiter current (stages 1/2/3)
+     - 2.13 mA (0.67/0.73/0.73)
+     - 3.53 mA (1.20/1.15/1.18)
+     - 1.83 mA (0.55/0.64/0.64)
+     - 2.99 mA (0.98/0.99/1.02)
+   * - Q limiter current (stages 1/2/3)
+     - 1.43 mA (0.44/0.50/0.48)
+     - 3.53 mA (1.20/1.15/1.18)
+     - 1.23 mA (0.36/0.44/0.42)
+     - 2.99 mA (0.98/0.99/1.02)
+   * - quad drive I/Q at PTRIM 8
+     - 0.140/0.061 V
+     - 0.375/0.377 V
+     - 0.137/0.062 V
+     - 0.325/0.324 V
+   * - quad_err_deg at PTRIM 8
+     - 4.14 deg
+     - 0.10 deg
+     - 2.80 deg
+     - 0.01 deg
+   * - PTRIM span about code 8, largest step
+     - -2.96/+2.64 deg, 0.43 deg
+     - -10.85/+9.43 deg, 1.42 deg
+     - -0.35/+0.39 deg, 0.11 deg
+     - -9.33/+8.08 deg, 1.24 deg
+
+The figures come from ``make rc-check`` at commit 8cbfc78 (1114 s for the four runs on two cores), and an earlier run of the same bench gave the same figures within 0.01 deg. The drop is taken at the larger half tail, and each tail's five fingers agree within 0.4 mV. With resistance the tail sources sit 41 to 89 mV above the GND pin, while vbn comes from ``zq_bias``, whose reference sits on the pin, so each tail loses that much gate drive. The limiters then draw 60 % (I) and 40 % (Q) of the current they draw without resistance, and the drops are smaller than the wiring would give at the nominal currents for that reason. Scaled to 1.2 mA a stage with each stage's own current, the VCC drop comes to 142 to 193 mV in the I limiter and 264 to 291 mV in the Q limiter. The starved limiters leave 0.06 to 0.14 V of quad drive against the plan's 0.3 V, and most of the phase trim span is lost. quad_err_deg stays under its 5 deg limit at both corners. At tt it read between 4.14 and 4.23 deg over four extractions of the same layout (this bench and the lo_core bench). Two extractions that were compared hold the same resistor values under other piece names.
