@@ -37,4 +37,10 @@ xin3 pbar3 pgate3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
 * limiters
 xbufi vcc gnd fip fin loip loin vbn zq_lobuf
 xbufq vcc gnd fqp fqn loqp loqn vbn zq_lobuf
+
+* vbn decoupling beside each limiter's tails
+* The six tail gates hang on a long line from the bias block, so each limiter keeps about 1 pF of
+* its own to hold vbn against the tails' gate-drain coupling at 24 GHz.
+xcvbi vbn gnd cap_cmim w=26u l=26u
+xcvbq vbn gnd cap_cmim w=26u l=26u
 .ends zq_lo_core

@@ -41,7 +41,10 @@ xq1b s1p inn e1b gnd npn13G2 Nx=1
 * 294 ohm, DC gain 0.8
 xr1e e1a e1b gnd rppd w=2u l=2u
 * 6.8 ohm a side at 24 GHz against 43 ohm 1/gm
-xc1e e1a e1b cap_cmim w=18u l=18u
+* Each bypass is two anti-parallel halves, so both emitters see one top and one bottom plate and
+* carry the same plate capacitance to the substrate.
+xc1e e1a e1b cap_cmim w=12.725u l=12.725u
+xc1f e1b e1a cap_cmim w=12.725u l=12.725u
 xm1a e1a vbn gnd gnd sg13_hv_nmos w=139.2u l=0.5u ng=5
 xm1b e1b vbn gnd gnd sg13_hv_nmos w=139.2u l=0.5u ng=5
 
@@ -54,7 +57,8 @@ xq2a s2n s1p e2a gnd npn13G2 Nx=1
 xq2b s2p s1n e2b gnd npn13G2 Nx=1
 * 294 ohm, DC gain 0.8
 xr2e e2a e2b gnd rppd w=2u l=2u
-xc2e e2a e2b cap_cmim w=18u l=18u
+xc2e e2a e2b cap_cmim w=12.725u l=12.725u
+xc2f e2b e2a cap_cmim w=12.725u l=12.725u
 xm2a e2a vbn gnd gnd sg13_hv_nmos w=126u l=0.5u ng=5
 xm2b e2b vbn gnd gnd sg13_hv_nmos w=126u l=0.5u ng=5
 
@@ -67,7 +71,8 @@ xq3a outn s2p e3a gnd npn13G2 Nx=1
 xq3b outp s2n e3b gnd npn13G2 Nx=1
 * 903 ohm, DC gain 0.95
 xr3e e3a e3b gnd rppd w=2u l=6.7u
-xc3e e3a e3b cap_cmim w=18u l=18u
+xc3e e3a e3b cap_cmim w=12.725u l=12.725u
+xc3f e3b e3a cap_cmim w=12.725u l=12.725u
 xm3a e3a vbn gnd gnd sg13_hv_nmos w=119.2u l=0.5u ng=5
 xm3b e3b vbn gnd gnd sg13_hv_nmos w=119.2u l=0.5u ng=5
 .ends zq_lobuf

@@ -1,4 +1,4 @@
-"""Layout of zq_lo_core for IHP SG13G2, drawn with gdstk from the kit's devices."""
+"""Drawn LO core of Zarquad (zq_lo_core) on IHP SG13G2, with its own supply current table."""
 
 import math
 import os
@@ -9,65 +9,99 @@ import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-CELL_FILES = ["zq_lo_core", "zq_ppf", "zq_ptrim", "zq_lobuf"]
 GDS = os.path.join(ROOT, "build/layout/zq_lo_core.gds")
 PNG = os.path.join(ROOT, "doc/zq_lo_core_layout.png")
-
-# floorplan knobs; device sizes and counts come from the cell files
-FILTER_ORDER = (0, 1, 2, 3)           # phases of the left half-row, mirrored on the right
-FILTER_GAP = 1.0                      # between filter units
-FILTER_CENTER = 6.5                   # between the half-rows, for the middle-node lines
-TRIM_STRIP_GAP = 9.0                  # MIM to MIM between the I and Q banks
-TRIM_LANE = 0.45                      # widens the gap between trim columns for output drops
-TRIM_CAP_LANE = 2.49                  # cap to cap: both Metal5 plate margins and a drop's via pad
-TRIM_RAIL_START = -0.75               # where a bank's rails and bit lines start, left of its first column
-TRIM_CENTER = 8.5                     # between the trim half-arrays, for the middle-node lines
-MIDDLE_PITCH = 2.0                    # middle-node lines, apart to keep the phases from coupling
-SPINE_PITCH = 1.0
-LINE_PITCH = 1.0                      # limiter base and collector lines
-BUS_PITCH = (1.0, 2.0)                # filter channels: inputs, middle nodes
-NPN_PITCH = 7.2
-LIMITER_GAP = 1.5                     # limiter to its input risers
-LINK_OFFSET = 10.4                     # first limiter link track from the stage axis
-EMITTER_SHIELD = {"1": 4.5, "2": 1.4, "3": 3.1}   # Metal4 under each bypass cap, on the a emitter
-STRAP_WIDTH = 1.0
-
 GRID = 0.005
-WIRE = 0.3
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-ACTIV, POLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+          "tm2": (134, 0), "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
+          "tv2": (133, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# cut above each metal: layer, size, space, space in arrays over 3 x 3, enclosure by both metals
+CUTS = {"m1": ("v1", 0.19, 0.22, 0.29, 0.05), "m2": ("v2", 0.19, 0.22, 0.29, 0.05),
+        "m3": ("v3", 0.19, 0.22, 0.29, 0.05), "m4": ("v4", 0.19, 0.22, 0.29, 0.05),
+        "m5": ("tv1", 0.42, 0.42, 0.42, 0.42), "tm1": ("tv2", 0.9, 1.06, 1.06, 0.5)}
+
+# SG13G2 process specification: current rules at 105 C and typical resistance
+SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
+CUT_OHM = {"v1": 9.0, "v2": 9.0, "v3": 9.0, "v4": 9.0, "tv1": 2.2, "tv2": 1.1}
+CUT_MA = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 1.4, "tv2": 10.0}
+NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1",
+         "tm2": "TopMetal2", "v1": "Via1", "v2": "Via2", "v3": "Via3", "v4": "Via4", "tv1": "TopVia1",
+         "tv2": "TopVia2"}
+
+# limiter stages of zq_lobuf: common load, collector loads, emitter resistor, half-tail width (um)
+STAGES = [(7.96, 0.92, 2.0, 139.2), (5.575, 0.85, 2.0, 126.0), (2.975, 3.385, 6.7, 119.2)]
+STAGE_MA = 1.2
+AXES = (14.0, 36.0, 58.0)              # stage axes in the limiter
+NPN_X, NPN_Y, LOAD_Y, COMMON_Y = 3.95, 35.4, 40.1, 42.9
+TRACK_A, TRACK_B, TURNS = (37.3, 39.3), (31.3, 29.3), (11.0, 15.0)
+INPUT_Y = (38.0, 23.615)               # p and n inputs arrive at the limiter's inner edge
+LIMITER_X = 87.0
+
+# trim bank: column order from the inner end (D dummy), lanes before columns 3 and 17
+TRIM_ORDER = "D3231323" + "0f" + "3231323D"
+TRIM_PITCH, BANK_X, BANK_Y = 3.8, 13.0, 36.85
+LANES = {3: 1.6, 17: 2.2}
+BITS = {"0": -8.13, "1": -8.73, "2": -9.33, "3": -9.93, "f": -10.53}
+CAP_N = -14.385
+YK, YV, YSW = -2.63, -1.68, -7.03
+
+# filter: slot anchors (dummy, unit, unit, dummy) and rows
+SLOTS = (12.57, 24.57, 37.37, 49.37)
+STAGE1 = {-1: ("a", "ap", "m0", "vlo"), -2: ("b", "vlo", "m1", "ap"), 1: ("c", "an", "m2", "vlo"),
+          2: ("d", "vlo", "m3", "an")}
+STAGE2 = {-2: ("a", "m0", "fip", "m3"), -1: ("c", "m2", "fin", "m1"), 1: ("d", "m3", "fqn", "m2"),
+          2: ("b", "m1", "fqp", "m0")}
+ROW1, ROW2 = 56.5, 42.73
+BUS_Y = {"m0": 54.5, "m2": 53.5, "gnd": 52.5, "m1": 51.5, "m3": 50.5, "vlo": 65.0, "ap": 66.0, "an": 66.0}
+GND_BAND, VCC_BAND, EDGE = (-9.2, -1.2), (90.0, 98.0), 187.0
 
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
-def um(text):
-    text = text.lower()
-    scale = {"u": 1.0, "n": 1e-3}.get(text[-1])
-    return float(text[:-1]) * scale if scale else float(text)
+def wire_rule(metal, width):
+    if metal == "m1":
+        return 0.36 if width <= 0.36 else width
+    if metal in ("tm1", "tm2"):
+        return {"tm1": 15.0, "tm2": 16.0}[metal] * width
+    return 0.6 if width <= 0.3 else 2.0 * width
 
 
-def read_cells():
-    """Every x-line of the four cell files as name -> (nodes, model, parameters), by subcircuit."""
-    cells = {}
-    for name in CELL_FILES:
-        current = None
-        with open(os.path.join(ROOT, "cells", f"{name}.spice")) as handle:
-            for line in handle:
-                words = line.split()
-                if not words or words[0].startswith("*"):
-                    continue
-                if words[0].lower() == ".subckt":
-                    current = cells[words[1]] = {}
-                elif words[0].lower() == ".ends":
-                    current = None
-                elif current is not None and words[0].lower().startswith("x"):
-                    plain = [word for word in words[1:] if "=" not in word]
-                    values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                    current[words[0].lower()] = (plain[:-1], plain[-1], values)
-    return cells
+class Ledger:
+    """Supply segments with their nominal current, rule and resistance, and the paths that sum to a drop."""
+
+    def __init__(self):
+        self.rows, self.paths = [], {}
+
+    def wire(self, net, where, metal, width, length, current, spread=False):
+        ohm = SHEET[metal] * length / width / (2 if spread else 1)
+        self.rows.append((net, where, NAMES[metal], f"{width:.2f} um", current, wire_rule(metal, width), ohm))
+        return len(self.rows) - 1
+
+    def cuts(self, net, where, cut, count, current):
+        self.rows.append((net, where, NAMES[cut], f"{count} vias", current, CUT_MA[cut] * count,
+                          CUT_OHM[cut] / max(count, 1)))
+        return len(self.rows) - 1
+
+    def report(self):
+        print(f"{'net':5} {'segment':34} {'layer':9} {'size':>10} {'mA':>6} {'rule mA':>8} {'ratio':>6}")
+        worst = (0.0, "")
+        for net, where, layer, size, current, rule, _ in self.rows:
+            ratio = current / rule
+            worst = max(worst, (ratio, f"{net} {where} {layer}"))
+            note = "  no DC current" if current == 0 else ""
+            print(f"{net:5} {where:34} {layer:9} {size:>10} {current:6.2f} {rule:8.2f} {ratio:6.3f}{note}")
+        print(f"worst ratio {worst[0]:.3f} ({worst[1]}), bound 0.5")
+        drops = {name: sum(self.rows[i][4] * self.rows[i][6] for i in path) for name, path in self.paths.items()}
+        for name, drop in drops.items():
+            print(f"static drop {name}: {drop:.2f} mV")
+        failed = [name for name, drop in drops.items() if drop >= 5.0]
+        if worst[0] > 0.5 or failed:
+            sys.exit(f"supply check failed: worst ratio {worst[0]:.3f}, drops over 5 mV: {failed}")
 
 
 class Kit:
@@ -104,768 +138,546 @@ class Kit:
         return self.cells[key]
 
 
-def shapes(cell, layer):
-    """Bounding boxes of a device's shapes on one layer, left to right."""
-    boxes = {tuple(tuple(round(v, 4) for v in corner) for corner in polygon.bounding_box())
-             for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])}
-    return sorted(boxes, key=lambda box: (box[0][0], box[0][1]))
-
-
-def extent(cell, layer):
-    """Bounding box of all of a device's shapes on one layer."""
-    boxes = shapes(cell, layer)
-    return ((min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)),
-            (max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)))
-
-
 class Pen:
-    """Draws in the top cell; a turned pen draws everything rotated a half turn about a point."""
+    """Rectangles, cut arrays and stacks in one cell; sign = -1 mirrors x about the cell's origin."""
 
-    def __init__(self, cell, turn=None):
-        self.cell, self.turn = cell, turn
-
-    def real(self, x, y):
-        if self.turn is None:
-            return x, y
-        return 2 * self.turn[0] - x, 2 * self.turn[1] - y
+    def __init__(self, cell, sign=1):
+        self.cell, self.sign = cell, sign
 
     def box(self, layer, x0, y0, x1, y1):
-        x0, y0 = self.real(x0, y0)
-        x1, y1 = self.real(x1, y1)
+        x0, x1 = sorted((self.sign * x0, self.sign * x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
+
+    def cuts(self, metal, x0, y0, x1, y1):
+        layer, size, space, wide, margin = CUTS[metal]
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+        fit = lambda length, gap: max(0, math.floor((length - 2 * margin - size) / (size + gap) + 1e-6) + 1)
+        nx, ny = fit(x1 - x0, space), fit(y1 - y0, space)
+        if nx > 3 and ny > 3:
+            ny = fit(y1 - y0, wide)
+        pitch_x, pitch_y = size + space, size + (wide if nx > 3 and ny > 3 else space)
+        first_x = snap((x0 + x1) / 2 - (nx - 1) / 2 * pitch_x)
+        first_y = snap((y0 + y1) / 2 - (ny - 1) / 2 * pitch_y)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = first_x + i * pitch_x, first_y + j * pitch_y
+                self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        return nx * ny
 
-    def square(self, layer, x, y, width, height=None):
-        height = width if height is None else height
-        x, y = snap(x), snap(y)
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    def stack(self, low, high, x0, y0, x1, y1):
+        first, last = METALS.index(low), METALS.index(high)
+        for metal in METALS[first:last + 1]:
+            self.box(metal, x0, y0, x1, y1)
+        return {CUTS[metal][0]: self.cuts(metal, x0, y0, x1, y1) for metal in METALS[first:last]}
 
-    def hline(self, level, x0, x1, y, width=WIRE):
-        x0, x1 = sorted((x0, x1))
-        y = snap(y)
-        self.box(METAL[level], x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
-
-    def vline(self, level, x, y0, y1, width=WIRE):
-        y0, y1 = sorted((y0, y1))
-        x = snap(x)
-        self.box(METAL[level], x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
-
-    def via(self, x, y, low, high):
-        low, high = sorted((low, high))
-        for level in range(low, high):
-            self.square(VIA[level], x, y, 0.19 if level < 5 else 0.42)
-        for level in range(low, high + 1):
-            pad = {5: 0.8, 6: 1.64}.get(level, 0.39)
-            if level == 5 and low == 4 and high == 5:
-                pad = 0.39
-            self.square(METAL[level], x, y, pad)
-
-    def tap(self, x, y, level):
-        """A via from a line on one level up to a Metal3 spine, padded on the spine only."""
-        self.square(VIA[level], x, y, 0.19)
-        self.square(METAL[3], x, y, 0.39)
-
-    def drop(self, x, y, level, to_y, to_level):
-        """A vertical Metal3 run between two via stacks."""
-        self.via(x, y, level, 3)
-        self.vline(3, x, y, to_y)
-        self.via(x, to_y, 3, to_level)
-
-    def contact(self, x, y):
-        self.square(CONT, x, y, 0.16)
-
-    def ptap(self, x, y, width, height):
-        self.square(ACTIV, x, y, width, height)
-        self.square(PSD, x, y, width + 0.3, height + 0.3)
-        self.square(METAL[1], x, y, width, max(0.26, height - 0.1))
-        count = max(1, int((width - 0.14) / 0.5))
-        for index in range(count):
-            self.contact(x - (count - 1) * 0.25 + index * 0.5, y)
-
-    def place(self, cell, x, y, mirror=False):
-        x, y = self.real(snap(x), snap(y))
-        turns = (1 if mirror else 0) + (0 if self.turn is None else 1)
-        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.pi * (turns % 2), x_reflection=mirror))
-
-    def pin(self, net, level, x, y):
-        x, y = self.real(snap(x), snap(y))
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=0))
-
-
-def mim_side(area):
-    return snap(math.sqrt(area))
-
-
-# filter: stage 1 in one row ABCD DCBA, stage 2 in two half-rows turned about the trim array
-
-def draw_filter(pen, kit, cells, top_y):
-    ppf, core = cells["zq_ppf"], cells["zq_lo_core"]
-    inputs = dict(zip(["ip", "qp", "in", "qn"], core["xppf"][0][:4]))
-    outputs = dict(zip(["oip", "oqp", "oin", "oqn"], core["xppf"][0][4:8]))
-    rename = {**inputs, **outputs}
-    # Every filter R and C is drawn as two parallel halves. Stage 1 keeps them in mirrored
-    # half-rows. Stage 2 has one half-row above the trim array and the other turned a half
-    # turn below it, so the four phases still share one centroid and every output runs the
-    # same height of drops into the trim strips.
-    stages = []
-    for stage in (1, 2):
-        units = []
-        for phase, letter in enumerate("abcd"):
-            resistor, capacitor = ppf[f"xr{stage}{letter}"], ppf[f"xc{stage}{letter}"]
-            units.append(dict(
-                r_top=rename.get(resistor[0][0], resistor[0][0]), r_bottom=rename.get(resistor[0][1], resistor[0][1]),
-                c_top=rename.get(capacitor[0][0], capacitor[0][0]), c_bottom=rename.get(capacitor[0][1], capacitor[0][1]),
-                w=um(resistor[2]["w"]) / 2, l=um(resistor[2]["l"]),
-                side=mim_side(um(capacitor[2]["w"]) * um(capacitor[2]["l"]) / 2)))
-        stages.append(units)
-    width_r = max(unit["w"] for units in stages for unit in units)
-    side = max(unit["side"] for units in stages for unit in units)
-    pitch = snap(width_r + 1.6 + side + 0.6 + FILTER_GAP)
-    left = [(phase, -(4 - index) * pitch - FILTER_CENTER / 2, False) for index, phase in enumerate(FILTER_ORDER)]
-    right = [(phase, (4 - index) * pitch + FILTER_CENTER / 2, True) for index, phase in enumerate(FILTER_ORDER)]
-
-    # channel nets, top to bottom
-    chan_a = [inputs["ip"], inputs["in"], inputs["qp"]]
-    chan_b = sorted({unit["r_bottom"] for unit in stages[0]})
-    buses = {}
-    y = top_y
-    for net in chan_a:
-        buses[net] = (2, y)
-        y -= BUS_PITCH[0]
-    rows = []
-    for stage, units in enumerate(stages):
-        row_top = max(max(unit["l"] + 0.61, unit["side"] + 2.2) for unit in units)
-        row_y = y - 1.2 - row_top
-        rows.append(row_y)
-        y = row_y - 2.0
-        if stage == 0:
-            for net in chan_b:
-                buses[net] = (2, y)
-                y -= BUS_PITCH[1]
-    plan = dict(buses=buses, width_r=width_r, slots=left, units=stages[1], row_y=rows[1], chan_b=chan_b,
-                ends={0: (top_y, buses[chan_a[-1]][1]), 1: (buses[chan_b[0]][1], buses[chan_b[-1]][1])})
-    spans = {}
-    for phase, x0, mirror in left + right:
-        draw_filter_unit(pen, kit, plan, stages[0][phase], x0, mirror, rows[0], 0, spans)
-    return plan, spans, pitch
-
-
-def to_bus(pen, plan, spans, x, y0, level, net, channel):
-    """A Metal3 tap from a device up or down through its whole channel, so every tap looks alike."""
-    bus_level, bus_y = plan["buses"][net]
-    first, last = plan["ends"][channel]
-    far = last if bus_y < y0 else first
-    pen.via(x, y0, level, 3)
-    pen.vline(3, x, y0, far)
-    pen.via(x, bus_y, 3, bus_level)
-    spans.setdefault(net, []).append(x)
-
-
-def draw_filter_unit(pen, kit, plan, unit, x0, mirror, row_y, stage, spans):
-    """One half R and half C; taps the top side into the channel above and returns the lower taps."""
-    def at(local):
-        return x0 - local if mirror else x0 + local
-
-    width_r = plan["width_r"]
-    resistor = kit.device("rppd", w=f"{unit['w']}u", l=f"{unit['l']}u", b="0")
-    capacitor = kit.device("cmim", w=f"{unit['side']}u", l=f"{unit['side']}u")
-    r_left = 0.5 + (width_r - unit["w"]) / 2
-    c_left = 0.5 + width_r + 1.6
-    side = unit["side"]
-    pen.place(resistor, at(r_left + (unit["w"] if mirror else 0)), row_y)
-    pen.place(capacitor, at(c_left + (side if mirror else 0)), row_y)
-    xr = snap(at(r_left + unit["w"] / 2))
-    to_bus(pen, plan, spans, xr, row_y + unit["l"] + 0.28, 1, unit["r_top"], stage)
-
-    # top plate leaves on TopMetal1 above the MIM
-    xt = snap(at(c_left + side / 2))
-    landing = row_y + side + 1.3
-    pen.box(METAL[6], xt - 0.82, row_y + side - 0.6, xt + 0.82, landing)
-    to_bus(pen, plan, spans, xt, landing, 6, unit["c_top"], stage)
-    xb = snap(at(c_left + 0.2))
-    pen.box(METAL[5], xb - 0.195, row_y - 1.0, xb + 0.195, row_y - 0.6)
-    if stage == 0:
-        to_bus(pen, plan, spans, xr, row_y - 0.28, 1, unit["r_bottom"], 1)
-        to_bus(pen, plan, spans, xb, row_y - 1.0, 5, unit["c_bottom"], 1)
-    return xr, xb
-
-
-def draw_output_half(pen, kit, plan, spans, lanes, strips):
-    """Stage 2 half-row; each unit's R and C meet under the row and drop in a trim lane to the strip."""
-    row_y = plan["row_y"]
-    y_join = row_y - 1.8
-    free = sorted(lanes)
-    for phase, x0, mirror in plan["slots"]:
-        unit = plan["units"][phase]
-        xr, xb = draw_filter_unit(pen, kit, plan, unit, x0, mirror, row_y, 1, spans)
-        net = unit["r_bottom"]
-        x_lane = min(free, key=lambda lane: abs(lane - (xr + xb) / 2))
-        free.remove(x_lane)
-        pen.via(xr, row_y - 0.28, 1, 3)
-        pen.vline(3, xr, row_y - 0.28, y_join)
-        pen.via(xb, row_y - 1.0, 5, 3)
-        pen.vline(3, xb, row_y - 1.0, y_join)
-        pen.hline(3, min(xr, xb, x_lane), max(xr, xb, x_lane), y_join)
-        pen.via(x_lane, y_join, 3, 4)
-        y_strip = pen.real(0, strips[net])[1]
-        pen.vline(4, x_lane, y_join, y_strip)
-        pen.via(x_lane, y_strip, 4, 6)
-
-
-# phase trim: a half holds one bank, columns of cap / keepers and switch / cap
-
-def trim_units(bank):
-    units = []
-    for name, (nodes, model, values) in bank.items():
-        if name.startswith("xcp"):
-            tag = name[3:]
-            units.append(dict(tag=tag, bit=tag.split("_")[0], cap=um(values["w"]),
-                              switch=bank[f"xs{tag}"], keeper=bank[f"xkp{tag}"]))
-    return units
-
-
-def draw_trim_half(kit, units, bits):
-    cell = gdstk.Cell("zq_lo_core_trim_bank")
-    pen = Pen(cell)
-    switch, keeper = units[0]["switch"][2], units[0]["keeper"][2]
-    sw = kit.device("nmos", w=switch["w"], l=switch["l"], ng="1")
-    kp = kit.device("nmos", w=keeper["w"], l=keeper["l"], ng="1")
-    cap_side = units[0]["cap"]
-    cap = kit.device("cmim", w=f"{cap_side}u", l=f"{cap_side}u")
-    k_active = extent(kp, ACTIV)
-    k_width, k_height = k_active[1][0], k_active[1][1]
-    k_gate = shapes(kp, POLY)[0]
-    s_active = extent(sw, ACTIV)
-    s_width, s_height = s_active[1][0], s_active[1][1]
-    pitch = snap(max(2 * k_width + 0.86 + TRIM_LANE, cap_side + TRIM_CAP_LANE))
-    columns = [snap(index * pitch + (TRIM_CENTER if index >= len(units) // 2 else 0)) for index in range(len(units))]
-    middle = 0.2 + k_width + 0.26
-    x_line, y_line = 0.2 + k_width - 0.15, 0.2 + k_width + 0.52 + 0.15
-    yk = -1.8 - k_height
-    yv = yk + k_height + 0.35
-    ysw = yk - 0.6 - s_height
-    first = min(-5.2, snap(ysw - 1.1))
-    lines = {bit: first - 0.6 * index for index, bit in enumerate(bits)}
-    last = min(lines.values())
-    t2_top = snap(min(last - 0.15 - 0.21 - 0.195 - 0.1, -8.3) - 0.9)
-    t2_stack = t2_top + 0.9
-    nodes = {}
-    for column, unit in enumerate(units):
-        x = columns[column]
-        nodes["x" + unit["tag"]] = (x + x_line, -1.3)
-        nodes["y" + unit["tag"]] = (x + y_line, t2_stack + 0.4)
-        pen.place(cap, x + middle - cap_side / 2, 0)
-        pen.place(cap, x + middle - cap_side / 2, t2_top - cap_side)
-        pen.place(kp, x + 0.2, yk)
-        pen.place(kp, x + 0.2 + k_width + 0.52, yk)
-        pen.place(sw, x + middle - s_width / 2, ysw)
-        # x node: upper cap, kp drain, switch
-        pen.box(METAL[5], x + x_line - 0.195, -0.9, x + x_line + 0.195, -0.6)
-        pen.via(x + x_line, -0.9, 1, 5)
-        pen.box(METAL[1], x + x_line - 0.08, -0.9, x + x_line + 0.08, ysw + s_height)
-        pen.box(METAL[1], x + x_line - 0.08, ysw, x + middle - s_width / 2 + 0.23, ysw + s_height)
-        # y node: kn drain, switch, lower cap
-        pen.box(METAL[5], x + y_line - 0.195, t2_stack, x + y_line + 0.195, t2_top + 0.6)
-        pen.via(x + y_line, t2_stack, 1, 5)
-        pen.box(METAL[1], x + y_line - 0.08, t2_stack, x + y_line + 0.08, yk + k_height)
-        pen.box(METAL[1], x + middle + s_width / 2 - 0.23, ysw, x + y_line + 0.08, ysw + s_height)
-        # keeper gates to the vddl line, each pad pushed off its plate line
-        for left, limit in ((x + 0.2, lambda g: min(g, x + x_line - 0.44)),
-                            (x + 0.2 + k_width + 0.52, lambda g: max(g, x + y_line + 0.44))):
-            gate = (left + k_gate[0][0] + left + k_gate[1][0]) / 2
-            pad = limit(gate)
-            pen.box(POLY, min(gate, pad) - 0.15, yk + k_gate[1][1] - 0.01, max(gate, pad) + 0.15, yv + 0.15)
-            pen.contact(pad, yv)
-            pen.box(METAL[1], pad - 0.18, yv - 0.13, pad + 0.18, yv + 0.13)
-            pen.square(VIA[1], pad, yv, 0.19)
-        # keeper sources and substrate ties to the gnd line
-        for strip in (x + 0.2 + 0.15, x + 0.2 + 2 * k_width + 0.52 - 0.15):
-            pen.box(METAL[1], strip - 0.145, yk + 0.15 - 0.165, strip + 0.145, yk + 0.15 + 0.165)
-            pen.square(VIA[1], strip, yk + 0.15, 0.19)
-        x_tap = min(0.45, middle - s_width / 2 - 0.5)
-        pen.ptap(x + x_tap, ysw + 0.7, 0.3, 0.45)
-        pen.box(METAL[1], x + x_tap - 0.08, ysw + 0.7, x + x_tap + 0.08, yk + 0.1)
-        # switch gate down to its bit line
-        pen.box(POLY, x + middle - 0.15, ysw - 0.6, x + middle + 0.15, ysw - 0.18)
-        pen.contact(x + middle, ysw - 0.44)
-        pen.box(METAL[1], x + middle - 0.145, ysw - 0.6, x + middle + 0.145, ysw - 0.25)
-        pen.square(VIA[1], x + middle, ysw - 0.425, 0.19)
-        pen.square(METAL[2], x + middle, ysw - 0.425, 0.39)
-        pen.drop(x + middle, ysw - 0.425, 2, lines[unit["bit"]], 2)
-    # Keeper sources of neighbouring columns share one strip, and each column's substrate tie
-    # sits beside its switch, which keeps the column pitch, and so the output strips, short.
-    kn_end = 0.2 + 2 * k_width + 0.52
-    for x, x_next in zip(columns[:-1], columns[1:]):
-        pen.box(METAL[1], x + kn_end - 0.23, yk + 0.02, x_next + 0.2 + 0.23, yk + 0.28)
-    for x_tap, x_strip in ((-0.4, 0.43), (columns[-1] + kn_end + 0.6, columns[-1] + kn_end - 0.23)):
-        pen.ptap(x_tap, yk + 0.15, 0.3, 0.45)
-        pen.box(METAL[1], min(x_tap - 0.15, x_strip), yk + 0.02, max(x_tap + 0.15, x_strip), yk + 0.28)
-    x0, x1 = TRIM_RAIL_START, columns[-1] + pitch - 0.05
-    pen.hline(2, x0, x1, yk + 0.15, 0.24)
-    pen.hline(2, x0, x1, yv, 0.26)
-    for y in lines.values():
-        pen.hline(2, x0, x1, y)
-    strips = {"top": cap_side / 2, "bottom": t2_top - cap_side / 2}
-    rails = {"gnd": yk + 0.15, "vddl": yv, **lines}
-    return cell, [x + middle for x in columns], strips, rails, nodes, t2_top - cap_side
-
-
-# limiter: three stages, tails at the bottom of each, stage 1 on top
-
-def draw_tail(pen, kit, tail, x_tail, y, spine, gate_right=False):
-    """One half tail turned along its stage, drains on a Metal3 bar; returns its length, top, bar and gate strap."""
-    hv = kit.device("nmosHV", w=tail[2]["w"], l=tail[2]["l"], ng=tail[2]["ng"])
-    active = extent(hv, ACTIV)
-    depth, length = active[1][0], active[1][1]
-    strips = [(strip[0][0] + strip[1][0]) / 2 for strip in shapes(hv, METAL[1])]
-    gates = [(gate[0][0], gate[1][0]) for gate in shapes(hv, POLY)]
-    y_tail = y + 1.25
-
-    # tail turned a quarter turn, fingers along the stage
-    pen.cell.add(gdstk.Reference(hv, (snap(x_tail), snap(y_tail + depth)), rotation=-math.pi / 2))
-    strips = sorted(y_tail + depth - centre for centre in strips)
-    gates = sorted((y_tail + depth - high, y_tail + depth - low) for low, high in gates)
-    y_top = y_tail + depth + 0.36
-    pen.ptap(x_tail + length / 2, y + 0.2, length, 0.4)
-    pen.box(METAL[1], spine["gnd"], y, x_tail + length, y + 0.4)
-    pen.via(spine["gnd"], y + 0.2, 1, 3)
-    near, far = (0.52, 0.86) if gate_right else (0.86, 0.52)
-    pen.box(TGO, x_tail - near, y_tail - 0.27, x_tail + length + far, y_tail + depth + 0.27)
-
-    # sources and drains on alternate Metal2 straps
-    y_bar = y_tail + depth / 2
-    sources, drains = strips[::2], strips[1::2]
-    straps = 2 * max(1, round(length / 7.0))
-    for index in range(straps):
-        x = x_tail + (index + 0.5) * length / straps
-        taps = sources if index % 2 == 0 else drains
-        for strip in taps:
-            pen.box(METAL[1], x - 0.195, strip - 0.145, x + 0.195, strip + 0.145)
-            pen.square(VIA[1], x, strip, 0.19)
-        if index % 2 == 0:
-            pen.square(VIA[1], x, y + 0.2, 0.19)
-            pen.vline(2, x, y + 0.2, max(taps))
+    def place(self, cell, x, y, rotation=0.0):
+        if self.sign < 0:
+            self.cell.add(gdstk.Reference(cell, (snap(-x), snap(y)), rotation=rotation + math.pi, x_reflection=True))
         else:
-            pen.vline(2, x, min(taps), max(taps))
-            pen.square(VIA[2], x, y_bar, 0.19)
-    pen.hline(3, x_tail + 0.15, x_tail + length - 0.15, y_bar, 0.39)
+            self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
 
-    # gates joined at one end
-    contacts = [(low + high) / 2 for low, high in gates]
-    if gate_right:
-        x_gate = x_tail + length + 0.36
-        pen.box(POLY, x_tail + length + 0.17, gates[0][0], x_tail + length + 0.54, gates[-1][1])
-    else:
-        x_gate = x_tail - 0.36
-        pen.box(POLY, x_tail - 0.54, gates[0][0], x_tail - 0.17, gates[-1][1])
-    for y_gate in contacts:
-        pen.contact(x_gate, y_gate)
-    pen.box(METAL[1], x_gate - 0.12, contacts[0] - 0.2, x_gate + 0.12, contacts[-1] + 0.2)
-    return length, y_top, y_bar, (x_gate, contacts[0])
+    def label(self, text, metal, x, y):
+        self.cell.add(gdstk.Label(text, (snap(self.sign * x), snap(y)), layer=LAYERS[metal][0], texttype=0))
+
+    def ptap(self, x0, y0, x1, y1):
+        self.box("activ", x0, y0, x1, y1)
+        self.box("psd", x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
+        self.box("m1", x0, y0, x1, y1)
+        self.cuts_cont(x0, y0, x1, y1)
+
+    def cuts_cont(self, x0, y0, x1, y1):
+        nx = max(1, int((x1 - x0 - 0.14) / 0.5))
+        ny = max(1, int((y1 - y0 - 0.14) / 0.5))
+        for i in range(nx):
+            for j in range(ny):
+                x = (x0 + x1) / 2 + (i - (nx - 1) / 2) * 0.5
+                y = (y0 + y1) / 2 + (j - (ny - 1) / 2) * 0.5
+                self.box("cont", snap(x) - 0.08, snap(y) - 0.08, snap(x) + 0.08, snap(y) + 0.08)
 
 
-def draw_limiter(kit, buffer, upper_input):
+# limiter: three stages side by side, tails on the ground band, loads under the VCC straps
+
+def draw_stage(pen, kit, axis, stage, ledger):
+    rc, rl, re, tail = STAGES[stage]
+    finger = tail / 5
+    hv = kit.device("nmosHV", w=f"{tail}u", l="0.5u", ng="5")
+    tag = f"stage {stage + 1}"
+
+    # split tail, sources on the ground bar, drains under a Metal3 plate per emitter
+    for side in (-1, 1):
+        x0 = axis - 6.3 if side < 0 else axis + 1.6
+        pen.place(hv, x0, 0)
+        pen.box("tgo", x0 - 0.27, -0.9, x0 + 4.97, finger + 0.52)
+        pen.box("poly", x0 + 0.34, -0.62, x0 + 4.36, -0.18)
+        pen.box("m1", x0 + 0.34, -0.55, x0 + 4.36, -0.25)
+        strips = [x0 + 0.15 + 0.88 * index for index in range(6)]
+        sources = strips[0::2] if side < 0 else strips[1::2]
+        for x in strips:
+            pen.box("m1", x - 0.105, 0, x + 0.105, finger)
+            vias = pen.cuts("m1", x - 0.145, 0.2, x + 0.145, finger - 0.2)
+            if x in sources:
+                pen.box("m2", x - 0.25, -1.2, x + 0.25, finger - 0.2)
+            else:
+                pen.box("m2", x - 0.25, 0.2, x + 0.25, finger - 0.2)
+                pen.cuts("m2", x - 0.25, 0.2, x + 0.25, finger - 0.2)
+                if x0 + 0.5 < x < x0 + 4.2:
+                    pen.box("cont", x - 0.08, -0.48, x + 0.08, -0.32)
+                    pen.stack("m1", "m3", x - 0.145, -0.8, x + 0.145, -0.255)
+        pen.box("m3", x0, 0.2, x0 + 4.7, finger)
+    bar = ledger.wire("gnd", f"{tag} source bar, each half", "m2", 2.0, 6.3, STAGE_MA / 2)
+    comb = ledger.wire("gnd", f"{tag} source finger", "m2", 0.5, finger + 1.2, 0.24, spread=True)
+    strip = ledger.cuts("gnd", f"{tag} source strip", "v1", vias, 0.24)
+    counts = pen.stack("m2", "tm2", axis - 6.3, -3.2, axis + 6.3, -1.2)
+    ground = [ledger.cuts("gnd", f"{tag} stack", cut, counts[cut], STAGE_MA) for cut in ("tv2", "tv1", "v4", "v3", "v2")]
+    pen.box("m5", axis + 6.3, -3.2, axis + 10.5, -1.2)
+
+    # emitter resistor between the tails, each head on its own plate
+    y_low = finger - 1.0 - re
+    pen.place(kit.device("rppd", w="2u", l=f"{re}u", b="0"), axis - 1.0, y_low)
+    for y, x_plate in ((finger - 1.0 + 0.28, axis - 1.6), (y_low - 0.28, axis + 1.6)):
+        pen.stack("m1", "m3", axis - 0.98, y - 0.15, axis + 0.98, y + 0.15)
+        pen.box("m3", x_plate, y - 0.15, axis + (0.98 if x_plate < axis else -0.98), y + 0.15)
+
+    # emitter bypass as two anti-parallel halves over the tails
+    half = kit.device("cmim", w="12.725u", l="12.725u")
+    for y_cap, top_side in ((0.8, -1), (15.285, 1)):
+        pen.place(half, axis - 6.3625, y_cap)
+        y0, y1 = y_cap + 3.2, y_cap + 9.5
+        near, far = axis + top_side * 6.1525, axis + top_side * 8.75
+        pen.box("tm1", near, y0, far, y1)
+        pen.stack("m3", "tm1", axis + top_side * 7.25, y0, far, y1)
+        pen.box("m3", axis + top_side * 6.3, y0, axis + top_side * 7.25, y1)
+        pen.box("m5", axis - top_side * 6.96, y0, axis - top_side * 8.75, y1)
+        pen.stack("m3", "m5", axis - top_side * 7.0, y0, axis - top_side * 8.75, y1)
+        pen.box("m3", axis - top_side * 6.3, y0, axis - top_side * 7.0, y1)
+
+    # common-mode cap over the pair and loads, ground plate down the right side
+    pen.place(kit.device("cmim", w="18u", l="18u"), axis - 9.0, 29.6)
+    pen.box("m5", axis + 9.0, -3.2, axis + 10.5, 29.4)
+    pen.box("tm1", axis - 8.79, 43.0, axis - 11.2, 46.5)
+    pen.stack("m2", "tm1", axis - 11.2, 43.0, axis - 9.85, 46.5)
+
+    # substrate ties on the ground plate
+    for y in (2.0, 14.5, 35.0):
+        pen.ptap(axis + 9.45, y - 0.75, axis + 10.05, y + 0.75)
+        pen.stack("m1", "m5", axis + 9.3, y - 0.75, axis + 10.2, y + 0.75)
+
+    # pair, each HBT over its own tail, a on the left
+    for x in (axis - NPN_X, axis + NPN_X):
+        pen.place(kit.npn, x, NPN_Y)
+        # The collector line is short and narrow, and the emitter's vias keep to the base side:
+        # every fF on a stage 3 collector costs about 3 % of quad drive at ss_cold.
+        for offset in (-0.45, 0.0, 0.45):
+            pen.box("v1", x + offset - 0.095, NPN_Y + 1.035, x + offset + 0.095, NPN_Y + 1.225)
+        pen.box("m2", x - 0.7, NPN_Y + 1.03, x + 0.7, NPN_Y + 1.23)
+        pen.box("m2", x - 0.3, NPN_Y + 1.03, x + 0.3, LOAD_Y - 0.13)
+        pen.box("v1", x - 0.695, NPN_Y - 1.235, x - 0.505, NPN_Y - 1.045)
+        pen.box("m2", x - 0.96, NPN_Y - 1.24, x - 0.24, NPN_Y - 1.04)
+        pen.cuts("m2", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
+        pen.box("m3", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
+        pen.box("m3", x - 0.6, finger - 0.5, x + 0.6, NPN_Y)
+
+        # collector load, t bar at its top head
+        pen.place(kit.device("rppd", w="2u", l=f"{rl}u", b="0"), x - 1.0, LOAD_Y)
+        pen.stack("m1", "m2", x - 0.98, LOAD_Y - 0.43, x + 0.98, LOAD_Y - 0.13)
+        pen.stack("m1", "m2", x - 0.98, LOAD_Y + rl + 0.13, x + 0.98, LOAD_Y + rl + 0.83)
+
+    # common load: t node to VCC, which comes down from the strap through one stack
+    y_t = COMMON_Y + rl
+    pen.box("m2", axis - 4.93, LOAD_Y + rl - 0.27, axis + 4.93, LOAD_Y + rl + 0.83)
+    pen.box("m2", axis - 0.98, LOAD_Y + rl, axis + 0.98, y_t + 0.43)
+    pen.box("m2", axis - 11.2, 43.2, axis - 0.98, 43.9)
+    pen.place(kit.device("rppd", w="2u", l=f"{rc}u", b="0"), axis - 1.0, y_t + 0.56)
+    pen.stack("m1", "m2", axis - 0.98, y_t - 0.27, axis + 0.98, y_t + 0.43)
+    y_top = y_t + 0.56 + rc
+    pen.box("m1", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)
+    head = pen.cuts("m1", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)
+    counts = pen.stack("m2", "tm2", axis - 2.0, y_top + 0.13, axis + 2.0, y_top + 4.13)
+    supply = [ledger.cuts("vcc", f"{tag} stack", cut, counts[cut], STAGE_MA) for cut in ("tv2", "tv1", "v4", "v3", "v2")]
+    supply += [ledger.cuts("vcc", f"{tag} common load head", "v1", head, STAGE_MA),
+               ledger.wire("vcc", f"{tag} common load head", "m1", 3.0, 1.5, STAGE_MA)]
+    ledger.wire("t", f"{tag} bar to each collector load", "m2", 1.1, 3.95, STAGE_MA / 2)
+    return supply, ground + [bar, comb, strip]
+
+
+def link(pen, x_from, y_a, x_turn, y_b, x_to):
+    """Collector line out on Metal3 in channel A, down in the gap, into a base on Metal2 in channel B."""
+    pen.stack("m2", "m3", x_from - 0.3, y_a - 0.35, x_from + 0.3, y_a + 0.35)
+    pen.box("m3", x_from, y_a - 0.15, x_turn, y_a + 0.15)
+    pen.box("m3", x_turn - 0.15, y_b, x_turn + 0.15, y_a + 0.15)
+    pen.stack("m2", "m3", x_turn - 0.2, y_b - 0.15, x_turn + 0.2, y_b + 0.65)
+    pen.box("m2", x_turn, y_b - 0.15, x_to, y_b + 0.15)
+    pen.box("m2", x_to - 0.15, y_b - 0.15, x_to + 0.15, NPN_Y - 1.04)
+
+
+def draw_limiter(kit, ledger):
     cell = gdstk.Cell("zq_lo_core_limiter")
     pen = Pen(cell)
-    stages = sorted({name[2] for name in buffer if name.startswith("xq")})
-    spine = {"vcc": 0.5, "gnd": 1.5, "vbn": 2.5}
-    npn_half = NPN_PITCH / 2
-    cap = max(um(buffer[f"xc{stage}{kind}"][2]["w"]) for stage in stages for kind in "et")
-    links = [LINK_OFFSET + index * LINE_PITCH for index in range(len(stages) - 1)]
-    gap = links[-1] + 1.5
-    tail_room = max(extent(kit.device("nmosHV", w=buffer[f"xm{stage}a"][2]["w"], l=buffer[f"xm{stage}a"][2]["l"],
-                                      ng=buffer[f"xm{stage}a"][2]["ng"]), ACTIV)[1][1] for stage in stages)
-    axis = snap(max(spine["vbn"] + 1.0 + tail_room + gap, spine["vbn"] + 0.8 + cap + 1.2 + links[0] + 0.6))
-    y = 0.0
-    blocks = []
-    for order, stage in enumerate(reversed(stages)):
-        # Stages alternate which side holds their a device, so every stage-to-stage link stays
-        # on its own side of the axis and no signal line crosses a pair. Stage 1 puts the input
-        # bound for the upper strip on the right, where its line needs no step down.
-        first = 1 if buffer[f"xq{stages[0]}a"][0][1] == upper_input else -1
-        flip = first if stages.index(stage) % 2 == 0 else -first
-        device = {side: buffer[f"xq{stage}{kind}"] for side, kind in ((flip, "a"), (-flip, "b"))}
-        half = {side: buffer[f"xm{stage}{kind}"] for side, kind in ((flip, "a"), (-flip, "b"))}
-        rc, rp, rn, re = (buffer[f"xr{stage}{k}"] for k in "cpne")
-        ce, ct = buffer[f"xc{stage}e"], buffer[f"xc{stage}t"]
-        assert all(float(d[2].get("Nx", "1")) == 1 for d in device.values())
+    supply, ground = [], []
+    for stage, axis in enumerate(AXES):
+        vcc, gnd = draw_stage(pen, kit, axis, stage, ledger)
+        supply.append(vcc)
+        ground.append(gnd)
 
-        # split tail, gates facing the axis
-        bars, gates = {}, {}
-        for side in (-1, 1):
-            hv = kit.device("nmosHV", w=half[side][2]["w"], l=half[side][2]["l"], ng=half[side][2]["ng"])
-            length = extent(hv, ACTIV)[1][1]
-            x_tail = axis + gap if side > 0 else axis - gap - length
-            _, y_top, y_bar, gates[side] = draw_tail(pen, kit, half[side], x_tail, y, spine, gate_right=side < 0)
-            bars[side] = x_tail if side > 0 else x_tail + length
-        y_vbn = gates[-1][1]
-        pen.box(METAL[1], gates[-1][0], y_vbn - 0.12, gates[1][0], y_vbn + 0.12)
-        pen.via(axis, y_vbn, 1, 2)
-        pen.vline(2, axis, y_vbn, y - 0.6)
-        pen.hline(2, spine["vbn"], axis, y - 0.6)
-        pen.via(spine["vbn"], y - 0.6, 2, 3)
+    # stage to stage, then the inputs from the trim strips
+    for axis, nxt in zip(AXES[:-1], AXES[1:]):
+        link(pen, axis + NPN_X, TRACK_A[0], axis + TURNS[0], TRACK_B[0], nxt - NPN_X - 0.6)
+        link(pen, axis - NPN_X, TRACK_A[1], axis + TURNS[1], TRACK_B[1], nxt + NPN_X - 0.6)
+    x_in = AXES[0] - 12.5
+    for y, track, x_to in ((INPUT_Y[0], TRACK_B[0], AXES[0] - NPN_X - 0.6), (INPUT_Y[1], TRACK_B[1], AXES[0] + NPN_X - 0.6)):
+        pen.box("m3", 0, y - 0.25, x_in + 0.15, y + 0.25)
+        pen.box("m3", x_in - 0.15, min(y, track), x_in + 0.15, max(y, track))
+        pen.stack("m2", "m3", x_in - 0.2, track - 0.15 - (0 if y > track else 0.5), x_in + 0.2, track + 0.15 + (0.5 if y > track else 0))
+        pen.box("m2", x_in, track - 0.15, x_to, track + 0.15)
+        pen.box("m2", x_to - 0.15, track - 0.15, x_to + 0.15, NPN_Y - 1.04)
 
-        # emitter resistor across the axis, level with the drain bars
-        width, length = um(re[2]["w"]), um(re[2]["l"])
-        resistor = kit.device("rppd", w=re[2]["w"], l=re[2]["l"], b="0")
-        pen.cell.add(gdstk.Reference(resistor, (snap(axis + length / 2), snap(y_bar - width / 2)), rotation=math.pi / 2))
-        heads = {side: axis + side * (length / 2 + 0.28) for side in (-1, 1)}
-
-        # bypass cap over the axis, plates tapped under each emitter
-        y_cap = y + 0.6
-        side_e = um(ce[2]["w"])
-        pen.place(kit.device("cmim", w=ce[2]["w"], l=ce[2]["l"]), axis - side_e / 2, y_cap)
-        y_cap_top = y_cap + um(ce[2]["l"])
-        y_land = y_cap_top + 1.3
-        y_npn = snap(y_land + 3.4)
-        for side in (-1, 1):
-            cx = axis + side * npn_half
-            pen.via(heads[side], y_bar, 1, 3)
-            pen.hline(3, bars[side], heads[side], y_bar, 0.39)
-            if device[side] is device[flip]:
-                pen.box(METAL[6], cx - 0.82, y_cap_top - 0.6, cx + 0.82, y_land)
-                pen.via(cx, y_land, 6, 3)
-            else:
-                pen.box(METAL[5], cx - 0.195, y_cap_top + 0.6, cx + 0.195, y_land)
-                pen.via(cx, y_land, 5, 3)
-
-        # The bypass cap's bottom plate faces the ground row and the vbn strap, so the b emitter
-        # would carry about 3 fF more than the a emitter. A Metal4 plate on the a emitter under
-        # the lower part of the cap takes over that share, and its height sets the balance.
-        pen.box(METAL[4], axis - side_e / 2 - 0.6, y, axis + side_e / 2 + 0.6, y + EMITTER_SHIELD[stage])
-        y_shield = y + EMITTER_SHIELD[stage] / 2
-        pen.vline(3, axis + flip * npn_half, y_bar, y_shield)
-        pen.via(axis + flip * npn_half, y_shield, 3, 4)
-
-        # pair, taps on the npn's own leads
-        base, coll = {}, {}
-        for side in (-1, 1):
-            cx = axis + side * npn_half
-            pen.place(kit.npn, cx, y_npn, mirror=side > 0)
-            xb, xc = cx + 0.6 * side, cx - 0.6 * side
-            for x, y_tap in ((xb, y_npn - 1.14), (xc, y_npn + 1.13)):
-                pen.square(VIA[1], x, y_tap, 0.19)
-                pen.square(METAL[2], x, y_tap, 0.72, 0.2)
-            pen.drop(cx, y_npn, 2, y_bar, 3)
-            base[side], coll[side] = (xb, y_npn - 1.2), (xc, y_npn + 1.2)
-
-        # loads, each above its own device
-        y_r = y_npn + 4.3
-        load = {side: rp if rp[0][1] == device[side][0][0] else rn for side in (-1, 1)}
-        for side in (-1, 1):
-            resistor = load[side]
-            width = um(resistor[2]["w"])
-            pen.place(kit.device("rppd", w=resistor[2]["w"], l=resistor[2]["l"], b="0"), axis + side * 1.5 - width / 2, y_r)
-            pen.drop(axis + side * 1.5, y_r - 0.28, 1, coll[side][1], 2)
-            pen.hline(2, axis + side * 1.5, coll[side][0], coll[side][1], 0.26)
-        y_t = y_r + max(um(rp[2]["l"]), um(rn[2]["l"])) + 1.2
-
-        # common-mode cap beside the pair, clear of the tail and the links
-        side_t = um(ct[2]["w"])
-        x_ct = axis - links[-1] - 0.75 - 0.6 - side_t
-        y_ct = max(y_top + 0.9, y_cap_top + 0.6 - side_t)
-        y_t = max(y_t, y_ct + side_t + 1.3)
-        pen.place(kit.device("cmim", w=ct[2]["w"], l=ct[2]["l"]), x_ct, y_ct)
-        x_tm = x_ct + side_t - 1.2
-        pen.box(METAL[6], x_tm - 0.82, y_ct + side_t - 0.6, x_tm + 0.82, y_t + 0.82)
-        pen.box(METAL[6], x_tm - 0.82, y_t - 0.82, axis - 3.5 + 0.82, y_t + 0.82)
-        pen.via(axis - 3.5, y_t, 6, 2)
-        pen.box(METAL[5], spine["gnd"] - 0.4, y_ct - 0.6, x_ct, y_ct - 0.2)
-        pen.via(spine["gnd"], y_ct - 0.4, 5, 3)
-
-        for side in (-1, 1):
-            resistor = load[side]
-            pen.drop(axis + side * 1.5, y_r + um(resistor[2]["l"]) + 0.28, 1, y_t, 2)
-        pen.hline(2, axis - 3.5, axis + 1.5, y_t)
-        y_rc = y_t + 1.2
-        width, length = um(rc[2]["w"]), um(rc[2]["l"])
-        pen.place(kit.device("rppd", w=rc[2]["w"], l=rc[2]["l"], b="0"), axis - width / 2, y_rc)
-        pen.drop(axis, y_rc - 0.28, 1, y_t, 2)
-        y_vcc = y_rc + length + 1.2
-        pen.drop(axis, y_rc + length + 0.28, 1, y_vcc, 2)
-        pen.hline(2, spine["vcc"], axis + 0.5, y_vcc)
-        pen.via(spine["vcc"], y_vcc, 2, 3)
-        blocks.append(dict(device=device, base=base, coll=coll))
-        y = y_vcc + 1.5
-    height = y
-
-    # stage to stage links on Metal4, one pair of tracks either side of the axis
-    for index, (lower, upper) in enumerate(zip(blocks[:-1], blocks[1:])):
-        offset = links[len(links) - 1 - index]
-        for side in (-1, 1):
-            net = upper["device"][side][0][0]
-            assert lower["device"][side][0][1] == net
-            x = axis + side * offset
-            (xc, yc), (xb, yb) = upper["coll"][side], lower["base"][side]
-            pen.hline(2, xc, x, yc, 0.26)
-            pen.hline(2, xb, x, yb, 0.26)
-            pen.via(x, yc, 2, 4)
-            pen.vline(4, x, yc, yb)
-            pen.via(x, yb, 4, 2)
-
-    # outputs end just past their taps, inputs leave towards the core
-    outputs = {}
-    for side in (-1, 1):
-        net = blocks[0]["device"][side][0][0]
-        xc, yc = blocks[0]["coll"][side]
-        outputs[net] = (xc + side * 1.0, yc)
-        pen.hline(2, xc, xc + side * 1.0, yc, 0.26)
-    inputs = {}
-    top = blocks[-1]
-    for side in (-1, 1):
-        xb, yb = top["base"][side]
-        if side < 0:
-            pen.via(xb, yb, 2, 3)
-            pen.vline(3, xb, yb, yb - 1.0)
-            pen.via(xb, yb - 1.0, 3, 2)
-            yb -= 1.0
-        inputs[top["device"][side][0][1]] = (xb, yb)
-    for name, x in spine.items():
-        pen.vline(3, x, -0.6, height)
-    return cell, inputs, outputs, spine, height
+    # vbn along the gate bars, decoupled at the outer end
+    x_cap = AXES[2] + 12.5
+    pen.box("m3", 0, -0.55, x_cap + 28.5, -0.25)
+    pen.place(kit.device("cmim", w="26u", l="26u"), x_cap, 0.8)
+    pen.box("m5", AXES[2] + 10.5, -3.2, x_cap, -1.2)
+    pen.box("m5", x_cap - 0.6, -3.2, x_cap + 1.0, 0.2)
+    pen.box("tm1", x_cap + 24.0, 10.0, x_cap + 28.5, 16.0)
+    pen.stack("m3", "tm1", x_cap + 26.85, 10.0, x_cap + 28.5, 16.0)
+    pen.box("m3", x_cap + 26.85, -0.55, x_cap + 28.5, 10.0)
+    ledger.wire("vbn", "gate line along each limiter", "m3", 0.3, x_cap + 28.5, 0.0)
+    return cell, supply, ground
 
 
-def draw_inverters(pen, kit, core, x0, y0):
-    """Trim word inverters in a row; returns gate and output places by net, and the rail taps."""
-    names = sorted(name for name in core if name.startswith("xin"))
-    places = {}
-    n_height = p_height = 0.0
-    for index, name in enumerate(names):
-        nmos, pmos = core[name], core["xip" + name[3:]]
-        output, gate = nmos[0][0], nmos[0][1]
-        n = kit.device("nmos", w=nmos[2]["w"], l=nmos[2]["l"], ng="1")
-        p = kit.device("pmos", w=pmos[2]["w"], l=pmos[2]["l"], ng="1")
-        n_height, p_height = extent(n, ACTIV)[1][1], extent(p, ACTIV)[1][1]
-        x = x0 + index * 3.0
-        y_p = y0 + n_height + 1.7
+# phase trim bank: one column a unit, strips over the cap rows, rails under the switches
+
+def trim_columns():
+    x, columns = 0.0, []
+    for index, bit in enumerate(TRIM_ORDER):
+        x += LANES.get(index, 0.0)
+        columns.append((x, bit))
+        x += TRIM_PITCH
+    return columns
+
+
+def draw_column(pen, kit, x, bit):
+    """One unit: cap p on top, keepers and floating switch, cap n below; a dummy ties every node to gnd."""
+    cap = kit.device("cmim", w="2.3u", l="2.3u")
+    keeper = kit.device("nmos", w="0.6u", l="0.13u", ng="1")
+    pen.place(cap, x + 0.12, 0)
+    pen.place(cap, x + 0.12, CAP_N)
+    pen.place(keeper, x + 0.2, YK)
+    pen.place(keeper, x + 1.53, YK)
+    pen.place(kit.device("nmos", w="3.8u", l="0.13u", ng="1"), x + 0.865, YSW)
+    dummy = bit == "D"
+
+    # x node: cap p, keeper drain, switch; y node: switch, keeper drain, cap n
+    pen.box("m5", x + 0.46, -1.3, x + 1.26, -0.6)
+    pen.stack("m1", "m5", x + 0.46, -1.3, x + 1.26, -0.9)
+    pen.box("m1", x + 0.78, YSW + 3.8, x + 0.94, -0.9)
+    pen.box("m1", x + 0.78, YSW, x + 1.095, YSW + 3.8)
+    pen.box("m5", x + 1.28, CAP_N + 2.9, x + 2.08, CAP_N + 3.4)
+    pen.stack("m1", "m5", x + 1.28, CAP_N + 3.0, x + 2.08, CAP_N + 3.4)
+    pen.box("m1", x + 1.6, CAP_N + 3.0, x + 1.76, YK + 0.6)
+    pen.box("m1", x + 1.445, YSW, x + 1.76, YSW + 3.8)
+
+    # keeper gates up to vddl, sources down to gnd
+    for left, pad in ((x + 0.2, x + 0.42), (x + 1.53, x + 2.12)):
+        gate = left + 0.405
+        pen.box("poly", min(gate, pad) - 0.15, YK + 0.77, max(gate, pad) + 0.15, YV + 0.15)
+        pen.box("cont", pad - 0.08, YV - 0.08, pad + 0.08, YV + 0.08)
+        pen.box("m1", pad - 0.18, YV - 0.13, pad + 0.18, YV + 0.13)
+        if dummy:
+            pen.box("m1", pad - 0.08, YK + 0.02, pad + 0.08, YV)
+        else:
+            pen.box("v1", pad - 0.095, YV - 0.095, pad + 0.095, YV + 0.095)
+    for strip in (x + 0.35, x + 2.19):
+        pen.box("m1", strip - 0.145, YK - 0.015, strip + 0.145, YK + 0.315)
+        pen.box("v1", strip - 0.095, YK + 0.055, strip + 0.095, YK + 0.245)
+    if dummy:
+        pen.box("m1", x + 0.27, YK + 0.02, x + 2.27, YK + 0.28)
+    pen.ptap(x + 0.215, YSW + 0.475, x + 0.515, YSW + 0.925)
+    pen.box("m1", x + 0.285, YSW + 0.475 if not dummy else YSW - 0.6, x + 0.445, YK + 0.1)
+
+    # switch gate down to its bit line, or to the tie in a dummy
+    pen.box("poly", x + 1.12, YSW - 0.6, x + 1.42, YSW - 0.18)
+    pen.box("cont", x + 1.19, YSW - 0.52, x + 1.35, YSW - 0.36)
+    pen.box("m1", x + 1.125, YSW - 0.6, x + 1.415, YSW - 0.25)
+    if dummy:
+        pen.box("m1", x + 0.285, YSW - 0.6, x + 1.415, YSW - 0.3)
+        for y in (0.0, CAP_N):
+            pen.box("m5", x - 0.48, y + 2.9, x + 3.02, y + 4.0)
+            pen.box("tm1", x + 0.45, y + 0.5, x + 2.09, y + 3.95)
+            pen.box("tv1", x + 1.06, y + 3.09, x + 1.48, y + 3.51)
+    else:
+        line = BITS[bit]
+        pen.stack("m1", "m2", x + 1.125, YSW - 0.62, x + 1.415, YSW - 0.23)
+        pen.stack("m2", "m3", x + 1.075, YSW - 0.62, x + 1.465, YSW - 0.23)
+        pen.box("m3", x + 1.12, line - 0.2, x + 1.42, YSW - 0.23)
+        pen.stack("m2", "m3", x + 1.075, line - 0.2, x + 1.465, line + 0.2)
+
+
+def draw_bank(kit):
+    cell = gdstk.Cell("zq_lo_core_trim_bank")
+    pen = Pen(cell)
+    columns = trim_columns()
+    for x, bit in columns:
+        draw_column(pen, kit, x, bit)
+    for (x, _), (x_next, _) in zip(columns[:-1], columns[1:]):
+        pen.box("m1", x + 2.11, YK + 0.02, x_next + 0.43, YK + 0.28)
+    end = columns[-1][0] + TRIM_PITCH
+    for x_tap, x_strip in ((-0.55, 0.43), (end + 0.1, end - 1.5)):
+        pen.ptap(x_tap - 0.15, YK - 0.075, x_tap + 0.15, YK + 0.375)
+        pen.box("m1", min(x_tap, x_strip), YK + 0.02, max(x_tap, x_strip), YK + 0.28)
+
+    # rails, and the strips over the active units
+    for y, width in [(YK + 0.15, 0.24), (YV, 0.26)] + [(y, 0.3) for y in BITS.values()]:
+        pen.box("m2", -1.0, y - width / 2, end, y + width / 2)
+    first, exit_lane = columns[1][0], columns[-1][0] - 2.03
+    for y in (1.15, CAP_N + 1.15):
+        pen.box("tm1", first + 0.33, y - 0.82, exit_lane + 0.63, y + 0.82)
+        pen.stack("m3", "tm1", exit_lane - 0.63, y - 0.82, exit_lane + 0.63, y + 0.82)
+    lane = columns[3][0] - 1.43
+    pen.stack("m4", "tm1", lane - 0.71, CAP_N + 0.35, lane + 0.71, CAP_N + 1.95)
+    return cell, columns, exit_lane, lane
+
+
+# polyphase filter: stage 1 inputs above, middle-node buses between, stage 2 outputs into the banks
+
+def draw_unit(pen, kit, anchor, stage, nets, bus_y, reach):
+    """R and C of one filter unit; every terminal taps a bus through via arrays, nets[-1] is the output."""
+    side = 5.95 if stage == 1 else 4.96
+    y_r = ROW1 if stage == 1 else ROW2
+    pen.place(kit.device("rppd", w="4u", l="2.04u", b="0"), anchor - 4.6, y_r)
+    pen.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), anchor + 0.6, y_r - 0.23)
+    x_c = anchor + 0.6 + side / 2
+    pen.stack("m1", "m3", anchor - 4.58, y_r + 2.17, anchor - 0.62, y_r + 2.87)
+    island = y_r - 0.23 + side + 0.84
+    pen.box("tm1", x_c - 1.1, y_r - 0.23 + side - 0.6, x_c + 1.1, island + 1.3)
+    pen.stack("m3", "tm1", x_c - 1.1, island, x_c + 1.1, island + 1.3)
+    r_top, c_top, r_bottom, c_bottom = nets
+
+    def tap(x, y_from, net):
+        y = bus_y[net]
+        pen.box("m3", x - 0.25, min(y, y_from), x + 0.25, max(y, y_from))
+        pen.stack("m2", "m3", x - 0.45, y - 0.25, x + 0.45, y + 0.25)
+        reach.setdefault(net, []).append(pen.sign * x)
+
+    if stage == 1 and r_top == "gnd":
+        pen.box("m3", anchor - 3.85, y_r - 0.5, anchor - 3.35, y_r + 2.5)
+        pen.box("m3", x_c - 0.25, y_r - 0.5, x_c + 0.25, island + 0.6)
+    elif stage == 1:
+        tap(anchor - 3.6, y_r + 2.5, r_top)
+        tap(x_c, island + 0.6, c_top)
+    if stage == 1:
+        pen.stack("m1", "m3", anchor - 4.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
+        tap(anchor - 3.6, y_r - 0.5, r_bottom)
+        pen.stack("m3", "m5", anchor + 0.6, y_r - 0.83, anchor + 0.6 + side, y_r - 0.23)
+        tap(x_c - 1.4, y_r - 0.5, c_bottom)
+        return
+    tap(anchor - 1.6, y_r + 2.5, r_top)
+    tap(x_c + 0.6, island + 0.6, c_top)
+    pen.stack("m1", "m5", anchor - 4.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
+    pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
+    pen.box("m5", anchor - 4.0, y_r - 2.23, anchor + 1.1, y_r - 0.83)
+    if r_bottom == "gnd":
+        pen.stack("m3", "m5", anchor - 1.1, y_r - 2.23, anchor + 1.1, y_r - 0.83)
+        tap(anchor + 0.6, y_r - 1.5, "gnd")
+
+
+def draw_filter(top, kit):
+    reach = {}
+    for sign in (-1, 1):
+        pen = Pen(top, sign)
+        for stage, units in ((1, STAGE1), (2, STAGE2)):
+            dummy = ("gnd",) * 4
+            for slot, anchor in enumerate(SLOTS):
+                key = sign * slot if slot in (1, 2) else None
+                if key is None:
+                    draw_unit(pen, kit, anchor, stage, dummy, BUS_Y, reach)
+                    continue
+                _, first, second, other = units[key]
+                draw_unit(pen, kit, anchor, stage, (first, other, second, second), BUS_Y, reach)
+
+    # buses: the four middle nodes equally long, pairs (m0, m2) and (m1, m3) either side of gnd
+    pen = Pen(top)
+    middle = [x for net in ("m0", "m1", "m2", "m3") for x in reach[net]]
+    spans = {net: (min(middle), max(middle)) for net in ("m0", "m1", "m2", "m3")}
+    spans["gnd"] = (min(reach["gnd"]), max(reach["gnd"]))
+    spans["vlo"] = (min(reach["vlo"] + [-2.5]), max(reach["vlo"] + [2.5]))
+    spans["ap"], spans["an"] = (min(reach["ap"]), -3.5), (3.5, max(reach["an"]))
+    for net, (x0, x1) in spans.items():
+        pen.box("m2", x0 - 0.45, BUS_Y[net] - 0.25, x1 + 0.45, BUS_Y[net] + 0.25)
+    return {net: x1 - x0 + 0.9 for net, (x0, x1) in spans.items()}
+
+
+# trim word entry: resistors under the inverters, bit lines down from the banks' inner ends
+
+def draw_trim_word(pen, kit, x0, y0):
+    n = kit.device("nmos", w="0.5u", l="0.13u", ng="1")
+    p = kit.device("pmos", w="1u", l="0.13u", ng="1")
+    entry = kit.device("rppd", w="0.5u", l="6u", b="0")
+    gates, outputs = [], []
+    for bit in range(4):
+        x = x0 + 3.0 * bit
         pen.place(n, x, y0)
-        pen.place(p, x, y_p)
-        poly = shapes(n, POLY)[0]
-        pen.box(POLY, x + poly[0][0], y0 + n_height, x + poly[1][0], y_p)
-        pen.box(POLY, x - 0.1, y0 + n_height + 0.42, x + poly[1][0], y0 + n_height + 0.78)
-        pen.contact(x + 0.13, y0 + n_height + 0.6)
-        pen.via(x + 0.13, y0 + n_height + 0.6, 1, 3)
-        strip = shapes(n, METAL[1])[-1]
-        dx = x + (strip[0][0] + strip[1][0]) / 2
-        pen.box(METAL[1], dx - 0.08, y0, dx + 0.08, y_p + p_height)
-        pen.box(METAL[1], dx, y0 + n_height + 1.0, x + 1.3, y0 + n_height + 1.26)
-        pen.via(x + 1.2, y0 + n_height + 1.13, 1, 3)
-        pen.box(METAL[1], x + 0.07, y0 - 0.9, x + 0.23, y0 + 0.2)
-        pen.box(METAL[1], x + 0.07, y_p + 0.5, x + 0.23, y_p + p_height + 0.9)
-        places[gate] = (x + 0.13, y0 + n_height + 0.6)
-        places[output] = (x + 1.2, y0 + n_height + 1.13)
-    width = len(names) * 3.0
-    y_p = y0 + n_height + 1.7
-    y_tap = y_p + p_height + 0.9
-    pen.ptap(x0 - 1.0 + width / 2, y0 - 0.9, width, 0.36)
-    pen.square(ACTIV, x0 - 1.0 + width / 2, y_tap, width, 0.36)
-    pen.square(METAL[1], x0 - 1.0 + width / 2, y_tap, width, 0.26)
-    for index in range(int(width / 0.5)):
-        pen.contact(x0 - 0.75 + index * 0.5, y_tap)
-    pen.box(NWELL, x0 - 1.3, y_p - 0.31, x0 - 0.7 + width, y_tap + 0.45)
-    return places, (x0 - 0.9, y0 - 0.9), (x0 + width - 1.1, y_tap)
+        pen.place(p, x, y0 + 2.2)
+        pen.box("poly", x + 0.34, y0 + 0.5, x + 0.47, y0 + 2.2)
+        pen.box("poly", x - 0.1, y0 + 0.92, x + 0.47, y0 + 1.28)
+        pen.box("cont", x + 0.05, y0 + 1.02, x + 0.21, y0 + 1.18)
+        pen.stack("m1", "m3", x - 0.065, y0 + 0.905, x + 0.325, y0 + 1.295)
+        pen.box("m1", x + 0.58, y0, x + 0.74, y0 + 3.2)
+        pen.box("m1", x + 0.66, y0 + 1.5, x + 1.3, y0 + 1.76)
+        pen.stack("m1", "m3", x + 1.005, y0 + 1.435, x + 1.395, y0 + 1.825)
+        pen.box("m1", x + 0.07, y0 - 0.9, x + 0.23, y0 + 0.2)
+        pen.box("m1", x + 0.07, y0 + 2.7, x + 0.23, y0 + 4.1)
+        gates.append(x + 0.13)
+        outputs.append(x + 1.2)
+
+        # entry resistor under the gate, PTRIM pin at its lower head
+        g = x + 0.13
+        pen.place(entry, g - 0.25, 2.5)
+        pen.stack("m1", "m3", g - 0.23, 8.63, g + 0.23, 9.03)
+        pen.box("m3", g - 0.15, 8.83, g + 0.15, y0 + 1.1)
+        pen.stack("m1", "m2", g - 0.23, 1.97, g + 0.23, 2.37)
+        pen.label(f"ptrim{bit}", "m2", g, 2.17)
+    pen.ptap(x0 - 1.0, y0 - 1.08, x0 + 11.0, y0 - 0.72)
+    pen.box("activ", x0 - 1.0, y0 + 3.92, x0 + 11.0, y0 + 4.28)
+    pen.box("m1", x0 - 1.0, y0 + 3.97, x0 + 11.0, y0 + 4.23)
+    for index in range(24):
+        pen.box("cont", x0 - 0.83 + index * 0.5, y0 + 4.02, x0 - 0.67 + index * 0.5, y0 + 4.18)
+    pen.box("nwell", x0 - 1.3, y0 + 1.89, x0 + 11.3, y0 + 4.55)
+    return gates, outputs
 
 
-def column_order(units):
-    """Columns from the outside in by pairs, largest bit first, so every bit's centroid sits mid-array."""
-    slots = []
-    for index in range((len(units) + 1) // 2):
-        slots += [index, len(units) - 1 - index][: 2 if index != len(units) - 1 - index else 1]
-    ranked = sorted(units, key=lambda unit: (unit["bit"] == "f", -sum(u["bit"] == unit["bit"] for u in units), unit["bit"]))
-    placed = [None] * len(units)
-    for slot, unit in zip(slots, ranked):
-        placed[slot] = unit
-    return placed
+def draw_centre(top, kit, ledger):
+    pen = Pen(top)
+    y0 = 12.0
+    gates, outputs = draw_trim_word(pen, kit, -5.13, y0)
+    rails = {bit: BANK_Y + y for bit, y in BITS.items()}
+
+    # PTRIM lines from the I bank, complements from the Q bank, each on a track of its own
+    for bit in range(4):
+        rail, track_p, track_n = rails[str(bit)], 17.6 + 0.8 * bit, 20.8 + 0.8 * bit
+        for sign, x_to, track, y_to in ((-1, gates[bit], track_p, y0 + 1.1), (1, outputs[bit], track_n, y0 + 1.63)):
+            x_turn = sign * (8.2 + 0.8 * bit)
+            pen.box("m2", sign * 12.0, rail - 0.15, x_turn, rail + 0.15)
+            pen.stack("m2", "m3", x_turn - 0.2, rail - 0.2, x_turn + 0.2, rail + 0.2)
+            pen.box("m3", x_turn - 0.15, track, x_turn + 0.15, rail)
+            pen.stack("m2", "m3", x_turn - 0.2, track - 0.2, x_turn + 0.2, track + 0.2)
+            pen.box("m2", x_turn, track - 0.15, x_to, track + 0.15)
+            pen.stack("m2", "m3", x_to - 0.2, track - 0.2, x_to + 0.2, track + 0.2)
+            pen.box("m3", x_to - 0.15, y_to, x_to + 0.15, track)
+
+    # gnd trunk on the left (I fixed unit off), vddl trunk on the right (Q fixed unit on)
+    y_gnd, y_vddl = BANK_Y + YK + 0.15, BANK_Y + YV
+    pen.box("m2", -12.0, y_gnd - 0.2, 12.0, y_gnd + 0.2)
+    pen.box("m2", -12.0, y_vddl - 0.2, 12.0, y_vddl + 0.2)
+    for sign, y_top, y_bottom in ((-1, y_gnd, -3.2), (1, y_vddl, 0.5)):
+        x = sign * 11.6
+        pen.box("m4", x - 0.5, y_bottom, x + 0.5, y_top + 0.2)
+        pen.stack("m2", "m4", x - 0.5, y_top - 0.2, x + 0.5, y_top + 0.2)
+        pen.box("m2", sign * 12.0, rails["f"] - 0.15, x, rails["f"] + 0.15)
+        pen.stack("m2", "m4", x - 0.5, rails["f"] - 0.2, x + 0.5, rails["f"] + 0.2)
+    pen.box("m1", -11.6, y0 - 1.03, -5.13, y0 - 0.77)
+    pen.stack("m1", "m4", -12.1, y0 - 1.15, -11.1, y0 - 0.65)
+    pen.box("m1", 5.87, y0 + 3.97, 11.6, y0 + 4.23)
+    pen.stack("m1", "m4", 11.1, y0 + 3.85, 12.1, y0 + 4.35)
+    counts = pen.stack("m4", "tm2", -13.0, -3.2, -10.2, -1.2)
+    pen.label("vddl", "m4", 11.6, 1.0)
+    pen.box("m3", -0.25, y_gnd - 0.2, 0.25, BUS_Y["gnd"])
+    pen.stack("m2", "m3", -0.25, y_gnd - 0.2, 0.25, y_gnd + 0.2)
+    pen.stack("m2", "m3", -0.45, BUS_Y["gnd"] - 0.25, 0.45, BUS_Y["gnd"] + 0.25)
+
+    # TopMetal1 ground between the banks; none beside them, where it would load the n strips alone
+    pen.box("tm1", -0.82, BANK_Y + CAP_N - 1.0, 0.82, BANK_Y + 1.9)
+    pen.stack("m3", "tm1", -0.82, 37.0, 0.82, 38.5)
+    for cut in ("tv2", "tv1", "v4"):
+        ledger.cuts("gnd", "trim banks' stack at the band", cut, counts[cut], 0.0)
+    ledger.wire("gnd", "trim banks' trunk", "m4", 1.0, y_gnd + 3.2, 0.0)
+    ledger.wire("vddl", "trim banks' and inverters' trunk", "m4", 1.0, y_vddl, 0.0)
+
+    # input coupling and bias
+    cin = kit.device("cmim", w="20u", l="20u")
+    bias = kit.device("rppd", w="1u", l="7.47u", b="0")
+    for sign, net, pin in ((-1, "ap", "lop"), (1, "an", "lon")):
+        side = Pen(top, sign)
+        side.place(cin, 4.6, 67.5)
+        side.stack("m2", "m5", 4.6, 66.9, 24.6, 67.5)
+        side.box("m2", 4.6, BUS_Y[net] - 0.25, 24.6, 67.5)
+        side.place(bias, 2.0, 67.6)
+        side.stack("m1", "m3", 2.02, 67.07, 2.98, 67.47)
+        side.box("m3", 2.25, BUS_Y["vlo"], 2.75, 67.3)
+        side.stack("m2", "m3", 2.05, BUS_Y["vlo"] - 0.25, 2.95, BUS_Y["vlo"] + 0.25)
+        side.stack("m1", "m5", 2.02, 75.2, 4.4, 75.7)
+        side.label(pin, "tm1", 14.6, 77.5)
+    pen.label("vlo", "m2", 0.0, BUS_Y["vlo"])
 
 
 def build():
-    cells = read_cells()
-    core, bank = cells["zq_lo_core"], cells["zq_ptrim"]
     library = gdstk.Library("zq_lo_core", unit=1e-6, precision=1e-9)
     kit = Kit(library)
     top = gdstk.Cell("zq_lo_core")
     library.add(top)
+    ledger = Ledger()
+
+    # limiters and trim banks, I mirrored on the left
+    limiter, supply, ground = draw_limiter(kit, ledger)
+    bank, columns, exit_lane, lane = draw_bank(kit)
+    library.add(limiter, bank)
+    for sign, trim, outputs in ((-1, "xtrimi", ("loin", "loip")), (1, "xtrimq", ("loqn", "loqp"))):
+        pen = Pen(top, sign)
+        pen.place(limiter, LIMITER_X, 0)
+        pen.place(bank, BANK_X, BANK_Y)
+        for name, x in zip(outputs, (AXES[2] - NPN_X, AXES[2] + NPN_X)):
+            pen.label(name, "m2", LIMITER_X + x, NPN_Y + 3.0)
+        tags = {}
+        for x, bit in columns:
+            if bit != "D":
+                tag = f"{bit}_{tags.setdefault(bit, 0)}"
+                tags[bit] += 1
+                pen.label(f"{trim}_x{tag}", "m1", BANK_X + x + 0.86, BANK_Y - 2.0)
+                pen.label(f"{trim}_y{tag}", "m1", BANK_X + x + 1.68, BANK_Y - 6.0)
+
+        # strips out to the limiter inputs
+        for y in INPUT_Y:
+            pen.box("m3", BANK_X + exit_lane, y - 0.25, LIMITER_X, y + 0.25)
+
+        # filter outputs: p onto its strip, n down the bank's lane
+        p_anchor, n_anchor, p_drop = SLOTS[2], BANK_X + lane, BANK_X + columns[5][0] + 1.27
+        pen.stack("m5", "tm1", p_drop - 0.82, ROW2 - 2.23, p_drop + 0.82, ROW2 - 0.83)
+        pen.box("tm1", p_drop - 0.82, BANK_Y + 0.33, p_drop + 0.82, ROW2 - 0.83)
+        pen.stack("m4", "m5", n_anchor - 1.1, ROW2 - 2.23, n_anchor + 1.1, ROW2 - 0.83)
+        pen.box("m4", n_anchor - 0.4, BANK_Y + CAP_N + 0.35, n_anchor + 0.4, ROW2 - 0.83)
+    if abs(BANK_X + lane - SLOTS[1]) > 0.01:
+        sys.exit(f"the n output lane sits at {BANK_X + lane:.2f}, the filter slot at {SLOTS[1]:.2f}")
+
+    lengths = draw_filter(top, kit)
+    draw_centre(top, kit, ledger)
+
+    # supply bands: VCC over the top with a strap down to each stage, gnd under the whole core
     pen = Pen(top)
-
-    # input coupling and bias
-    cin_p, cin_n, rb_p, rb_n = core["xcinp"], core["xcinn"], core["xrbp"], core["xrbn"]
-    cin_side = um(cin_p[2]["w"])
-    cin = kit.device("cmim", w=cin_p[2]["w"], l=cin_p[2]["l"])
-    rb = kit.device("rppd", w=rb_p[2]["w"], l=rb_p[2]["l"], b="0")
-    rb_w, rb_l = um(rb_p[2]["w"]), um(rb_p[2]["l"])
-    x_cin = 1.0 + rb_w + 2.5
-    y_r = 0.5
-    pen.place(cin, -x_cin - cin_side, 0.0)
-    pen.place(cin, x_cin, 0.0)
-    pen.pin(cin_p[0][0], 6, -x_cin - cin_side / 2, cin_side / 2)
-    pen.pin(cin_n[0][0], 6, x_cin + cin_side / 2, cin_side / 2)
-    pen.place(rb, -1.0 - rb_w, y_r)
-    pen.place(rb, 1.0, y_r)
-
-    plan, spans, filter_pitch = draw_filter(pen, kit, cells, -2.2)
-    buses = plan["buses"]
-    vlo = rb_p[0][0]
-    for sign, capacitor, resistor in ((-1, cin_p, rb_p), (1, cin_n, rb_n)):
-        net = capacitor[0][1]
-        x_tab = sign * (x_cin + 0.6 * filter_pitch)
-        pen.box(METAL[5], x_tab - 0.195, -1.0, x_tab + 0.195, -0.6)
-        pen.drop(x_tab, -1.0, 5, buses[net][1], 2)
-        x_body = -1.0 - rb_w if sign < 0 else 1.0
-        x_bottom = x_body + (0.8 if sign < 0 else 0.2) * rb_w
-        x_top = x_body + (0.2 if sign < 0 else 0.8) * rb_w
-        pen.drop(x_bottom, y_r - 0.28, 1, buses[resistor[0][1]][1], 2)
-        pen.drop(x_top, y_r + rb_l + 0.28, 1, buses[vlo][1], 2)
-        spans.setdefault(net, []).extend([x_tab, x_bottom])
-        spans.setdefault(vlo, []).append(x_top)
-    pen.pin(vlo, 2, max(spans[vlo]), buses[vlo][1])
-
-    # phase trim banks, I on top and Q mirrored below, unit above unit
-    units = column_order(trim_units(bank))
-    bits = sorted({unit["bit"] for unit in units}, key=lambda bit: (bit == "f", bit))
-    half, centres, strips, rails, nodes, half_bottom = draw_trim_half(kit, units, bits)
-    count = len(units)
-    x_trim = -(centres[0] + centres[-1]) / 2
-    centres = [x_trim + x for x in centres]
-    y_trim = plan["row_y"] - 1.8 - 2.5 - strips["top"] - 1.75
-    axis = snap(y_trim + half_bottom - TRIM_STRIP_GAP / 2)
-    library.add(half)
-    pen.place(half, x_trim, y_trim)
-    top.add(gdstk.Reference(half, (snap(x_trim), snap(2 * axis - y_trim)), x_reflection=True))
-    ports = ["ap", "an", "b0", "b1", "b2", "b3", "bf", "vddl", "gnd"]
-    fi, fq = dict(zip(ports, core["xtrimi"][0])), dict(zip(ports, core["xtrimq"][0]))
-    y_trim_bottom = 2 * axis - y_trim - strips["top"] - 1.2
-    turned = Pen(top, turn=(0.0, axis))
-    for name, (x, y) in nodes.items():
-        pen.pin(f"xtrimi_{name}", 1, x_trim + x, y_trim + y)
-        pen.pin(f"xtrimq_{name}", 1, x_trim + x, 2 * axis - y_trim - y)
-
-    def mirror_y(y):
-        return 2 * axis - y
-
-    # output strips on TopMetal1 over each cap row, I nets on the I bank and Q nets on the Q bank
-    rows = {fi["ap"]: y_trim + strips["top"], fi["an"]: y_trim + strips["bottom"],
-            fq["an"]: mirror_y(y_trim + strips["bottom"]), fq["ap"]: mirror_y(y_trim + strips["top"])}
-    lanes = [(a + b) / 2 for a, b in zip(centres[:-1], centres[1:]) if (a + b) / 2 < -1.0]
-    lanes.append(centres[0] - (centres[1] - centres[0]) / 2)
-
-    # stage 2 above the array and turned below it, middle nodes through the array's centre
-    draw_output_half(pen, kit, plan, spans, lanes, rows)
-    lower = {}
-    draw_output_half(turned, kit, plan, lower, lanes, rows)
-    for index, net in enumerate(plan["chan_b"]):
-        x = (index - (len(plan["chan_b"]) - 1) / 2) * MIDDLE_PITCH
-        y = buses[net][1]
-        spans[net].append(x)
-        lower[net].append(-x)
-        pen.via(x, y, 2, 3)
-        pen.vline(3, x, y, mirror_y(y))
-        pen.via(x, mirror_y(y), 3, 2)
-    for net, (level, y) in buses.items():
-        pen.hline(2, min(spans[net]), max(spans[net]), y)
-    for net in plan["chan_b"]:
-        turned.hline(2, min(lower[net]), max(lower[net]), buses[net][1])
-
-    # spines beside the trim array, inner to outer: supplies, trim bits
-    edge = x_trim - 1.2
-    names = ["gnd", "vddl"] + [f"b{bit}" for bit in bits if bit != "f"]
-    inner = {name: edge - index * SPINE_PITCH for index, name in enumerate(names)}
-    x_riser = min(inner.values()) - 1.0
-    reach = centres[-1] + 2.2
-    for net, y in rows.items():
-        if net in (fi["ap"], fi["an"]):
-            pen.box(METAL[6], x_riser - 0.82, y - 0.82, reach, y + 0.82)
-        else:
-            turned.box(METAL[6], x_riser - 0.82, mirror_y(y) - 0.82, reach, mirror_y(y) + 0.82)
-
-    # trim lines out to the spines; spine tops collected for the runs below
-    spine_top = {}
-    right_end = centres[-1] + 2.15
-    for sign, terms, place in ((-1, fi, lambda y: y_trim + y), (1, fq, lambda y: mirror_y(y_trim + y))):
-        for rail, y in rails.items():
-            net = terms["bf"] if rail == "f" else rail if rail in ("gnd", "vddl") else terms[f"b{rail}"]
-            name = "gnd" if net == terms["gnd"] else "vddl" if net == terms["vddl"] else f"b{rail}"
-            x = sign * -inner[name]
-            x_edge = x_trim + TRIM_RAIL_START if sign < 0 else right_end
-            pen.hline(2, x_edge, x + sign * 0.15, place(y), 0.26)
-            pen.tap(x, place(y), 2)
-            spine_top[x] = max(spine_top.get(x, -1e9), place(y))
-
-    # limiters at the strip ends, I on the left and Q turned on the right
-    upper = max(zip(core["xbufi"][0][2:4], ["inp", "inn"]), key=lambda pair: rows[pair[0]])[1]
-    limiter, lim_in, lim_out, lim_spine, lim_height = draw_limiter(kit, cells["zq_lobuf"], upper)
-    library.add(limiter)
-    lim_right = limiter.bounding_box()[1][0]
-    x_lim = x_riser - LIMITER_GAP - lim_right
-    y_lim = snap((rows[fi["ap"]] + rows[fi["an"]]) / 2 - sum(y for x, y in lim_in.values()) / 2)
-    buffer_ports = ["vcc", "gnd", "inp", "inn", "outp", "outn", "vbn"]
-    for side, nodes_of in ((pen, core["xbufi"][0]), (turned, core["xbufq"][0])):
-        terms = dict(zip(buffer_ports, nodes_of))
-        side.place(limiter, x_lim, y_lim)
-        for net, (x, y) in lim_in.items():
-            y_strip = side.real(0, rows[terms[net]])[1]
-            side.hline(2, x_lim + x, x_riser, y_lim + y)
-            side.via(x_riser, y_lim + y, 2, 3)
-            side.vline(3, x_riser, y_lim + y, y_strip)
-            side.via(x_riser, y_strip, 3, 6)
-        for net, (x, y) in lim_out.items():
-            side.pin(terms[net], 2, x_lim + x, y_lim + y)
-
-    # trim word inverters under the I half of the array
-    inverters, gnd_tap, vddl_tap = draw_inverters(pen, kit, core, -30.0, y_trim_bottom - 6.0)
-    ptrims = {fi[f"b{bit}"]: f"b{bit}" for bit in bits if bit != "f"}
-    pbars = {fq[f"b{bit}"]: f"b{bit}" for bit in bits if bit != "f"}
-
-    # bottom lines and straps
-    y_lower = mirror_y(plan["ends"][1][0]) - 1.0
-    y = min(y_lim, mirror_y(y_lim + lim_height), y_trim_bottom - 10.0, y_lower) - 2.0
-    line_y = {}
-    for net in list(ptrims) + list(pbars):
-        line_y[net] = y
-        y -= 0.7
-    straps = {}
-    for net in ("vbn", "vcc", "vddl", "gnd"):
-        straps[net] = y - 0.3 - STRAP_WIDTH / 2
-        y -= STRAP_WIDTH + 0.6
-    x_left, x_right = x_lim - 0.5, -x_lim + 0.5
-    for net, y_strap in straps.items():
-        pen.hline(4, x_left, x_right, y_strap, STRAP_WIDTH)
-        pen.pin(net, 4, x_left + 1.0, y_strap)
-    for sign, lines in ((-1, ptrims), (1, pbars)):
-        for net, name in lines.items():
-            x = sign * -inner[name]
-            pen.hline(4, x, inverters[net][0], line_y[net])
-            pen.vline(3, x, spine_top[x], line_y[net])
-            pen.via(x, line_y[net], 3, 4)
-            pen.drop(inverters[net][0], inverters[net][1], 3, line_y[net], 4)
-            pen.pin(net, 4, x, line_y[net])
-        for name in ("gnd", "vddl"):
-            x = sign * -inner[name]
-            pen.vline(3, x, spine_top[x], straps[name])
-            pen.via(x, straps[name], 3, 4)
-    for side in (pen, turned):
-        for name, x_local in lim_spine.items():
-            x, y_top = side.real(x_lim + x_local, y_lim)
-            y_far = side.real(x_lim + x_local, y_lim + lim_height)[1]
-            pen.vline(3, x, max(y_top, y_far), straps[name])
-            pen.via(x, straps[name], 3, 4)
-    for name, (x, y) in (("gnd", gnd_tap), ("vddl", vddl_tap)):
-        pen.drop(x, y, 1, straps[name], 4)
-
-    # trim word entry resistors under the straps, each below its inverter's gate drop
-    entry = {core[name][0][1]: core[name] for name in core if name.startswith("xrt")}
-    y_top = min(straps.values()) - STRAP_WIDTH / 2 - 1.2
-    for net in ptrims:
-        resistor = entry[net]
-        length = um(resistor[2]["l"])
-        body = kit.device("rppd", w=resistor[2]["w"], l=resistor[2]["l"], b="0")
-        x = inverters[net][0]
-        y_body = y_top - length - 0.28
-        pen.place(body, x - um(resistor[2]["w"]) / 2, y_body)
-        pen.drop(x, y_top, 1, line_y[net], 4)
-        pen.drop(x, y_body - 0.28, 1, y_body - 1.5, 4)
-        pen.pin(resistor[0][0], 4, x, y_body - 1.5)
-    return library, top
+    pen.box("tm2", -EDGE, GND_BAND[0], EDGE, GND_BAND[1])
+    pen.box("tm2", -EDGE, VCC_BAND[0], EDGE, VCC_BAND[1])
+    pen.label("gnd", "tm2", 0.0, sum(GND_BAND) / 2)
+    pen.label("vcc", "tm2", 0.0, sum(VCC_BAND) / 2)
+    pen.label("vbn", "m3", 0.0, -0.4)
+    pen.box("m3", -LIMITER_X, -0.55, LIMITER_X, -0.25)
+    band = VCC_BAND[1] - VCC_BAND[0]
+    for sign in (-1, 1):
+        for axis in AXES:
+            pen.box("tm2", sign * (LIMITER_X + axis) - 9.0, 49.5, sign * (LIMITER_X + axis) + 9.0, VCC_BAND[0])
+    for net in ("vcc", "gnd"):
+        pin = ledger.wire(net, "band at the pin", "tm2", band, band, 2 * 3 * STAGE_MA)
+        runs = [ledger.wire(net, "band, pin to stage 1, each side", "tm2", band, LIMITER_X + AXES[0], 3 * STAGE_MA),
+                ledger.wire(net, "band, stage 1 to 2", "tm2", band, AXES[1] - AXES[0], 2 * STAGE_MA),
+                ledger.wire(net, "band, stage 2 to 3", "tm2", band, AXES[2] - AXES[1], STAGE_MA)]
+        for stage in range(3):
+            path = [pin] + runs[:stage + 1]
+            if net == "vcc":
+                strap = ledger.wire(net, f"stage {stage + 1} strap", "tm2", 18.0, VCC_BAND[0] - 49.5, STAGE_MA)
+                ledger.paths[f"pin to stage {stage + 1} common load (vcc)"] = path + [strap] + supply[stage]
+            else:
+                ledger.paths[f"pin to stage {stage + 1} tail sources (gnd)"] = path + ground[stage]
+    print("middle-node bus lengths (um): " + ", ".join(f"{net} {lengths[net]:.1f}" for net in ("m0", "m2", "m1", "m3")))
+    return library, top, ledger
 
 
 def render(gds, png):
@@ -875,11 +687,12 @@ def render(gds, png):
     view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier_levels = 99
     view.zoom_fit()
-    view.save_image(png, 1000, 760)
+    view.save_image(png, 1200, 420)
 
 
 def main():
-    library, top = build()
+    library, top, ledger = build()
+    ledger.report()
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     library.write_gds(GDS)
     (x0, y0), (x1, y1) = top.bounding_box()
