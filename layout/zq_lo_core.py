@@ -23,13 +23,11 @@ CUTS = {"m1": ("v1", 0.19, 0.22, 0.29, 0.05), "m2": ("v2", 0.19, 0.22, 0.29, 0.0
         "m3": ("v3", 0.19, 0.22, 0.29, 0.05), "m4": ("v4", 0.19, 0.22, 0.29, 0.05),
         "m5": ("tv1", 0.42, 0.42, 0.42, 0.42), "tm1": ("tv2", 0.9, 1.06, 1.06, 0.5)}
 
-# SG13G2 process specification: current rules at 105 C and typical resistance
+# SG13G2 process specification: typical sheet resistance, and per via its rule at 105 C and resistance
 SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
-CUT_OHM = {"v1": 9.0, "v2": 9.0, "v3": 9.0, "v4": 9.0, "tv1": 2.2, "tv2": 1.1}
-CUT_MA = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4, "tv1": 1.4, "tv2": 10.0}
-NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1",
-         "tm2": "TopMetal2", "v1": "Via1", "v2": "Via2", "v3": "Via3", "v4": "Via4", "tv1": "TopVia1",
-         "tv2": "TopVia2"}
+VIAS = {"v1": (0.4, 9.0), "v2": (0.4, 9.0), "v3": (0.4, 9.0), "v4": (0.4, 9.0), "tv1": (1.4, 2.2), "tv2": (10.0, 1.1)}
+NAMES = dict(zip("m1 m2 m3 m4 m5 tm1 tm2 v1 v2 v3 v4 tv1 tv2".split(),
+                 "Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2 Via1 Via2 Via3 Via4 TopVia1 TopVia2".split()))
 
 # limiter stages of zq_lobuf: common load, collector loads, emitter resistor, half-tail width (um)
 STAGES = [(7.96, 0.92, 2.0, 139.2), (5.575, 0.85, 2.0, 126.0), (2.975, 3.385, 6.7, 119.2)]
@@ -83,8 +81,8 @@ class Ledger:
         return len(self.rows) - 1
 
     def cuts(self, net, where, cut, count, current):
-        self.rows.append((net, where, NAMES[cut], f"{count} vias", current, CUT_MA[cut] * count,
-                          CUT_OHM[cut] / max(count, 1)))
+        rule, ohm = VIAS[cut]
+        self.rows.append((net, where, NAMES[cut], f"{count} vias", current, rule * count, ohm / max(count, 1)))
         return len(self.rows) - 1
 
     def report(self):
@@ -181,20 +179,18 @@ class Pen:
     def label(self, text, metal, x, y):
         self.cell.add(gdstk.Label(text, (snap(self.sign * x), snap(y)), layer=LAYERS[metal][0], texttype=0))
 
-    def ptap(self, x0, y0, x1, y1):
+    def tap(self, x0, y0, x1, y1, implant="psd"):
+        """Substrate tie, or with implant None an n tap inside an n well."""
         self.box("activ", x0, y0, x1, y1)
-        self.box("psd", x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
-        self.box("m1", x0, y0, x1, y1)
-        self.cuts_cont(x0, y0, x1, y1)
-
-    def cuts_cont(self, x0, y0, x1, y1):
-        nx = max(1, int((x1 - x0 - 0.14) / 0.5))
-        ny = max(1, int((y1 - y0 - 0.14) / 0.5))
+        self.box("m1", x0, y0 + 0.05, x1, y1 - 0.05)
+        if implant:
+            self.box(implant, x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
+        nx, ny = max(1, int((x1 - x0 - 0.14) / 0.5)), max(1, int((y1 - y0 - 0.14) / 0.5))
         for i in range(nx):
             for j in range(ny):
-                x = (x0 + x1) / 2 + (i - (nx - 1) / 2) * 0.5
-                y = (y0 + y1) / 2 + (j - (ny - 1) / 2) * 0.5
-                self.box("cont", snap(x) - 0.08, snap(y) - 0.08, snap(x) + 0.08, snap(y) + 0.08)
+                x = snap((x0 + x1) / 2 + (i - (nx - 1) / 2) * 0.5)
+                y = snap((y0 + y1) / 2 + (j - (ny - 1) / 2) * 0.5)
+                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 # limiter: three stages side by side, tails on the ground band, loads under the VCC straps
@@ -261,7 +257,7 @@ def draw_stage(pen, kit, axis, stage, ledger):
 
     # substrate ties on the ground plate
     for y in (2.0, 14.5, 35.0):
-        pen.ptap(axis + 9.45, y - 0.75, axis + 10.05, y + 0.75)
+        pen.tap(axis + 9.45, y - 0.75, axis + 10.05, y + 0.75)
         pen.stack("m1", "m5", axis + 9.3, y - 0.75, axis + 10.2, y + 0.75)
 
     # pair, each HBT over its own tail, a on the left
@@ -393,7 +389,7 @@ def draw_column(pen, kit, x, bit):
         pen.box("v1", strip - 0.095, YK + 0.055, strip + 0.095, YK + 0.245)
     if dummy:
         pen.box("m1", x + 0.27, YK + 0.02, x + 2.27, YK + 0.28)
-    pen.ptap(x + 0.215, YSW + 0.475, x + 0.515, YSW + 0.925)
+    pen.tap(x + 0.215, YSW + 0.475, x + 0.515, YSW + 0.925)
     pen.box("m1", x + 0.285, YSW + 0.475 if not dummy else YSW - 0.6, x + 0.445, YK + 0.1)
 
     # switch gate down to its bit line, or to the tie in a dummy
@@ -424,7 +420,7 @@ def draw_bank(kit):
         pen.box("m1", x + 2.11, YK + 0.02, x_next + 0.43, YK + 0.28)
     end = columns[-1][0] + TRIM_PITCH
     for x_tap, x_strip in ((-0.55, 0.43), (end + 0.1, end - 1.5)):
-        pen.ptap(x_tap - 0.15, YK - 0.075, x_tap + 0.15, YK + 0.375)
+        pen.tap(x_tap - 0.15, YK - 0.075, x_tap + 0.15, YK + 0.375)
         pen.box("m1", min(x_tap, x_strip), YK + 0.02, max(x_tap, x_strip), YK + 0.28)
 
     # rails, and the strips over the active units
@@ -538,11 +534,8 @@ def draw_trim_word(pen, kit, x0, y0):
         pen.box("m3", g - 0.15, 8.83, g + 0.15, y0 + 1.1)
         pen.stack("m1", "m2", g - 0.23, 1.97, g + 0.23, 2.37)
         pen.label(f"ptrim{bit}", "m2", g, 2.17)
-    pen.ptap(x0 - 1.0, y0 - 1.08, x0 + 11.0, y0 - 0.72)
-    pen.box("activ", x0 - 1.0, y0 + 3.92, x0 + 11.0, y0 + 4.28)
-    pen.box("m1", x0 - 1.0, y0 + 3.97, x0 + 11.0, y0 + 4.23)
-    for index in range(24):
-        pen.box("cont", x0 - 0.83 + index * 0.5, y0 + 4.02, x0 - 0.67 + index * 0.5, y0 + 4.18)
+    pen.tap(x0 - 1.0, y0 - 1.08, x0 + 11.0, y0 - 0.72)
+    pen.tap(x0 - 1.0, y0 + 3.92, x0 + 11.0, y0 + 4.28, None)
     pen.box("nwell", x0 - 1.3, y0 + 1.89, x0 + 11.3, y0 + 4.55)
     return gates, outputs
 
