@@ -579,12 +579,17 @@ def draw_centre(top, kit, ledger):
     pen.stack("m2", "m3", -0.25, y_gnd - 0.2, 0.25, y_gnd + 0.2)
     pen.stack("m2", "m3", -0.45, BUS_Y["gnd"] - 0.25, 0.45, BUS_Y["gnd"] + 0.25)
 
-    # TopMetal1 ground between the banks; none beside them, where it would load the n strips alone
-    pen.box("tm1", -0.82, BANK_Y + CAP_N - 1.0, 0.82, BANK_Y + 1.9)
-    pen.stack("m3", "tm1", -0.82, 37.0, 0.82, 38.5)
+    # TopMetal1 ground between the banks and under each bank's n strip, fed from the band by a TopMetal2 finger
+    pen.box("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
+    pen.box("tm1", -BANK_X - 72.2, BANK_Y + CAP_N - 3.0, BANK_X + 72.2, BANK_Y + CAP_N - 1.315)
+    pen.stack("m3", "tm1", -1.2, 37.0, 1.2, 38.5)
+    pen.box("tm2", -3.0, GND_BAND[1], 3.0, BANK_Y + 1.9)
+    finger = pen.cuts("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
+    ledger.wire("gnd", "trim banks' finger from the band", "tm2", 6.0, BANK_Y + 3.1, 0.0)
+    ledger.cuts("gnd", "trim banks' finger to the strip", "tv2", finger, 0.0)
+    ledger.wire("gnd", "trim banks' and inverters' trunk", "m4", 1.0, y_gnd + 3.2, 0.0)
     for cut in ("tv2", "tv1", "v4"):
-        ledger.cuts("gnd", "trim banks' stack at the band", cut, counts[cut], 0.0)
-    ledger.wire("gnd", "trim banks' trunk", "m4", 1.0, y_gnd + 3.2, 0.0)
+        ledger.cuts("gnd", "trunk's stack at the band", cut, counts[cut], 0.0)
     ledger.wire("vddl", "trim banks' and inverters' trunk", "m4", 1.0, y_vddl, 0.0)
 
     # input coupling and bias
