@@ -42,6 +42,8 @@ LIMITER_X = 87.0
 TRIM_ORDER = "D3231323" + "0f" + "3231323D"
 TRIM_PITCH, BANK_X, BANK_Y = 3.8, 13.0, 36.85
 LANES = {3: 1.6, 17: 2.2}
+COLUMNS = [(index * TRIM_PITCH + sum(width for before, width in LANES.items() if before <= index), bit)
+           for index, bit in enumerate(TRIM_ORDER)]
 BITS = {"0": -8.13, "1": -8.73, "2": -9.33, "3": -9.93, "f": -10.53}
 CAP_N = -14.385
 YK, YV, YSW = -2.63, -1.68, -7.03
@@ -344,15 +346,6 @@ def draw_limiter(kit, ledger):
 
 # phase trim bank: one column a unit, strips over the cap rows, rails under the switches
 
-def trim_columns():
-    x, columns = 0.0, []
-    for index, bit in enumerate(TRIM_ORDER):
-        x += LANES.get(index, 0.0)
-        columns.append((x, bit))
-        x += TRIM_PITCH
-    return columns
-
-
 def draw_column(pen, kit, x, bit):
     """One unit: cap p on top, keepers and floating switch, cap n below; a dummy ties every node to gnd."""
     cap = kit.device("cmim", w="2.3u", l="2.3u")
@@ -413,7 +406,7 @@ def draw_column(pen, kit, x, bit):
 def draw_bank(kit):
     cell = gdstk.Cell("zq_lo_core_trim_bank")
     pen = Pen(cell)
-    columns = trim_columns()
+    columns = COLUMNS
     for x, bit in columns:
         draw_column(pen, kit, x, bit)
     for (x, _), (x_next, _) in zip(columns[:-1], columns[1:]):
@@ -678,16 +671,6 @@ def build():
     return library, top, ledger
 
 
-def render(gds, png):
-    import klayout.lay
-    view = klayout.lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
-    view.max_hier_levels = 99
-    view.zoom_fit()
-    view.save_image(png, 1200, 420)
-
-
 def main():
     library, top, ledger = build()
     ledger.report()
@@ -696,7 +679,13 @@ def main():
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{GDS}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     if "--no-png" not in sys.argv:
-        render(GDS, PNG)
+        import klayout.lay
+        view = klayout.lay.LayoutView()
+        view.load_layout(GDS)
+        view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
+        view.max_hier_levels = 99
+        view.zoom_fit()
+        view.save_image(PNG, 1200, 420)
 
 
 if __name__ == "__main__":
