@@ -468,7 +468,7 @@ The I channel is 3 dB down at about 0.7 GHz, because the 1.22 GHz pole of the IF
 .. figure:: zq_lo_core_layout.png
    :width: 600px
 
-   The drawn LO core (``zq_lo_core``, 273.3 x 197.8 um), written by ``make layout`` from ``layout/zq_lo_core.py``.
+   The drawn LO core (``zq_lo_core``, 374.0 x 107.2 um), written by ``make layout`` from ``layout/zq_lo_core.py``.
 
 Trim procedure
 --------------

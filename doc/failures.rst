@@ -147,6 +147,12 @@ Magic hung writing a netlist
 Trim units merged through their cap plates
    With the keepers shortened to 0.13 um the column pitch followed the keeper width down to 3.05 um, and the Metal5 bottom plates of neighbouring units' caps, which reach 0.6 um past the MIM, touched. LVS saw every bottom plate of a bank on one net and VDDL shorted to ground. The pitch now has a floor of the cap's Metal5 plate plus a lane for an output drop's via pad, the keeper gate pads sit off the plate lines, and the bank's supply rails join the spines at the bank's own edge rather than at a distance from its first cap. The narrower columns also put each substrate tie's pSD 0.175 um from its switch's active (0.18 um needed) and left the new gate pads at 0.075 um2 of Metal1 (0.09 needed), so the tie moves with the switch and the pads are 0.36 um wide.
 
+Supply drop under the limiter tails
+   In the first drawing each limiter's VCC, GND and vbn ran on 0.3 um Metal3 spines fed from 1 um Metal4 straps through single vias, so a 3.6 mA limiter pushed each spine and via past its current rule. An extraction with resistance gave the Q limiter, 174 um further from the pins, 249 to 292 mV of VCC drop and 260 to 310 mV of ground rise under its tails, and since vbn carries no current every tail lost that rise in Vgs. The core is now redrawn around two TopMetal2 bands, VCC along the top with an 18 um strap down to each stage and GND under the whole core, and the I and Q limiters are mirror images fed from pins at the centre. Each stage takes VCC and GND through one via stack with an array at every level, and the tail sources reach the ground bar through Via1 along every source strip. ``make layout`` prints each supply segment with its current against the kit's rule and the static drop from the pins to every tail and common load, and stops if a segment exceeds half its rule or a drop reaches 5 mV. The worst segment is the Metal1 head of each common load at 0.40 of its rule, and the drops are 2.1 to 2.2 mV.
+
+Quad drive lost on the stage 3 collectors
+   The first cut of the redraw gave 0.318 V of quad drive at ss_cold and code 8 against 0.325 V before (lo_core bench), although each filter output carried 8 fF less wiring. The drive rides above the pole of the stage 3 load and the quad bases, and 1 fF added to each stage 3 collector cut it by 3.2 %, against 0.5 % for 1 fF on each stage 2 collector and 0.15 % for 1 fF on each filter output (lo_core bench at ss_cold with the capacitors added to the extracted netlist). The first cut carried 2.0 fF on each stage 3 collector against 1.35 fF before, and 1.27 fF between the two link tracks of each stage. The collector loads now sit just above their HBTs on 0.6 um lines 3.5 um long, the emitter vias keep to the base side of the emitter pad, and the link tracks are 2 um apart. Each stage 3 collector carries 1.46 fF and the drive is 0.327 V at ss_cold.
+
 Benches
 -------
 
