@@ -13,10 +13,9 @@ GDS = os.path.join(ROOT, "build/layout/zq_lo_core.gds")
 PNG = os.path.join(ROOT, "doc/zq_lo_core_layout.png")
 GRID = 0.005
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
-          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
-          "tm2": (134, 0), "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
-          "tv2": (133, 0)}
+LAYERS = {name: (number, 0) for name, number in zip(
+    "activ poly cont psd nwell tgo m1 m2 m3 m4 m5 tm1 tm2 v1 v2 v3 v4 tv1 tv2".split(),
+    (1, 5, 6, 14, 31, 44, 8, 10, 30, 50, 67, 126, 134, 19, 29, 49, 66, 125, 133))}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 # cut above each metal: layer, size, space, space in arrays over 3 x 3, enclosure by both metals
 CUTS = {"m1": ("v1", 0.19, 0.22, 0.29, 0.05), "m2": ("v2", 0.19, 0.22, 0.29, 0.05),
@@ -70,14 +69,6 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def wire_rule(metal, width):
-    if metal == "m1":
-        return 0.36 if width <= 0.36 else width
-    if metal in ("tm1", "tm2"):
-        return {"tm1": 15.0, "tm2": 16.0}[metal] * width
-    return 0.6 if width <= 0.3 else 2.0 * width
-
-
 class Ledger:
     """Supply segments with their nominal current, rule and resistance, and the paths that sum to a drop."""
 
@@ -86,7 +77,8 @@ class Ledger:
 
     def wire(self, net, where, metal, width, length, current, spread=False):
         ohm = SHEET[metal] * length / width / (2 if spread else 1)
-        self.rows.append((net, where, NAMES[metal], f"{width:.2f} um", current, wire_rule(metal, width), ohm))
+        rule = {"m1": max(0.36, width), "tm1": 15.0 * width, "tm2": 16.0 * width}.get(metal, max(0.6, 2.0 * width))
+        self.rows.append((net, where, NAMES[metal], f"{width:.2f} um", current, rule, ohm))
         return len(self.rows) - 1
 
     def cuts(self, net, where, cut, count, current):
@@ -122,8 +114,7 @@ class Kit:
         self.db, self.library, self.cells = klayout.db, library, {}
         fixed = gdstk.read_gds(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
         self.npn = next(cell for cell in fixed.cells if cell.name == "npn13G2")
-        for cell in [self.npn] + self.npn.dependencies(True):
-            library.add(cell)
+        library.add(self.npn, *self.npn.dependencies(True))
 
     def device(self, kind, **values):
         key = (kind,) + tuple(sorted(values.items()))
@@ -156,15 +147,7 @@ class Pen:
         y0, y1 = sorted((y0, y1))
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
 
-    def cuts(self, metal, x0, y0, x1, y1):
-        layer, size, space, wide, margin = CUTS[metal]
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        fit = lambda length, gap: max(0, math.floor((length - 2 * margin - size) / (size + gap) + 1e-6) + 1)
-        nx, ny = fit(x1 - x0, space), fit(y1 - y0, space)
-        if nx > 3 and ny > 3:
-            ny = fit(y1 - y0, wide)
-        pitch_x, pitch_y = size + space, size + (wide if nx > 3 and ny > 3 else space)
+    def grid(self, layer, size, x0, y0, x1, y1, nx, ny, pitch_x, pitch_y):
         first_x = snap((x0 + x1) / 2 - (nx - 1) / 2 * pitch_x)
         first_y = snap((y0 + y1) / 2 - (ny - 1) / 2 * pitch_y)
         for i in range(nx):
@@ -173,17 +156,25 @@ class Pen:
                 self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         return nx * ny
 
+    def cuts(self, metal, x0, y0, x1, y1):
+        layer, size, space, wide, margin = CUTS[metal]
+        fit = lambda length, gap: max(0, math.floor((abs(length) - 2 * margin - size) / (size + gap) + 1e-6) + 1)
+        nx, ny = fit(x1 - x0, space), fit(y1 - y0, space)
+        if nx > 3 and ny > 3:
+            ny = fit(y1 - y0, wide)
+        pitch_y = size + (wide if nx > 3 and ny > 3 else space)
+        return self.grid(layer, size, x0, y0, x1, y1, nx, ny, size + space, pitch_y)
+
     def stack(self, low, high, x0, y0, x1, y1):
         first, last = METALS.index(low), METALS.index(high)
         for metal in METALS[first:last + 1]:
             self.box(metal, x0, y0, x1, y1)
         return {CUTS[metal][0]: self.cuts(metal, x0, y0, x1, y1) for metal in METALS[first:last]}
 
-    def place(self, cell, x, y, rotation=0.0):
-        if self.sign < 0:
-            self.cell.add(gdstk.Reference(cell, (snap(-x), snap(y)), rotation=rotation + math.pi, x_reflection=True))
-        else:
-            self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+    def place(self, cell, x, y):
+        mirror = self.sign < 0
+        self.cell.add(gdstk.Reference(cell, (snap(self.sign * x), snap(y)), rotation=math.pi * mirror,
+                                      x_reflection=mirror))
 
     def label(self, text, metal, x, y):
         self.cell.add(gdstk.Label(text, (snap(self.sign * x), snap(y)), layer=LAYERS[metal][0], texttype=0))
@@ -195,11 +186,7 @@ class Pen:
         if implant:
             self.box(implant, x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
         nx, ny = max(1, int((x1 - x0 - 0.14) / 0.5)), max(1, int((y1 - y0 - 0.14) / 0.5))
-        for i in range(nx):
-            for j in range(ny):
-                x = snap((x0 + x1) / 2 + (i - (nx - 1) / 2) * 0.5)
-                y = snap((y0 + y1) / 2 + (j - (ny - 1) / 2) * 0.5)
-                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.grid("cont", 0.16, x0, y0, x1, y1, nx, ny, 0.5, 0.5)
 
 
 # limiter: three stages side by side, tails on the ground band, loads under the VCC straps
@@ -222,10 +209,8 @@ def draw_stage(pen, kit, axis, stage, ledger):
         for x in strips:
             pen.box("m1", x - 0.105, 0, x + 0.105, finger)
             vias = pen.cuts("m1", x - 0.145, 0.2, x + 0.145, finger - 0.2)
-            if x in sources:
-                pen.box("m2", x - 0.25, -1.2, x + 0.25, finger - 0.2)
-            else:
-                pen.box("m2", x - 0.25, 0.2, x + 0.25, finger - 0.2)
+            pen.box("m2", x - 0.25, -1.2 if x in sources else 0.2, x + 0.25, finger - 0.2)
+            if x not in sources:
                 pen.cuts("m2", x - 0.25, 0.2, x + 0.25, finger - 0.2)
                 if x0 + 0.5 < x < x0 + 4.2:
                     pen.box("cont", x - 0.08, -0.48, x + 0.08, -0.32)
@@ -320,11 +305,7 @@ def link(pen, x_from, y_a, x_turn, y_b, x_to):
 def draw_limiter(kit, ledger):
     cell = gdstk.Cell("zq_lo_core_limiter")
     pen = Pen(cell)
-    supply, ground = [], []
-    for stage, axis in enumerate(AXES):
-        vcc, gnd = draw_stage(pen, kit, axis, stage, ledger)
-        supply.append(vcc)
-        ground.append(gnd)
+    supply, ground = zip(*[draw_stage(pen, kit, axis, stage, ledger) for stage, axis in enumerate(AXES)])
 
     # stage to stage, then the inputs from the trim strips
     for axis, nxt in zip(AXES[:-1], AXES[1:]):
@@ -413,12 +394,11 @@ def draw_column(pen, kit, x, bit):
 def draw_bank(kit):
     cell = gdstk.Cell("zq_lo_core_trim_bank")
     pen = Pen(cell)
-    columns = COLUMNS
-    for x, bit in columns:
+    for x, bit in COLUMNS:
         draw_column(pen, kit, x, bit)
-    for (x, _), (x_next, _) in zip(columns[:-1], columns[1:]):
+    for (x, _), (x_next, _) in zip(COLUMNS[:-1], COLUMNS[1:]):
         pen.box("m1", x + 2.11, YK + 0.02, x_next + 0.43, YK + 0.28)
-    end = columns[-1][0] + TRIM_PITCH
+    end = COLUMNS[-1][0] + TRIM_PITCH
     for x_tap, x_strip in ((-0.55, 0.43), (end + 0.1, end - 1.5)):
         pen.tap(x_tap - 0.15, YK - 0.075, x_tap + 0.15, YK + 0.375)
         pen.box("m1", min(x_tap, x_strip), YK + 0.02, max(x_tap, x_strip), YK + 0.28)
@@ -426,13 +406,13 @@ def draw_bank(kit):
     # rails, and the strips over the active units
     for y, width in [(YK + 0.15, 0.24), (YV, 0.26)] + [(y, 0.3) for y in BITS.values()]:
         pen.box("m2", -1.0, y - width / 2, end, y + width / 2)
-    first, exit_lane = columns[1][0], columns[-1][0] - 2.03
+    first, exit_lane = COLUMNS[1][0], COLUMNS[-1][0] - 2.03
     for y in (1.15, CAP_N + 1.15):
         pen.box("tm1", first + 0.33, y - 0.82, exit_lane + 0.63, y + 0.82)
         pen.stack("m3", "tm1", exit_lane - 0.63, y - 0.82, exit_lane + 0.63, y + 0.82)
-    lane = columns[3][0] - 1.43
+    lane = COLUMNS[3][0] - 1.43
     pen.stack("m4", "tm1", lane - 0.71, CAP_N + 0.35, lane + 0.71, CAP_N + 1.95)
-    return cell, columns, exit_lane, lane
+    return cell, exit_lane, lane
 
 
 # polyphase filter: inputs above, middle-node buses between the stages, output buses above the banks
@@ -527,7 +507,6 @@ def draw_trim_word(pen, kit, x0, y0):
     n = kit.device("nmos", w="0.5u", l="0.13u", ng="1")
     p = kit.device("pmos", w="1u", l="0.13u", ng="1")
     entry = kit.device("rppd", w="0.5u", l="6u", b="0")
-    gates, outputs = [], []
     for bit in range(4):
         x = x0 + 3.0 * bit
         pen.place(n, x, y0)
@@ -541,8 +520,6 @@ def draw_trim_word(pen, kit, x0, y0):
         pen.stack("m1", "m3", x + 1.005, y0 + 1.435, x + 1.395, y0 + 1.825)
         pen.box("m1", x + 0.07, y0 - 0.9, x + 0.23, y0 + 0.2)
         pen.box("m1", x + 0.07, y0 + 2.7, x + 0.23, y0 + 4.1)
-        gates.append(x + 0.13)
-        outputs.append(x + 1.2)
 
         # entry resistor under the gate, PTRIM pin at its lower head
         g = x + 0.13
@@ -554,7 +531,7 @@ def draw_trim_word(pen, kit, x0, y0):
     pen.tap(x0 - 1.0, y0 - 1.08, x0 + 11.0, y0 - 0.72)
     pen.tap(x0 - 1.0, y0 + 3.92, x0 + 11.0, y0 + 4.28, None)
     pen.box("nwell", x0 - 1.3, y0 + 1.89, x0 + 11.3, y0 + 4.55)
-    return gates, outputs
+    return [x0 + 3.0 * bit + 0.13 for bit in range(4)], [x0 + 3.0 * bit + 1.2 for bit in range(4)]
 
 
 def draw_centre(top, kit, ledger):
@@ -580,16 +557,14 @@ def draw_centre(top, kit, ledger):
     y_gnd, y_vddl = BANK_Y + YK + 0.15, BANK_Y + YV
     pen.box("m2", -12.0, y_gnd - 0.2, 12.0, y_gnd + 0.2)
     pen.box("m2", -12.0, y_vddl - 0.2, 12.0, y_vddl + 0.2)
-    for sign, y_top, y_bottom in ((-1, y_gnd, -3.2), (1, y_vddl, 0.5)):
+    for sign, y_top, y_bottom, y_tie, x_tie in ((-1, y_gnd, -3.2, y0 - 0.9, -5.13), (1, y_vddl, 0.5, y0 + 4.1, 5.87)):
         x = sign * 11.6
         pen.box("m4", x - 0.5, y_bottom, x + 0.5, y_top + 0.2)
         pen.stack("m2", "m4", x - 0.5, y_top - 0.2, x + 0.5, y_top + 0.2)
         pen.box("m2", sign * 12.0, rails["f"] - 0.15, x, rails["f"] + 0.15)
         pen.stack("m2", "m4", x - 0.5, rails["f"] - 0.2, x + 0.5, rails["f"] + 0.2)
-    pen.box("m1", -11.6, y0 - 1.03, -5.13, y0 - 0.77)
-    pen.stack("m1", "m4", -12.1, y0 - 1.15, -11.1, y0 - 0.65)
-    pen.box("m1", 5.87, y0 + 3.97, 11.6, y0 + 4.23)
-    pen.stack("m1", "m4", 11.1, y0 + 3.85, 12.1, y0 + 4.35)
+        pen.box("m1", x, y_tie - 0.13, x_tie, y_tie + 0.13)
+        pen.stack("m1", "m4", x - 0.5, y_tie - 0.25, x + 0.5, y_tie + 0.25)
     counts = pen.stack("m4", "tm2", -13.0, -3.2, -10.2, -1.2)
     pen.label("vddl", "m4", 11.6, 1.0)
     pen.box("m3", -0.25, y_gnd - 0.2, 0.25, BUS_Y["gnd"])
@@ -612,13 +587,12 @@ def draw_centre(top, kit, ledger):
 def build():
     library = gdstk.Library("zq_lo_core", unit=1e-6, precision=1e-9)
     kit = Kit(library)
-    top = gdstk.Cell("zq_lo_core")
-    library.add(top)
+    top = library.new_cell("zq_lo_core")
     ledger = Ledger()
 
     # limiters and trim banks, I mirrored on the left
     limiter, supply, ground = draw_limiter(kit, ledger)
-    bank, columns, exit_lane, lane = draw_bank(kit)
+    bank, exit_lane, lane = draw_bank(kit)
     library.add(limiter, bank)
     for sign, trim, outputs in ((-1, "xtrimi", ("loin", "loip")), (1, "xtrimq", ("loqn", "loqp"))):
         pen = Pen(top, sign)
@@ -626,11 +600,9 @@ def build():
         pen.place(bank, BANK_X, BANK_Y)
         for name, x in zip(outputs, (AXES[2] - NPN_X, AXES[2] + NPN_X)):
             pen.label(name, "m2", LIMITER_X + x, NPN_Y + 3.0)
-        tags = {}
-        for x, bit in columns:
+        for index, (x, bit) in enumerate(COLUMNS):
             if bit != "D":
-                tag = f"{bit}_{tags.setdefault(bit, 0)}"
-                tags[bit] += 1
+                tag = f"{bit}_{TRIM_ORDER[:index].count(bit)}"
                 pen.label(f"{trim}_x{tag}", "m1", BANK_X + x + 0.86, BANK_Y - 2.0)
                 pen.label(f"{trim}_y{tag}", "m1", BANK_X + x + 1.68, BANK_Y - 6.0)
 
