@@ -61,6 +61,8 @@ P_DROP = BANK_X + COLUMNS[4][0] + 1.27  # centred on a trim cap: TopMetal1 keeps
 BUS_Y = {"fqp": 42.1, "fqn": 44.7, "shield": 46.0, "fin": 47.3, "fip": 49.9, "m3": 57.5, "m1": 59.2, "gnd": 60.9,
          "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
 SHIELD_Y = (43.4, 48.6)                # ground lines beside the middle one, so no output runs beside another
+# Partners a, c and b, d swing in antiphase, so coupling between their buses loads each twice over. Halving it
+# on the middle-node pairs raised the quad drive at ss_cold by 1.2 %, hence their 1.7 um pitch.
 GROUPS = (("m0", "m1", "m2", "m3"), ("fip", "fin", "fqp", "fqn"), ("ap", "an"))
 GND_BAND, VCC_BAND, EDGE = (-9.2, -1.2), (90.0, 98.0), 187.0
 
