@@ -136,7 +136,7 @@ Substrate ties too far
    Ties at the array ends only were more than 20 um from some N+ active (LU.b). Each trim switch has a tie beside it.
 
 Filter outputs out of quadrature
-   The first pass ran the four output buses side by side in the order oip, oqp, oin, oqn, and the unequal neighbour coupling put the extracted core 1.5 degrees out of quadrature at PTRIM 8, about two trim steps. The buses now run as differential pairs between ground shields, with TopMetal1 ground strips between and beside the banks, and the error is under 0.05 degree (lo_core bench, tt and ss_cold). The shields add about 5 fF to each output, which now carries 34 to 35 fF of wiring against the 5 fF the schematic had estimated, and the extracted core loses 11 to 14 % of quad drive against the schematic.
+   The first pass ran the four output buses side by side in the order oip, oqp, oin, oqn, and the unequal neighbour coupling put the extracted core 1.5 degrees out of quadrature at PTRIM 8, about two trim steps. The filter is now drawn in common centroid. Every R and C is split into two halves in mirrored half-rows with dummies at both ends, so the two halves of each output are joined by a bus above the banks, and the four buses are equally long (72 um). Each output bus runs between two ground lines, because a partner beside it would load it with twice their coupling, and TopMetal1 ground strips lie between and beside the banks. In stage 2 the partners sit side by side, which leaves one pair of neighbouring outputs 90 degrees apart. The error is 0.03 degree at tt, 0.10 at ss_cold and under 0.01 at ff_hot (lo_core bench), each output carries 28 to 35 fF of wiring against the 5 fF the schematic had estimated, and the quad drive at ss_cold is 0.325 V against 0.327 V with one unit a phase.
 
 Floating shield passed LVS
    A sign error put two TopMetal1 shields inside the banks, unconnected, and one output picked up 4.5 fF to a floating net while LVS still matched. Large couplings to unnamed nets in the extracted netlist are now looked for after each change.
