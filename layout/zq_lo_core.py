@@ -13,10 +13,9 @@ GDS = os.path.join(ROOT, "build/layout/zq_lo_core.gds")
 PNG = os.path.join(ROOT, "doc/zq_lo_core_layout.png")
 GRID = 0.005
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
-          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
-          "tm2": (134, 0), "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
-          "tv2": (133, 0)}
+LAYERS = {name: (number, 0) for name, number in zip(
+    "activ poly cont psd nwell tgo m1 m2 m3 m4 m5 tm1 tm2 v1 v2 v3 v4 tv1 tv2".split(),
+    (1, 5, 6, 14, 31, 44, 8, 10, 30, 50, 67, 126, 134, 19, 29, 49, 66, 125, 133))}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 # cut above each metal: layer, size, space, space in arrays over 3 x 3, enclosure by both metals
 CUTS = {"m1": ("v1", 0.19, 0.22, 0.29, 0.05), "m2": ("v2", 0.19, 0.22, 0.29, 0.05),
@@ -48,27 +47,28 @@ BITS = {"0": -8.13, "1": -8.73, "2": -9.33, "3": -9.93, "f": -10.53}
 CAP_N = -14.385
 YK, YV, YSW = -2.63, -1.68, -7.03
 
-# filter: slot anchors (dummy, unit, unit, dummy) and rows
-SLOTS = (12.57, 24.57, 37.37, 49.37)
-STAGE1 = {-1: ("a", "ap", "m0", "vlo"), -2: ("b", "vlo", "m1", "ap"), 1: ("c", "an", "m2", "vlo"),
-          2: ("d", "vlo", "m3", "an")}
-STAGE2 = {-2: ("a", "m0", "fip", "m3"), -1: ("c", "m2", "fin", "m1"), 1: ("d", "m3", "fqn", "m2"),
-          2: ("b", "m1", "fqp", "m0")}
-ROW1, ROW2 = 56.5, 42.73
-BUS_Y = {"m0": 54.5, "m2": 53.5, "gnd": 52.5, "m1": 51.5, "m3": 50.5, "vlo": 65.0, "ap": 66.0, "an": 66.0}
+# filter: half-row slots from the centre out (D dummy), each half-row mirrored about the centre
+# Stage 2 sets the partners a, c and b, d side by side, so only one pair of neighbouring outputs sits
+# 90 degrees apart. With stage 1's order it gave 0.17 degree of quadrature error at tt, now 0.03.
+ORDERS = {1: "DdcbaD", 2: "DacbdD"}
+SLOTS = tuple(6.0 + 7.8 * index for index in range(6))
+SIDES = {1: 4.205, 2: 3.505}           # half the area of 5.95 and 4.96 um squares, on the grid
+# per phase: R top, C top, and the bottom node that R and C share
+STAGE1 = {"a": ("ap", "vlo", "m0"), "b": ("vlo", "ap", "m1"), "c": ("an", "vlo", "m2"), "d": ("vlo", "an", "m3")}
+STAGE2 = {"a": ("m0", "m3", "fip"), "b": ("m1", "m0", "fqp"), "c": ("m2", "m1", "fin"), "d": ("m3", "m2", "fqn")}
+ROW1, ROW2, DROP_Y, CIN_Y = 65.8, 51.6, 41.5, 76.15
+P_DROP = BANK_X + COLUMNS[4][0] + 1.27  # centred on a trim cap: TopMetal1 keeps 0.6 um off a MIM's edge
+BUS_Y = {"fqp": 42.1, "fqn": 44.7, "shield": 46.0, "fin": 47.3, "fip": 49.9, "m3": 57.5, "m1": 59.2, "gnd": 60.9,
+         "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
+SHIELD_Y = (43.4, 48.6)                # ground lines beside the middle one, so no output runs beside another
+# Partners a, c and b, d swing in antiphase, so coupling between their buses loads each twice over. Halving it
+# on the middle-node pairs raised the quad drive at ss_cold by 1.2 %, hence their 1.7 um pitch.
+GROUPS = (("m0", "m1", "m2", "m3"), ("fip", "fin", "fqp", "fqn"), ("ap", "an"))
 GND_BAND, VCC_BAND, EDGE = (-9.2, -1.2), (90.0, 98.0), 187.0
 
 
 def snap(value):
     return round(value / GRID) * GRID
-
-
-def wire_rule(metal, width):
-    if metal == "m1":
-        return 0.36 if width <= 0.36 else width
-    if metal in ("tm1", "tm2"):
-        return {"tm1": 15.0, "tm2": 16.0}[metal] * width
-    return 0.6 if width <= 0.3 else 2.0 * width
 
 
 class Ledger:
@@ -79,7 +79,8 @@ class Ledger:
 
     def wire(self, net, where, metal, width, length, current, spread=False):
         ohm = SHEET[metal] * length / width / (2 if spread else 1)
-        self.rows.append((net, where, NAMES[metal], f"{width:.2f} um", current, wire_rule(metal, width), ohm))
+        rule = {"m1": max(0.36, width), "tm1": 15.0 * width, "tm2": 16.0 * width}.get(metal, max(0.6, 2.0 * width))
+        self.rows.append((net, where, NAMES[metal], f"{width:.2f} um", current, rule, ohm))
         return len(self.rows) - 1
 
     def cuts(self, net, where, cut, count, current):
@@ -115,8 +116,7 @@ class Kit:
         self.db, self.library, self.cells = klayout.db, library, {}
         fixed = gdstk.read_gds(os.path.join(KIT, "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
         self.npn = next(cell for cell in fixed.cells if cell.name == "npn13G2")
-        for cell in [self.npn] + self.npn.dependencies(True):
-            library.add(cell)
+        library.add(self.npn, *self.npn.dependencies(True))
 
     def device(self, kind, **values):
         key = (kind,) + tuple(sorted(values.items()))
@@ -149,15 +149,7 @@ class Pen:
         y0, y1 = sorted((y0, y1))
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
 
-    def cuts(self, metal, x0, y0, x1, y1):
-        layer, size, space, wide, margin = CUTS[metal]
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        fit = lambda length, gap: max(0, math.floor((length - 2 * margin - size) / (size + gap) + 1e-6) + 1)
-        nx, ny = fit(x1 - x0, space), fit(y1 - y0, space)
-        if nx > 3 and ny > 3:
-            ny = fit(y1 - y0, wide)
-        pitch_x, pitch_y = size + space, size + (wide if nx > 3 and ny > 3 else space)
+    def grid(self, layer, size, x0, y0, x1, y1, nx, ny, pitch_x, pitch_y):
         first_x = snap((x0 + x1) / 2 - (nx - 1) / 2 * pitch_x)
         first_y = snap((y0 + y1) / 2 - (ny - 1) / 2 * pitch_y)
         for i in range(nx):
@@ -166,17 +158,25 @@ class Pen:
                 self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         return nx * ny
 
+    def cuts(self, metal, x0, y0, x1, y1):
+        layer, size, space, wide, margin = CUTS[metal]
+        fit = lambda length, gap: max(0, math.floor((abs(length) - 2 * margin - size) / (size + gap) + 1e-6) + 1)
+        nx, ny = fit(x1 - x0, space), fit(y1 - y0, space)
+        if nx > 3 and ny > 3:
+            ny = fit(y1 - y0, wide)
+        pitch_y = size + (wide if nx > 3 and ny > 3 else space)
+        return self.grid(layer, size, x0, y0, x1, y1, nx, ny, size + space, pitch_y)
+
     def stack(self, low, high, x0, y0, x1, y1):
         first, last = METALS.index(low), METALS.index(high)
         for metal in METALS[first:last + 1]:
             self.box(metal, x0, y0, x1, y1)
         return {CUTS[metal][0]: self.cuts(metal, x0, y0, x1, y1) for metal in METALS[first:last]}
 
-    def place(self, cell, x, y, rotation=0.0):
-        if self.sign < 0:
-            self.cell.add(gdstk.Reference(cell, (snap(-x), snap(y)), rotation=rotation + math.pi, x_reflection=True))
-        else:
-            self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+    def place(self, cell, x, y):
+        mirror = self.sign < 0
+        self.cell.add(gdstk.Reference(cell, (snap(self.sign * x), snap(y)), rotation=math.pi * mirror,
+                                      x_reflection=mirror))
 
     def label(self, text, metal, x, y):
         self.cell.add(gdstk.Label(text, (snap(self.sign * x), snap(y)), layer=LAYERS[metal][0], texttype=0))
@@ -188,11 +188,7 @@ class Pen:
         if implant:
             self.box(implant, x0 - 0.15, y0 - 0.15, x1 + 0.15, y1 + 0.15)
         nx, ny = max(1, int((x1 - x0 - 0.14) / 0.5)), max(1, int((y1 - y0 - 0.14) / 0.5))
-        for i in range(nx):
-            for j in range(ny):
-                x = snap((x0 + x1) / 2 + (i - (nx - 1) / 2) * 0.5)
-                y = snap((y0 + y1) / 2 + (j - (ny - 1) / 2) * 0.5)
-                self.box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.grid("cont", 0.16, x0, y0, x1, y1, nx, ny, 0.5, 0.5)
 
 
 # limiter: three stages side by side, tails on the ground band, loads under the VCC straps
@@ -215,10 +211,8 @@ def draw_stage(pen, kit, axis, stage, ledger):
         for x in strips:
             pen.box("m1", x - 0.105, 0, x + 0.105, finger)
             vias = pen.cuts("m1", x - 0.145, 0.2, x + 0.145, finger - 0.2)
-            if x in sources:
-                pen.box("m2", x - 0.25, -1.2, x + 0.25, finger - 0.2)
-            else:
-                pen.box("m2", x - 0.25, 0.2, x + 0.25, finger - 0.2)
+            pen.box("m2", x - 0.25, -1.2 if x in sources else 0.2, x + 0.25, finger - 0.2)
+            if x not in sources:
                 pen.cuts("m2", x - 0.25, 0.2, x + 0.25, finger - 0.2)
                 if x0 + 0.5 < x < x0 + 4.2:
                     pen.box("cont", x - 0.08, -0.48, x + 0.08, -0.32)
@@ -313,11 +307,7 @@ def link(pen, x_from, y_a, x_turn, y_b, x_to):
 def draw_limiter(kit, ledger):
     cell = gdstk.Cell("zq_lo_core_limiter")
     pen = Pen(cell)
-    supply, ground = [], []
-    for stage, axis in enumerate(AXES):
-        vcc, gnd = draw_stage(pen, kit, axis, stage, ledger)
-        supply.append(vcc)
-        ground.append(gnd)
+    supply, ground = zip(*[draw_stage(pen, kit, axis, stage, ledger) for stage, axis in enumerate(AXES)])
 
     # stage to stage, then the inputs from the trim strips
     for axis, nxt in zip(AXES[:-1], AXES[1:]):
@@ -406,12 +396,11 @@ def draw_column(pen, kit, x, bit):
 def draw_bank(kit):
     cell = gdstk.Cell("zq_lo_core_trim_bank")
     pen = Pen(cell)
-    columns = COLUMNS
-    for x, bit in columns:
+    for x, bit in COLUMNS:
         draw_column(pen, kit, x, bit)
-    for (x, _), (x_next, _) in zip(columns[:-1], columns[1:]):
+    for (x, _), (x_next, _) in zip(COLUMNS[:-1], COLUMNS[1:]):
         pen.box("m1", x + 2.11, YK + 0.02, x_next + 0.43, YK + 0.28)
-    end = columns[-1][0] + TRIM_PITCH
+    end = COLUMNS[-1][0] + TRIM_PITCH
     for x_tap, x_strip in ((-0.55, 0.43), (end + 0.1, end - 1.5)):
         pen.tap(x_tap - 0.15, YK - 0.075, x_tap + 0.15, YK + 0.375)
         pen.box("m1", min(x_tap, x_strip), YK + 0.02, max(x_tap, x_strip), YK + 0.28)
@@ -419,81 +408,98 @@ def draw_bank(kit):
     # rails, and the strips over the active units
     for y, width in [(YK + 0.15, 0.24), (YV, 0.26)] + [(y, 0.3) for y in BITS.values()]:
         pen.box("m2", -1.0, y - width / 2, end, y + width / 2)
-    first, exit_lane = columns[1][0], columns[-1][0] - 2.03
+    first, exit_lane = COLUMNS[1][0], COLUMNS[-1][0] - 2.03
     for y in (1.15, CAP_N + 1.15):
         pen.box("tm1", first + 0.33, y - 0.82, exit_lane + 0.63, y + 0.82)
         pen.stack("m3", "tm1", exit_lane - 0.63, y - 0.82, exit_lane + 0.63, y + 0.82)
-    lane = columns[3][0] - 1.43
+    lane = COLUMNS[3][0] - 1.43
     pen.stack("m4", "tm1", lane - 0.71, CAP_N + 0.35, lane + 0.71, CAP_N + 1.95)
-    return cell, columns, exit_lane, lane
+    return cell, exit_lane, lane
 
 
-# polyphase filter: stage 1 inputs above, middle-node buses between, stage 2 outputs into the banks
+# polyphase filter: inputs above, middle-node buses between the stages, output buses above the banks
 
-def draw_unit(pen, kit, anchor, stage, nets, bus_y, reach):
-    """R and C of one filter unit; every terminal taps a bus through via arrays, nets[-1] is the output."""
-    side = 5.95 if stage == 1 else 4.96
-    y_r = ROW1 if stage == 1 else ROW2
-    pen.place(kit.device("rppd", w="4u", l="2.04u", b="0"), anchor - 4.6, y_r)
+def riser(pen, reach, net, x, y_from):
+    """Metal3 from a terminal to its Metal2 bus."""
+    y_bus = BUS_Y[net]
+    pen.box("m3", x - 0.15, min(y_from, y_bus), x + 0.15, max(y_from, y_bus))
+    pen.stack("m2", "m3", x - 0.45, y_bus - 0.15, x + 0.45, y_bus + 0.15)
+    reach.setdefault(net, []).append(pen.sign * x)
+
+
+def draw_unit(pen, kit, anchor, stage, nets, reach):
+    """Half of one phase's R and C; a dummy (nets None) has every terminal on ground."""
+    side, y_r = SIDES[stage], ROW1 if stage == 1 else ROW2
+    pen.place(kit.device("rppd", w="2u", l="2.04u", b="0"), anchor - 2.6, y_r)
     pen.place(kit.device("cmim", w=f"{side}u", l=f"{side}u"), anchor + 0.6, y_r - 0.23)
-    x_c = anchor + 0.6 + side / 2
-    pen.stack("m1", "m3", anchor - 4.58, y_r + 2.17, anchor - 0.62, y_r + 2.87)
-    island = y_r - 0.23 + side + 0.84
+    x_c, island = anchor + 0.6 + side / 2, y_r - 0.23 + side + 0.84
+    pen.stack("m1", "m3", anchor - 2.58, y_r + 2.17, anchor - 0.62, y_r + 2.87)
     pen.box("tm1", x_c - 1.1, y_r - 0.23 + side - 0.6, x_c + 1.1, island + 1.3)
     pen.stack("m3", "tm1", x_c - 1.1, island, x_c + 1.1, island + 1.3)
-    r_top, c_top, r_bottom, c_bottom = nets
-
-    def tap(x, y_from, net):
-        y = bus_y[net]
-        pen.box("m3", x - 0.25, min(y, y_from), x + 0.25, max(y, y_from))
-        pen.stack("m2", "m3", x - 0.45, y - 0.25, x + 0.45, y + 0.25)
-        reach.setdefault(net, []).append(pen.sign * x)
-
-    if stage == 1 and r_top == "gnd":
-        pen.box("m3", anchor - 3.85, y_r - 0.5, anchor - 3.35, y_r + 2.5)
-        pen.box("m3", x_c - 0.25, y_r - 0.5, x_c + 0.25, island + 0.6)
-    elif stage == 1:
-        tap(anchor - 3.6, y_r + 2.5, r_top)
-        tap(x_c, island + 0.6, c_top)
-    if stage == 1:
-        pen.stack("m1", "m3", anchor - 4.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
-        tap(anchor - 3.6, y_r - 0.5, r_bottom)
+    r_top, c_top, bottom = nets or ("gnd", "gnd", "gnd" if stage == 1 else "shield")
+    if stage == 2:
+        pen.stack("m1", "m5", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
+        pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
+        riser(pen, reach, bottom, anchor - 1.6, y_r - 0.5)
+    else:
+        pen.stack("m1", "m3", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
         pen.stack("m3", "m5", anchor + 0.6, y_r - 0.83, anchor + 0.6 + side, y_r - 0.23)
-        tap(x_c - 1.4, y_r - 0.5, c_bottom)
+        pen.box("m3", anchor - 0.62, y_r - 0.83, anchor + 0.6, y_r - 0.23)
+        riser(pen, reach, bottom, anchor, y_r - 0.5)
+    if stage == 1 and nets is None:
+        pen.box("m3", anchor - 1.85, y_r - 0.5, anchor - 1.35, y_r + 2.5)
+        pen.box("m3", x_c - 0.25, y_r - 0.5, x_c + 0.25, island + 0.6)
         return
-    tap(anchor - 1.6, y_r + 2.5, r_top)
-    tap(x_c + 0.6, island + 0.6, c_top)
-    pen.stack("m1", "m5", anchor - 4.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
-    pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
-    pen.box("m5", anchor - 4.0, y_r - 2.23, anchor + 1.1, y_r - 0.83)
-    if r_bottom == "gnd":
-        pen.stack("m3", "m5", anchor - 1.1, y_r - 2.23, anchor + 1.1, y_r - 0.83)
-        tap(anchor + 0.6, y_r - 1.5, "gnd")
+    riser(pen, reach, r_top, anchor - 1.6, y_r + 2.5)
+    riser(pen, reach, c_top, x_c, island + 0.6)
 
 
-def draw_filter(top, kit):
+def draw_filter(top, kit, n_drop):
     reach = {}
-    for sign in (-1, 1):
+    cin = kit.device("cmim", w="20u", l="20u")
+    bias = kit.device("rppd", w="1u", l="7.47u", b="0")
+    for sign, net, pin, outputs in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
         pen = Pen(top, sign)
         for stage, units in ((1, STAGE1), (2, STAGE2)):
-            dummy = ("gnd",) * 4
-            for slot, anchor in enumerate(SLOTS):
-                key = sign * slot if slot in (1, 2) else None
-                if key is None:
-                    draw_unit(pen, kit, anchor, stage, dummy, BUS_Y, reach)
-                    continue
-                _, first, second, other = units[key]
-                draw_unit(pen, kit, anchor, stage, (first, other, second, second), BUS_Y, reach)
+            for anchor, phase in zip(SLOTS, ORDERS[stage]):
+                draw_unit(pen, kit, anchor, stage, units.get(phase), reach)
 
-    # buses: the four middle nodes equally long, pairs (m0, m2) and (m1, m3) either side of gnd
+        # outputs into the bank: p through TopMetal1 onto its strip, n down the bank's lane
+        riser(pen, reach, outputs[0], P_DROP, DROP_Y)
+        pen.stack("m3", "tm1", P_DROP - 0.82, DROP_Y - 1.4, P_DROP + 0.82, DROP_Y)
+        pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, DROP_Y)
+        riser(pen, reach, outputs[1], n_drop, DROP_Y)
+        pen.stack("m3", "m4", n_drop - 0.45, DROP_Y - 0.6, n_drop + 0.45, DROP_Y)
+        pen.box("m4", n_drop - 0.4, BANK_Y + CAP_N + 0.35, n_drop + 0.4, DROP_Y)
+
+        # input coupling and bias
+        pen.place(cin, 4.6, CIN_Y)
+        pen.stack("m3", "m5", 4.6, CIN_Y - 0.6, 24.6, CIN_Y)
+        riser(pen, reach, net, 6.5, CIN_Y - 0.3)
+        pen.place(bias, 2.0, CIN_Y + 0.1)
+        pen.stack("m1", "m3", 2.02, CIN_Y - 0.43, 2.98, CIN_Y - 0.03)
+        riser(pen, reach, "vlo", 2.5, CIN_Y - 0.2)
+        pen.stack("m1", "m5", 2.02, CIN_Y + 7.7, 4.4, CIN_Y + 8.2)
+        pen.label(pin, "tm1", 14.6, CIN_Y + 10.0)
+
+    risers = sorted((x, net) for net in GROUPS[1] + ("shield",) for x in reach[net])
+    for (x, net), (x_next, net_next) in zip(risers, risers[1:]):
+        if x_next - x < 1.2:
+            sys.exit(f"output risers {net} and {net_next} only {x_next - x:.2f} um apart at x = {x:.2f}")
+
+    # buses of a group equally long, middle-node pairs (m0, m2) and (m1, m3) either side of gnd
+    spans = {net: (min(xs), max(xs)) for net, xs in reach.items()}
+    for group in GROUPS:
+        xs = [x for net in group for x in reach[net]]
+        spans.update({net: (min(xs), max(xs)) for net in group})
+    spans["shield"] = (min(spans["shield"][0], spans["fip"][0]), max(spans["shield"][1], spans["fip"][1]))
     pen = Pen(top)
-    middle = [x for net in ("m0", "m1", "m2", "m3") for x in reach[net]]
-    spans = {net: (min(middle), max(middle)) for net in ("m0", "m1", "m2", "m3")}
-    spans["gnd"] = (min(reach["gnd"]), max(reach["gnd"]))
-    spans["vlo"] = (min(reach["vlo"] + [-2.5]), max(reach["vlo"] + [2.5]))
-    spans["ap"], spans["an"] = (min(reach["ap"]), -3.5), (3.5, max(reach["an"]))
-    for net, (x0, x1) in spans.items():
-        pen.box("m2", x0 - 0.45, BUS_Y[net] - 0.25, x1 + 0.45, BUS_Y[net] + 0.25)
+    lines = [(BUS_Y[net], span) for net, span in spans.items()] + [(y, spans["shield"]) for y in SHIELD_Y]
+    for y, (x0, x1) in lines:
+        pen.box("m2", x0 - 0.45, y - 0.15, x1 + 0.45, y + 0.15)
+    for y in SHIELD_Y + (BUS_Y["shield"], BUS_Y["gnd"]):
+        pen.stack("m2", "m3", -0.45, y - 0.15, 0.45, y + 0.15)
+    pen.label("vlo", "m2", 0.0, BUS_Y["vlo"])
     return {net: x1 - x0 + 0.9 for net, (x0, x1) in spans.items()}
 
 
@@ -503,7 +509,6 @@ def draw_trim_word(pen, kit, x0, y0):
     n = kit.device("nmos", w="0.5u", l="0.13u", ng="1")
     p = kit.device("pmos", w="1u", l="0.13u", ng="1")
     entry = kit.device("rppd", w="0.5u", l="6u", b="0")
-    gates, outputs = [], []
     for bit in range(4):
         x = x0 + 3.0 * bit
         pen.place(n, x, y0)
@@ -517,8 +522,6 @@ def draw_trim_word(pen, kit, x0, y0):
         pen.stack("m1", "m3", x + 1.005, y0 + 1.435, x + 1.395, y0 + 1.825)
         pen.box("m1", x + 0.07, y0 - 0.9, x + 0.23, y0 + 0.2)
         pen.box("m1", x + 0.07, y0 + 2.7, x + 0.23, y0 + 4.1)
-        gates.append(x + 0.13)
-        outputs.append(x + 1.2)
 
         # entry resistor under the gate, PTRIM pin at its lower head
         g = x + 0.13
@@ -530,7 +533,7 @@ def draw_trim_word(pen, kit, x0, y0):
     pen.tap(x0 - 1.0, y0 - 1.08, x0 + 11.0, y0 - 0.72)
     pen.tap(x0 - 1.0, y0 + 3.92, x0 + 11.0, y0 + 4.28, None)
     pen.box("nwell", x0 - 1.3, y0 + 1.89, x0 + 11.3, y0 + 4.55)
-    return gates, outputs
+    return [x0 + 3.0 * bit + 0.13 for bit in range(4)], [x0 + 3.0 * bit + 1.2 for bit in range(4)]
 
 
 def draw_centre(top, kit, ledger):
@@ -556,21 +559,18 @@ def draw_centre(top, kit, ledger):
     y_gnd, y_vddl = BANK_Y + YK + 0.15, BANK_Y + YV
     pen.box("m2", -12.0, y_gnd - 0.2, 12.0, y_gnd + 0.2)
     pen.box("m2", -12.0, y_vddl - 0.2, 12.0, y_vddl + 0.2)
-    for sign, y_top, y_bottom in ((-1, y_gnd, -3.2), (1, y_vddl, 0.5)):
+    for sign, y_top, y_bottom, y_tie, x_tie in ((-1, y_gnd, -3.2, y0 - 0.9, -5.13), (1, y_vddl, 0.5, y0 + 4.1, 5.87)):
         x = sign * 11.6
         pen.box("m4", x - 0.5, y_bottom, x + 0.5, y_top + 0.2)
         pen.stack("m2", "m4", x - 0.5, y_top - 0.2, x + 0.5, y_top + 0.2)
         pen.box("m2", sign * 12.0, rails["f"] - 0.15, x, rails["f"] + 0.15)
         pen.stack("m2", "m4", x - 0.5, rails["f"] - 0.2, x + 0.5, rails["f"] + 0.2)
-    pen.box("m1", -11.6, y0 - 1.03, -5.13, y0 - 0.77)
-    pen.stack("m1", "m4", -12.1, y0 - 1.15, -11.1, y0 - 0.65)
-    pen.box("m1", 5.87, y0 + 3.97, 11.6, y0 + 4.23)
-    pen.stack("m1", "m4", 11.1, y0 + 3.85, 12.1, y0 + 4.35)
+        pen.box("m1", x, y_tie - 0.13, x_tie, y_tie + 0.13)
+        pen.stack("m1", "m4", x - 0.5, y_tie - 0.25, x + 0.5, y_tie + 0.25)
     counts = pen.stack("m4", "tm2", -13.0, -3.2, -10.2, -1.2)
     pen.label("vddl", "m4", 11.6, 1.0)
     pen.box("m3", -0.25, y_gnd - 0.2, 0.25, BUS_Y["gnd"])
     pen.stack("m2", "m3", -0.25, y_gnd - 0.2, 0.25, y_gnd + 0.2)
-    pen.stack("m2", "m3", -0.45, BUS_Y["gnd"] - 0.25, 0.45, BUS_Y["gnd"] + 0.25)
 
     # TopMetal1 ground between the banks and under each bank's n strip, fed from the band by a TopMetal2 finger
     pen.box("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
@@ -585,33 +585,16 @@ def draw_centre(top, kit, ledger):
         ledger.cuts("gnd", "trunk's stack at the band", cut, counts[cut], 0.0)
     ledger.wire("vddl", "trim banks' and inverters' trunk", "m4", 1.0, y_vddl, 0.0)
 
-    # input coupling and bias
-    cin = kit.device("cmim", w="20u", l="20u")
-    bias = kit.device("rppd", w="1u", l="7.47u", b="0")
-    for sign, net, pin in ((-1, "ap", "lop"), (1, "an", "lon")):
-        side = Pen(top, sign)
-        side.place(cin, 4.6, 67.5)
-        side.stack("m2", "m5", 4.6, 66.9, 24.6, 67.5)
-        side.box("m2", 4.6, BUS_Y[net] - 0.25, 24.6, 67.5)
-        side.place(bias, 2.0, 67.6)
-        side.stack("m1", "m3", 2.02, 67.07, 2.98, 67.47)
-        side.box("m3", 2.25, BUS_Y["vlo"], 2.75, 67.3)
-        side.stack("m2", "m3", 2.05, BUS_Y["vlo"] - 0.25, 2.95, BUS_Y["vlo"] + 0.25)
-        side.stack("m1", "m5", 2.02, 75.2, 4.4, 75.7)
-        side.label(pin, "tm1", 14.6, 77.5)
-    pen.label("vlo", "m2", 0.0, BUS_Y["vlo"])
-
 
 def build():
     library = gdstk.Library("zq_lo_core", unit=1e-6, precision=1e-9)
     kit = Kit(library)
-    top = gdstk.Cell("zq_lo_core")
-    library.add(top)
+    top = library.new_cell("zq_lo_core")
     ledger = Ledger()
 
     # limiters and trim banks, I mirrored on the left
     limiter, supply, ground = draw_limiter(kit, ledger)
-    bank, columns, exit_lane, lane = draw_bank(kit)
+    bank, exit_lane, lane = draw_bank(kit)
     library.add(limiter, bank)
     for sign, trim, outputs in ((-1, "xtrimi", ("loin", "loip")), (1, "xtrimq", ("loqn", "loqp"))):
         pen = Pen(top, sign)
@@ -619,11 +602,9 @@ def build():
         pen.place(bank, BANK_X, BANK_Y)
         for name, x in zip(outputs, (AXES[2] - NPN_X, AXES[2] + NPN_X)):
             pen.label(name, "m2", LIMITER_X + x, NPN_Y + 3.0)
-        tags = {}
-        for x, bit in columns:
+        for index, (x, bit) in enumerate(COLUMNS):
             if bit != "D":
-                tag = f"{bit}_{tags.setdefault(bit, 0)}"
-                tags[bit] += 1
+                tag = f"{bit}_{TRIM_ORDER[:index].count(bit)}"
                 pen.label(f"{trim}_x{tag}", "m1", BANK_X + x + 0.86, BANK_Y - 2.0)
                 pen.label(f"{trim}_y{tag}", "m1", BANK_X + x + 1.68, BANK_Y - 6.0)
 
@@ -631,16 +612,7 @@ def build():
         for y in INPUT_Y:
             pen.box("m3", BANK_X + exit_lane, y - 0.25, LIMITER_X, y + 0.25)
 
-        # filter outputs: p onto its strip, n down the bank's lane
-        p_anchor, n_anchor, p_drop = SLOTS[2], BANK_X + lane, BANK_X + columns[5][0] + 1.27
-        pen.stack("m5", "tm1", p_drop - 0.82, ROW2 - 2.23, p_drop + 0.82, ROW2 - 0.83)
-        pen.box("tm1", p_drop - 0.82, BANK_Y + 0.33, p_drop + 0.82, ROW2 - 0.83)
-        pen.stack("m4", "m5", n_anchor - 1.1, ROW2 - 2.23, n_anchor + 1.1, ROW2 - 0.83)
-        pen.box("m4", n_anchor - 0.4, BANK_Y + CAP_N + 0.35, n_anchor + 0.4, ROW2 - 0.83)
-    if abs(BANK_X + lane - SLOTS[1]) > 0.01:
-        sys.exit(f"the n output lane sits at {BANK_X + lane:.2f}, the filter slot at {SLOTS[1]:.2f}")
-
-    lengths = draw_filter(top, kit)
+    lengths = draw_filter(top, kit, BANK_X + lane)
     draw_centre(top, kit, ledger)
 
     # supply bands: VCC over the top with a strap down to each stage, gnd under the whole core
@@ -667,7 +639,8 @@ def build():
                 ledger.paths[f"pin to stage {stage + 1} common load (vcc)"] = path + [strap] + supply[stage]
             else:
                 ledger.paths[f"pin to stage {stage + 1} tail sources (gnd)"] = path + ground[stage]
-    print("middle-node bus lengths (um): " + ", ".join(f"{net} {lengths[net]:.1f}" for net in ("m0", "m2", "m1", "m3")))
+    for name, group in (("middle-node", GROUPS[0]), ("output", GROUPS[1])):
+        print(f"{name} bus lengths (um): " + ", ".join(f"{net} {lengths[net]:.1f}" for net in group))
     return library, top, ledger
 
 
