@@ -289,7 +289,29 @@ Every figure comes from ``signoff sim`` runs with and without ``--schematic`` at
 Stability with the LO off
 -------------------------
 
-The stability bench turns the LO and RF off and steps VCC by 50 mV in 20 ps at 1 ns. Its ring row reads the peak-to-peak left at the quad bases 5 to 10 ns after the step once an exponential-plus-linear settle is fitted and taken off, and its Q row reads the least damped mode above 1 GHz that a matrix pencil finds in the first 2 ns. The runs without the caps are on a copy of the tree with xc1t, xc2t and xc3t deleted from the limiter, on the schematic core, because the layout still draws them.
+The stability bench turns the LO and RF off and steps VCC by 50 mV in 20 ps at 1 ns. Its ring row reads the peak-to-peak left at the quad bases 5 to 10 ns after the step once an exponential-plus-linear settle is fitted and taken off, and its Q row reads the least damped mode above 1 GHz that a matrix pencil finds in the first 2 ns. When the step moves the bases but the fit finds no mode above 1 GHz, every pole it excited is real and the Q row reads 0.5.
+
+On the redrawn core, where each limiter also has about 1 pF of its own on vbn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - tt: ring, Q
+     - ss_cold: ring, Q
+     - ff_hot: ring, Q
+   * - extracted
+     - STAB_TT
+     - STAB_SS
+     - STAB_FF
+   * - extracted, planted fault (common-load caps left out)
+     - 0.00024 mV, 2.35 (3.3 GHz)
+     - 0.00017 mV, 2.33 (2.9 GHz)
+     - 0.00008 mV, 2.65 (7.3 GHz)
+
+STAB_RUN The planted fault's figures come from its own run in ``signoff run signoff/zarquad.toml`` at commit d0eb753, whose limiters are those of today. The crossings (``signoff sim benches/crossings.toml stability`` at commit 3ae1054) give 0.00005 to 0.00010 mV and a Q of 0.65 to 0.70 at ss_hot_low, ff_hot_low, ff_cold_high, passives_wcs and passives_bcs.
+
+Before the redraw, with vbn decoupled only in the bias block:
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +333,7 @@ The stability bench turns the LO and RF off and steps VCC by 50 mV in 20 ps at 1
      - 0.00074 mV, 4.72 (3.6 GHz)
      - 0.00003 mV, 3.55 (4.5 GHz)
 
-These come from ``signoff sim signoff/zarquad.toml stability`` at commit e29676d, one run taking about a minute on one core. With the caps in, the step response at the quad bases is overdamped, and the modes that the pencil returns above 1 GHz are its way of fitting a smooth response, with a Q under 0.8. On the schematic at ff_hot the response holds no mode above 1 GHz at all, and the Q row then reads infinity and is not measured rather than passing on a damping nobody saw. Without the caps every corner rings in common mode (each quad base swings by 220 to 250 mV peak-to-peak after the step, the differential drives by less than 0.0001 mV), and the ring has died out before the 5 ns window, which is why the Q row exists beside the ring row.
+These come from ``signoff sim signoff/zarquad.toml stability`` at commit e29676d, one run taking about a minute on one core, and the runs without the caps from a copy of the tree with xc1t, xc2t and xc3t deleted from the limiter, on the schematic core, because the layout still drew them. At that commit the Q row read infinity where the fit found no mode, which is now the real-pole bound of 0.5. With the caps in, the step response at the quad bases is overdamped, and the modes that the pencil returns above 1 GHz are its way of fitting a smooth response, with a Q under 0.8. Without the caps every corner rings in common mode (each quad base swings by 220 to 250 mV peak-to-peak after the step, the differential drives by less than 0.0001 mV), and the ring has died out before the 5 ns window, which is why the Q row exists beside the ring row. Without the caps the Q was 3.6 to 4.7 on the schematic core before the redraw and is 2.3 to 2.7 on the extracted core since, which carries its own vbn caps.
 
 Extracted with resistance
 -------------------------

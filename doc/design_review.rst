@@ -175,23 +175,23 @@ The macro as it stood at commit 846ce48 was reviewed from its files, its GDS and
    * - X5
      - Supply and ground of the drawn core. Each limiter ran on 0.3 um Metal3 spines fed through single vias, six to nine times the kit's rated current, and an extraction with resistance gave the Q limiter's tails 260 to 310 mV of ground rise, which vbn, carrying no current, cannot follow.
      - high
-     - SUPPLY_FIX
-     - SUPPLY_COVER
+     - The core is redrawn around two 8 um TopMetal2 bands, VCC along the top with an 18 um strap down to each limiter stage and GND under the whole core, and the I and Q limiters are mirror images fed from pins at the centre. Every stage takes VCC and GND through a via stack with an array at each level, and the tail sources reach the ground bar along every source strip. Each limiter has about 1 pF of its own from vbn to ground beside its tails.
+     - ``make layout`` prints every supply segment's current against half the kit's rule and the static drop to each stage, and stops above 0.5 or 5 mV (worst 0.40, drops 2.1 to 2.2 mV). ``make rc-check`` runs the core extracted with resistance at tt and ss_cold (doc/corners.rst).
    * - X6
      - Signal paths of the drawn core: middle-node paths of 83 to 144 um, single vias on every head and plate, no dummies, d and a never neighbours, the emitter bypass balance resting on shields sized to the extractor, and ground strips removed that the failure notes still credited.
      - medium
-     - PATH_FIX
-     - PATH_COVER
+     - Every filter R and C is split in two halves in mirrored half-rows, so the four phases share one centroid, with dummy units at both ends of each half-row and beside the centre gap and dummy columns at the ends of both trim banks. The four middle-node buses are 80 um each, in the pairs (m0, m2) and (m1, m3) with ground between. Heads, plates and trim stacks carry via arrays. Each emitter bypass cap is two anti-parallel halves, and the TopMetal1 ground strips are back between the banks and under their n strips.
+     - ``make rc-check``: quad_err_deg, PTRIM span and largest step with resistance against capacitance only (doc/corners.rst); the lo_core row at every corner.
    * - X7
      - Stability with the LO off. The limiters' common-mode loop once oscillated near 8.5 GHz with the LO off, and every bench ran with the LO on.
      - medium
-     - STAB_FIX
-     - STAB_COVER
+     - A stability bench with the LO and RF off steps VCC by 50 mV in 20 ps and reads the ring at the quad bases once the settle is fitted out. The loop turned out stable in the macro even without the common-load caps, because vbn carries several pF there, so the planted fault that leaves the caps out is caught by the Q row and not by the ring row.
+     - ``stability_lo_off`` and ``stability_q`` at every corner and once at the crossings; the fault ``limiter_cm_caps_left_out`` (Q of 2.33 to 2.65 at the three corners).
    * - X8
      - The layout script was 892 lines that parsed the cell files and inferred placement and lanes from instance names.
      - low
-     - SCRIPT_FIX
-     - SCRIPT_COVER
+     - layout/zq_lo_core.py draws from typed tables of sizes and places (665 lines), reads no cell file, and places the limiter and the trim bank once each as a cell, the I side reflected.
+     - LVS in signoff/zq_lo_core.toml, which ties the drawing to the schematic, and the layout fault ``trim_bit0_on_bit1``, which must fail it.
    * - X9
      - Records carry no header, so an image capture taken 6 dB low turns 28.2 dB into 34.2 dB, and ``report`` exits 0 for a part under 30 dB.
      - medium

@@ -44,7 +44,7 @@ On the mismatch samples the trim moved the codes in six of the eight parts (for 
 
 The whole `.ci/run` took 1947 s on 8 cores at commit 4ded097 and 2229 s at commit 0415d10, over the 30 minutes it aims at (open item `ci_time`). Every bench ran 10 to 30 % slower in the second run, the benches that did not change as well, so the machine's own speed moves the figure by minutes. In the first run a trim run took 412 to 518 s at the corners and 469 to 715 s on a mismatch sample, a psrr run about 5 minutes, a p1db run 8 to 9 minutes, a model run 3 to 5 minutes and the register's flow run 115 s, and the three faults of the models configuration took 175 s after the rows. Every bench run's wall time is printed in the CI log.
 
-`signoff/pending` lists what is open: the psrr records refused in four samples, the gain trim steps in three samples and at two crossings, and the CI time.
+`signoff/pending` lists what is open: the psrr records refused in four samples, the gain trim steps in three samples and at two crossings, the CI time, and three findings of the design review of the built macro on the trim procedure (ranking by the image's own rejection, a trim done once at test, and captures as a tester takes them).
 
 | Drawn LO core | Image rejection over the trim codes, model |
 |---|---|
@@ -82,7 +82,7 @@ Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corn
 
 ## How it is checked
 
-Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. Sign-off extracts it (capacitance only), and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
+Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` from typed tables of sizes and places and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. VCC and GND reach every limiter stage on 8 um TopMetal2 bands with via arrays, and `make layout` prints each supply segment's current against the kit's rule and the static drop to every stage, and stops when a segment carries more than half its rule or a drop reaches 5 mV. Sign-off extracts the core with capacitance only, and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. `make rc-check` extracts it once with resistance, outside CI (`doc/corners.rst`). The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
 
 | Bench | What it measures |
 |---|---|
@@ -101,7 +101,7 @@ Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from th
 
 The image-rejection, phase and gain code is in `zarquad/iq.py`, the production trim procedure with its command line (`python3 -m zarquad.trim`) in `zarquad/trim.py`, the model's fits and runs in `zarquad/model.py`, and the settle fits and mode fits of the stability bench in `zarquad/stability.py`. Records are CSV files of time and the two differential IF voltages. Every IF record is two IF periods (10 ns) after 3 ns of settling, and each IF sample is the mean over one LO period. A record that is short, unevenly sampled, not coherent with the IF, garbled or not settled is refused with an error, and never gives a figure. A record counts as settled when the tone of each channel, fitted jointly with an offset and a linear drift, agrees between the record's two halves within 0.05 dB and 0.2 deg.
 
-Four planted faults check the checks: `tests/faults/q_quad_lo_swapped.patch` swaps the Q quad's LO pins in `zq_mixer` and must fail the `function` row, `tests/faults/gm_degeneration_in_series.patch` strings the five degeneration units of each `zq_gm` side in series and must fail `conv_gain_i`, `tests/faults/trim_bit0_on_bit1.patch` puts the bit 0 trim switches on the bit 1 line in the layout script and must fail LVS, and `tests/faults/trimreg_words_swapped.patch` makes the trim register latch its two words swapped and must fail the `trimreg_failures` row.
+Five planted faults check the checks: `tests/faults/q_quad_lo_swapped.patch` swaps the Q quad's LO pins in `zq_mixer` and must fail the `function` row, `tests/faults/gm_degeneration_in_series.patch` strings the five degeneration units of each `zq_gm` side in series and must fail `conv_gain_i`, `tests/faults/trim_bit0_on_bit1.patch` puts the bit 0 trim switches on the bit 1 line in the layout script and must fail LVS, `tests/faults/limiter_cm_caps_left_out.patch` leaves the caps on the limiters' common load nodes out of the layout script and the schematic alike and must fail `stability_q`, and `tests/faults/trimreg_words_swapped.patch` makes the trim register latch its two words swapped and must fail the `trimreg_failures` row.
 
 The design review is kept in `doc/design_review.rst`, the failures met on the way in `doc/failures.rst`, the Verilog-A model and its fits in `doc/model.rst`, the trim procedure in `doc/trim.rst`, and the trim register's serial frame, build and checks in `doc/trim_register.rst`.
 
