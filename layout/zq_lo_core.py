@@ -56,14 +56,18 @@ SIDES = {1: 4.205, 2: 3.505}           # half the area of 5.95 and 4.96 um squar
 # per phase: R top, C top, and the bottom node that R and C share
 STAGE1 = {"a": ("ap", "vlo", "m0"), "b": ("vlo", "ap", "m1"), "c": ("an", "vlo", "m2"), "d": ("vlo", "an", "m3")}
 STAGE2 = {"a": ("m0", "m3", "fip"), "b": ("m1", "m0", "fqp"), "c": ("m2", "m1", "fin"), "d": ("m3", "m2", "fqn")}
-ROW1, ROW2, DROP_Y, CIN_Y = 65.8, 51.6, 41.5, 76.15
+ROW1, ROW2, CIN_Y = 65.8, 54.0, 76.15
 P_DROP = BANK_X + COLUMNS[4][0] + 1.27  # centred on a trim cap: TopMetal1 keeps 0.6 um off a MIM's edge
-BUS_Y = {"fqp": 42.1, "fqn": 44.7, "shield": 46.0, "fin": 47.3, "fip": 49.9, "m3": 57.5, "m1": 59.2, "gnd": 60.9,
-         "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
-SHIELD_Y = (43.4, 48.6)                # ground lines beside the middle one, so no output runs beside another
+BUS_Y = {"m3": 57.5, "m1": 59.2, "gnd": 60.9, "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
+# Outputs run on 1.64 um TopMetal1 lanes between the bank's p strips and stage 2, about 0.8 ohm end to end.
+# The lanes keep 1.64 um off the strips and off the TopMetal1 inside stage 2's caps, and the quadrature pair fqn, fin
+# gets the widest gap since only there does coupling move the phase.
+LANE_Y = {"fqp": 41.32, "fqn": 44.66, "fin": 48.44, "fip": 51.78}
+LANE_HALF, STUB_TOP, STUB_M5 = 0.82, 42.14, 40.0
 # Partners a, c and b, d swing in antiphase, so coupling between their buses loads each twice over. Halving it
 # on the middle-node pairs raised the quad drive at ss_cold by 1.2 %, hence their 1.7 um pitch.
-GROUPS = (("m0", "m1", "m2", "m3"), ("fip", "fin", "fqp", "fqn"), ("ap", "an"))
+GROUPS = (("m0", "m1", "m2", "m3"), ("ap", "an"))
+OUTPUTS = ("fip", "fin", "fqp", "fqn")
 GND_BAND, VCC_BAND, EDGE = (-9.2, -1.2), (90.0, 98.0), 187.0
 
 
@@ -381,10 +385,12 @@ def draw_column(pen, kit, x, bit):
     pen.box("m1", x + 1.125, YSW - 0.6, x + 1.415, YSW - 0.25)
     if dummy:
         pen.box("m1", x + 0.285, YSW - 0.6, x + 1.415, YSW - 0.3)
-        for y in (0.0, CAP_N):
-            pen.box("m5", x - 0.48, y + 2.9, x + 3.02, y + 4.0)
-            pen.box("tm1", x + 0.45, y + 0.5, x + 2.09, y + 3.95)
-            pen.box("tv1", x + 1.06, y + 3.09, x + 1.48, y + 3.51)
+        # top plate tied beside the cap, the p row's below it to keep clear of the output lanes
+        for y, way in ((0.0, -1), (CAP_N, 1)):
+            middle = y + 1.15
+            pen.box("m5", x - 0.48, middle + way * 1.75, x + 3.02, middle + way * 2.85)
+            pen.box("tm1", x + 0.45, middle - way * 0.65, x + 2.09, middle + way * 2.8)
+            pen.box("tv1", x + 1.06, middle + way * 1.94, x + 1.48, middle + way * 2.36)
     else:
         line = BITS[bit]
         pen.stack("m1", "m2", x + 1.125, YSW - 0.62, x + 1.415, YSW - 0.23)
@@ -412,12 +418,10 @@ def draw_bank(kit):
     for y in (1.15, CAP_N + 1.15):
         pen.box("tm1", first + 0.33, y - 0.82, exit_lane + 0.63, y + 0.82)
         pen.stack("m3", "tm1", exit_lane - 0.63, y - 0.82, exit_lane + 0.63, y + 0.82)
-    lane = COLUMNS[3][0] - 1.43
-    pen.stack("m4", "tm1", lane - 0.71, CAP_N + 0.35, lane + 0.71, CAP_N + 1.95)
-    return cell, exit_lane, lane
+    return cell, exit_lane, COLUMNS[3][0] - 1.43
 
 
-# polyphase filter: inputs above, middle-node buses between the stages, output buses above the banks
+# polyphase filter: inputs above, middle-node buses between the stages, output lanes above the banks
 
 def riser(pen, reach, net, x, y_from):
     """Metal3 from a terminal to its Metal2 bus."""
@@ -427,7 +431,16 @@ def riser(pen, reach, net, x, y_from):
     reach.setdefault(net, []).append(pen.sign * x)
 
 
-def draw_unit(pen, kit, anchor, stage, nets, reach):
+def landing(pen, lanes, net, x0, count=2):
+    """TopVia1 row from a Metal5 drop onto its output lane, cuts from x0 up; the lane covers them."""
+    for index in range(count):
+        left = x0 + 0.84 * index
+        pen.box("tv1", left, LANE_Y[net] - 0.21, left + 0.42, LANE_Y[net] + 0.21)
+    edges = sorted((pen.sign * x0, pen.sign * (x0 + 0.84 * count - 0.42)))
+    lanes.setdefault(net, []).append((edges[0] - 0.42, edges[1] + 0.42))
+
+
+def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
     """Half of one phase's R and C; a dummy (nets None) has every terminal on ground."""
     side, y_r = SIDES[stage], ROW1 if stage == 1 else ROW2
     pen.place(kit.device("rppd", w="2u", l="2.04u", b="0"), anchor - 2.6, y_r)
@@ -436,8 +449,13 @@ def draw_unit(pen, kit, anchor, stage, nets, reach):
     pen.stack("m1", "m3", anchor - 2.58, y_r + 2.17, anchor - 0.62, y_r + 2.87)
     pen.box("tm1", x_c - 1.1, y_r - 0.23 + side - 0.6, x_c + 1.1, island + 1.3)
     pen.stack("m3", "tm1", x_c - 1.1, island, x_c + 1.1, island + 1.3)
-    r_top, c_top, bottom = nets or ("gnd", "gnd", "gnd" if stage == 1 else "shield")
-    if stage == 2:
+    r_top, c_top, bottom = nets or ("gnd", "gnd", "gnd")
+    if stage == 2 and nets:
+        pen.stack("m1", "m5", anchor - 2.58, y_r - 1.7, anchor - 0.62, y_r - 0.13)
+        pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
+        pen.box("m5", anchor - 2.58, LANE_Y[bottom] - LANE_HALF, anchor - 0.62, y_r - 1.7)
+        landing(pen, lanes, bottom, anchor - 2.48)
+    elif stage == 2:
         pen.stack("m1", "m5", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
         pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
         riser(pen, reach, bottom, anchor - 1.6, y_r - 0.5)
@@ -455,22 +473,31 @@ def draw_unit(pen, kit, anchor, stage, nets, reach):
 
 
 def draw_filter(top, kit, n_drop):
-    reach = {}
+    reach, lanes = {}, {}
     cin = kit.device("cmim", w="20u", l="20u")
     bias = kit.device("rppd", w="1u", l="7.47u", b="0")
     for sign, net, pin, outputs in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
         pen = Pen(top, sign)
         for stage, units in ((1, STAGE1), (2, STAGE2)):
             for anchor, phase in zip(SLOTS, ORDERS[stage]):
-                draw_unit(pen, kit, anchor, stage, units.get(phase), reach)
+                draw_unit(pen, kit, anchor, stage, units.get(phase), reach, lanes)
 
-        # outputs into the bank: p through TopMetal1 onto its strip, n down the bank's lane
-        riser(pen, reach, outputs[0], P_DROP, DROP_Y)
-        pen.stack("m3", "tm1", P_DROP - 0.82, DROP_Y - 1.4, P_DROP + 0.82, DROP_Y)
-        pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, DROP_Y)
-        riser(pen, reach, outputs[1], n_drop, DROP_Y)
-        pen.stack("m3", "m4", n_drop - 0.45, DROP_Y - 0.6, n_drop + 0.45, DROP_Y)
-        pen.box("m4", n_drop - 0.4, BANK_Y + CAP_N + 0.35, n_drop + 0.4, DROP_Y)
+        # p output: TopMetal1 stub up from its strip, onto the lowest lane or up a Metal5 drop to its own
+        p, n = outputs
+        pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, STUB_TOP)
+        if LANE_Y[p] == min(LANE_Y.values()):
+            lanes.setdefault(p, []).append(tuple(sorted((pen.sign * (P_DROP - 0.82), pen.sign * (P_DROP + 0.82)))))
+        else:
+            pen.box("m5", P_DROP - 0.82, STUB_M5, P_DROP + 0.82, LANE_Y[p] + LANE_HALF)
+            for y in (STUB_M5 + 0.31, STUB_M5 + 1.15):
+                pen.box("tv1", P_DROP - 0.21, y - 0.21, P_DROP + 0.21, y + 0.21)
+            landing(pen, lanes, p, P_DROP - 0.72)
+
+        # n output: Metal5 down the bank's lane, under the p strip, onto the n strip
+        pen.box("m5", n_drop - 0.73, BANK_Y + CAP_N + 0.35, n_drop + 0.73, LANE_Y[n] + LANE_HALF)
+        for x in (n_drop - 0.63, n_drop + 0.21):
+            pen.box("tv1", x, BANK_Y + CAP_N + 0.94, x + 0.42, BANK_Y + CAP_N + 1.36)
+        landing(pen, lanes, n, n_drop - 0.63)
 
         # input coupling and bias
         pen.place(cin, 4.6, CIN_Y)
@@ -482,25 +509,24 @@ def draw_filter(top, kit, n_drop):
         pen.stack("m1", "m5", 2.02, CIN_Y + 7.7, 4.4, CIN_Y + 8.2)
         pen.label(pin, "tm1", 14.6, CIN_Y + 10.0)
 
-    risers = sorted((x, net) for net in GROUPS[1] + ("shield",) for x in reach[net])
-    for (x, net), (x_next, net_next) in zip(risers, risers[1:]):
-        if x_next - x < 1.2:
-            sys.exit(f"output risers {net} and {net_next} only {x_next - x:.2f} um apart at x = {x:.2f}")
-
     # buses of a group equally long, middle-node pairs (m0, m2) and (m1, m3) either side of gnd
     spans = {net: (min(xs), max(xs)) for net, xs in reach.items()}
     for group in GROUPS:
         xs = [x for net in group for x in reach[net]]
         spans.update({net: (min(xs), max(xs)) for net in group})
-    spans["shield"] = (min(spans["shield"][0], spans["fip"][0]), max(spans["shield"][1], spans["fip"][1]))
     pen = Pen(top)
-    lines = [(BUS_Y[net], span) for net, span in spans.items()] + [(y, spans["shield"]) for y in SHIELD_Y]
-    for y, (x0, x1) in lines:
-        pen.box("m2", x0 - 0.45, y - 0.15, x1 + 0.45, y + 0.15)
-    for y in SHIELD_Y + (BUS_Y["shield"], BUS_Y["gnd"]):
-        pen.stack("m2", "m3", -0.45, y - 0.15, 0.45, y + 0.15)
+    for net, (x0, x1) in spans.items():
+        pen.box("m2", x0 - 0.45, BUS_Y[net] - 0.15, x1 + 0.45, BUS_Y[net] + 0.15)
+    pen.stack("m2", "m3", -0.45, BUS_Y["gnd"] - 0.15, 0.45, BUS_Y["gnd"] + 0.15)
     pen.label("vlo", "m2", 0.0, BUS_Y["vlo"])
-    return {net: x1 - x0 + 0.9 for net, (x0, x1) in spans.items()}
+    lengths = {net: x1 - x0 + 0.9 for net, (x0, x1) in spans.items()}
+
+    # output lanes over every landing
+    for net in OUTPUTS:
+        x0, x1 = min(a for a, _ in lanes[net]), max(b for _, b in lanes[net])
+        pen.box("tm1", x0, LANE_Y[net] - LANE_HALF, x1, LANE_Y[net] + LANE_HALF)
+        lengths[net] = x1 - x0
+    return lengths
 
 
 # trim word entry: resistors under the inverters, bit lines down from the banks' inner ends
@@ -639,8 +665,8 @@ def build():
                 ledger.paths[f"pin to stage {stage + 1} common load (vcc)"] = path + [strap] + supply[stage]
             else:
                 ledger.paths[f"pin to stage {stage + 1} tail sources (gnd)"] = path + ground[stage]
-    for name, group in (("middle-node", GROUPS[0]), ("output", GROUPS[1])):
-        print(f"{name} bus lengths (um): " + ", ".join(f"{net} {lengths[net]:.1f}" for net in group))
+    for name, kind, group in (("middle-node", "bus", GROUPS[0]), ("output", "lane", OUTPUTS)):
+        print(f"{name} {kind} lengths (um): " + ", ".join(f"{net} {lengths[net]:.1f}" for net in group))
     return library, top, ledger
 
 
