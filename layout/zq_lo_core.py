@@ -59,11 +59,13 @@ STAGE2 = {"a": ("m0", "m3", "fip"), "b": ("m1", "m0", "fqp"), "c": ("m2", "m1", 
 ROW1, ROW2, CIN_Y = 65.8, 54.0, 76.15
 P_DROP = BANK_X + COLUMNS[4][0] + 1.27  # centred on a trim cap: TopMetal1 keeps 0.6 um off a MIM's edge
 BUS_Y = {"m3": 57.5, "m1": 59.2, "gnd": 60.9, "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
-# Outputs run on 1.64 um TopMetal1 lanes between the bank's p strips and stage 2, about 0.8 ohm end to end.
-# The lanes keep 1.64 um off the strips and off the TopMetal1 inside stage 2's caps, and the quadrature pair fqn, fin
-# gets the widest gap since only there does coupling move the phase.
-LANE_Y = {"fqp": 41.32, "fqn": 44.66, "fin": 48.44, "fip": 51.78}
-LANE_HALF, STUB_TOP, STUB_M5 = 0.82, 42.14, 40.0
+# Outputs run on lanes between the bank's p strips and stage 2, under 1 ohm end to end, alternately on
+# TopMetal1 (1.64 um) and TopMetal2 (2 um). Side by side on one metal their coupling cost 1.5 % of quad drive
+# at ss_cold and 1.5 degrees of quadrature, so neighbours now sit on different metals and never overlap.
+LANE_Y = {"fqp": 41.32, "fqn": 44.75, "fin": 47.82, "fip": 51.23}
+LANE_METAL = {"fqp": "tm1", "fqn": "tm2", "fin": "tm1", "fip": "tm2"}
+HALF = {"tm1": 0.82, "tm2": 1.0}
+STUB_TOP, N_TURN = 42.14, 40.0
 # Partners a, c and b, d swing in antiphase, so coupling between their buses loads each twice over. Halving it
 # on the middle-node pairs raised the quad drive at ss_cold by 1.2 %, hence their 1.7 um pitch.
 GROUPS = (("m0", "m1", "m2", "m3"), ("ap", "an"))
@@ -431,6 +433,17 @@ def riser(pen, reach, net, x, y_from):
     reach.setdefault(net, []).append(pen.sign * x)
 
 
+def pad(pen, lanes, net, x0, drop=True):
+    """TopMetal1 pad under a TopMetal2 lane with two TopVia2, and a TopVia1 row from a Metal5 drop."""
+    y = LANE_Y[net]
+    pen.box("tm1", x0, y - 0.95, x0 + 3.9, y + 0.95)
+    if drop:
+        pen.box("m5", x0, y - 0.95, x0 + 3.9, y + 0.95)
+        pen.grid("tv1", 0.42, x0 + 0.42, y - 0.21, x0 + 3.48, y + 0.21, 4, 1, 0.84, 0.84)
+    pen.grid("tv2", 0.9, x0 + 0.5, y - 0.45, x0 + 3.4, y + 0.45, 2, 1, 1.96, 1.96)
+    lanes.setdefault(net, []).append(tuple(sorted((pen.sign * x0, pen.sign * (x0 + 3.9)))))
+
+
 def landing(pen, lanes, net, x0, count=2):
     """TopVia1 row from a Metal5 drop onto its output lane, cuts from x0 up; the lane covers them."""
     for index in range(count):
@@ -453,8 +466,11 @@ def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
     if stage == 2 and nets:
         pen.stack("m1", "m5", anchor - 2.58, y_r - 1.7, anchor - 0.62, y_r - 0.13)
         pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
-        pen.box("m5", anchor - 2.58, LANE_Y[bottom] - LANE_HALF, anchor - 0.62, y_r - 1.7)
-        landing(pen, lanes, bottom, anchor - 2.48)
+        pen.box("m5", anchor - 2.58, LANE_Y[bottom] - 0.82, anchor - 0.62, y_r - 1.7)
+        if LANE_METAL[bottom] == "tm2":
+            pad(pen, lanes, bottom, anchor - 2.58)
+        else:
+            landing(pen, lanes, bottom, anchor - 2.48)
     elif stage == 2:
         pen.stack("m1", "m5", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
         pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
@@ -482,22 +498,27 @@ def draw_filter(top, kit, n_drop):
             for anchor, phase in zip(SLOTS, ORDERS[stage]):
                 draw_unit(pen, kit, anchor, stage, units.get(phase), reach, lanes)
 
-        # p output: TopMetal1 stub up from its strip, onto the lowest lane or up a Metal5 drop to its own
+        # p output: TopMetal1 up from its strip, onto the lowest lane or to the pad of its TopMetal2 lane
         p, n = outputs
-        pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, STUB_TOP)
-        if LANE_Y[p] == min(LANE_Y.values()):
-            lanes.setdefault(p, []).append(tuple(sorted((pen.sign * (P_DROP - 0.82), pen.sign * (P_DROP + 0.82)))))
+        if LANE_METAL[p] == "tm2":
+            pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, LANE_Y[p])
+            pad(pen, lanes, p, P_DROP - 1.95, drop=False)
         else:
-            pen.box("m5", P_DROP - 0.82, STUB_M5, P_DROP + 0.82, LANE_Y[p] + LANE_HALF)
-            for y in (STUB_M5 + 0.31, STUB_M5 + 1.15):
-                pen.box("tv1", P_DROP - 0.21, y - 0.21, P_DROP + 0.21, y + 0.21)
-            landing(pen, lanes, p, P_DROP - 0.72)
+            pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, STUB_TOP)
+            lanes.setdefault(p, []).append(tuple(sorted((pen.sign * (P_DROP - 0.82), pen.sign * (P_DROP + 0.82)))))
 
-        # n output: Metal5 down the bank's lane, under the p strip, onto the n strip
-        pen.box("m5", n_drop - 0.73, BANK_Y + CAP_N + 0.35, n_drop + 0.73, LANE_Y[n] + LANE_HALF)
+        # n output: Metal5 down to the bank, Metal4 down its lane under the p strip, onto the n strip
+        # Metal5 in the lane would sit 0.22 um from the trim caps' plates, which cost fqn 6 fF.
+        pen.box("m5", n_drop - 0.73, N_TURN, n_drop + 0.73, LANE_Y[n] + 0.82)
+        pen.stack("m4", "m5", n_drop - 0.73, N_TURN, n_drop + 0.73, N_TURN + 1.2)
+        pen.box("m4", n_drop - 0.6, BANK_Y + CAP_N + 0.35, n_drop + 0.6, N_TURN)
+        pen.stack("m4", "m5", n_drop - 0.73, BANK_Y + CAP_N + 0.35, n_drop + 0.73, BANK_Y + CAP_N + 1.95)
         for x in (n_drop - 0.63, n_drop + 0.21):
             pen.box("tv1", x, BANK_Y + CAP_N + 0.94, x + 0.42, BANK_Y + CAP_N + 1.36)
-        landing(pen, lanes, n, n_drop - 0.63)
+        if LANE_METAL[n] == "tm2":
+            pad(pen, lanes, n, n_drop - 2.45)
+        else:
+            landing(pen, lanes, n, n_drop - 0.63)
 
         # input coupling and bias
         pen.place(cin, 4.6, CIN_Y)
@@ -524,7 +545,8 @@ def draw_filter(top, kit, n_drop):
     # output lanes over every landing
     for net in OUTPUTS:
         x0, x1 = min(a for a, _ in lanes[net]), max(b for _, b in lanes[net])
-        pen.box("tm1", x0, LANE_Y[net] - LANE_HALF, x1, LANE_Y[net] + LANE_HALF)
+        metal = LANE_METAL[net]
+        pen.box(metal, x0, LANE_Y[net] - HALF[metal], x1, LANE_Y[net] + HALF[metal])
         lengths[net] = x1 - x0
     return lengths
 
