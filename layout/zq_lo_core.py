@@ -60,7 +60,7 @@ ROW1, ROW2, CIN_Y = 65.8, 54.0, 76.15
 P_DROP = BANK_X + COLUMNS[4][0] + 1.27  # centred on a trim cap: TopMetal1 keeps 0.6 um off a MIM's edge
 BUS_Y = {"m3": 57.5, "m1": 59.2, "gnd": 60.9, "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
 # Outputs run on lanes between the bank's p strips and stage 2, under 1 ohm end to end, alternately on
-# TopMetal1 (1.64 um) and TopMetal2 (2 um). Side by side on one metal their coupling cost 1.5 % of quad drive
+# TopMetal1 (1.64 um) and TopMetal2 (2 um). Side by side on one metal their coupling cost 1.8 % of quad drive
 # at ss_cold and 1.5 degrees of quadrature, so neighbours now sit on different metals and never overlap.
 LANE_Y = {"fqp": 41.32, "fqn": 44.75, "fin": 47.82, "fip": 51.23}
 LANE_METAL = {"fqp": "tm1", "fqn": "tm2", "fin": "tm1", "fip": "tm2"}
@@ -508,7 +508,7 @@ def draw_filter(top, kit, n_drop):
             lanes.setdefault(p, []).append(tuple(sorted((pen.sign * (P_DROP - 0.82), pen.sign * (P_DROP + 0.82)))))
 
         # n output: Metal5 down to the bank, Metal4 down its lane under the p strip, onto the n strip
-        # Metal5 in the lane would sit 0.22 um from the trim caps' plates, which cost fqn 6 fF.
+        # Inside the bank the drop stays on Metal4, because Metal5 there runs 0.22 um from the trim caps' plates.
         pen.box("m5", n_drop - 0.73, N_TURN, n_drop + 0.73, LANE_Y[n] + 0.82)
         pen.stack("m4", "m5", n_drop - 0.73, N_TURN, n_drop + 0.73, N_TURN + 1.2)
         pen.box("m4", n_drop - 0.6, BANK_Y + CAP_N + 0.35, n_drop + 0.6, N_TURN)
