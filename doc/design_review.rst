@@ -180,7 +180,7 @@ The macro as it stood at commit 846ce48 was reviewed from its files, its GDS and
    * - X6
      - Signal paths of the drawn core: middle-node paths of 83 to 144 um, single vias on every head and plate, no dummies, d and a never neighbours, the emitter bypass balance resting on shields sized to the extractor, and ground strips removed that the failure notes still credited.
      - medium
-     - Every filter R and C is split in two halves in mirrored half-rows, so the four phases share one centroid, with dummy units at both ends of each half-row and beside the centre gap and dummy columns at the ends of both trim banks. The four middle-node buses are 80 um each, in the pairs (m0, m2) and (m1, m3) with ground between. Heads, plates and trim stacks carry via arrays. Each emitter bypass cap is two anti-parallel halves, and the TopMetal1 ground strips are back between the banks and under their n strips.
+     - Every filter R and C is split in two halves in mirrored half-rows, so the four phases share one centroid, with dummy units at both ends of each half-row and beside the centre gap and dummy columns at the ends of both trim banks. The four middle-node buses are 80 um each, in the pairs (m0, m2) and (m1, m3) with ground between. Heads, plates and trim stacks carry via arrays, and the four filter outputs run on TopMetal1 and TopMetal2 lanes of under 1 ohm, because the extraction with resistance showed 7 to 42 ohm of Metal2 bus undoing most of the phase trim. Each emitter bypass cap is two anti-parallel halves, and the TopMetal1 ground strips are back between the banks and under their n strips.
      - ``make rc-check``: quad_err_deg, PTRIM span and largest step with resistance against capacitance only (doc/corners.rst); the lo_core row at every corner.
    * - X7
      - Stability with the LO off. The limiters' common-mode loop once oscillated near 8.5 GHz with the LO off, and every bench ran with the LO on.

@@ -136,7 +136,7 @@ Substrate ties too far
    Ties at the array ends only were more than 20 um from some N+ active (LU.b). Each trim switch has a tie beside it.
 
 Filter outputs out of quadrature
-   The first pass ran the four output buses side by side in the order oip, oqp, oin, oqn, and the unequal neighbour coupling put the extracted core 1.5 degrees out of quadrature at PTRIM 8, about two trim steps. The filter is now drawn in common centroid. Every R and C is split into two halves in mirrored half-rows with dummies at both ends, so the two halves of each output are joined by a bus above the banks, and the four buses are equally long (72 um). Each output bus runs between two ground lines, because a partner beside it would load it with twice their coupling, and TopMetal1 ground strips lie between the banks and under their n strips (there is no room above the p strips, so the n outputs carry 24 fF of wiring and the p outputs 18 fF, alike in both banks). In stage 2 the partners sit side by side, which leaves one pair of neighbouring outputs 90 degrees apart. The error is 0.03 degree at tt, 0.10 at ss_cold and under 0.01 at ff_hot (lo_core bench), each output carries 28 to 35 fF of wiring against the 5 fF the schematic had estimated, and the quad drive at ss_cold is 0.325 V against 0.327 V with one unit a phase.
+   The first pass ran the four output buses side by side in the order oip, oqp, oin, oqn, and the unequal neighbour coupling put the extracted core 1.5 degrees out of quadrature at PTRIM 8, about two trim steps. The redraw first ran each output on its own Metal2 bus between two ground lines, which held the error under 0.1 degree, until the extraction with resistance showed those buses spoiling the phase trim (see Output buses spoiled the phase trim). The outputs now run on TopMetal1 and TopMetal2 lanes that never overlap, and the TopMetal1 ground strips lie between the banks and under their n strips (there is no room above the p strips). The lanes differ in length (48 to 77 um), and the n outputs carry more wiring than the p outputs (29 to 38 fF against the 5 fF the schematic had estimated), so the error with capacitance only is now 0.15 to 0.35 degree over the corners (lo_core row), well inside its 5 degree limit.
 
 Output buses spoiled the phase trim
    An extraction with resistance showed the output wiring undoing most of the phase trim. The two halves of each output were joined by a 72 um Metal2 bus 0.3 um wide, and the pieces between stage 2, the trim strips and the limiter inputs came to 7 to 42 ohm, against about 133 ohm a phase in stage 2. At tt the drive phase spanned 86.4 to 88.9 degrees over PTRIM with resistance and 79.9 to 98.9 degrees with capacitance only. The outputs now run on thick-metal lanes between the p strips and stage 2, under 1 ohm end to end. Each stage 2 half comes down on Metal5 to a TopVia1 row, the p outputs reach their strips on TopMetal1, and the n outputs go down the bank's lane on Metal4 as before. We first put all four lanes side by side on TopMetal1, which added 4 to 13 fF to each output, took the quad drive at ss_cold from 0.3035 V to 0.298 V (headroom bench) and left 1.5 degrees of quadrature error with capacitance only. The lanes now alternate between TopMetal1 and TopMetal2 so that no two overlap, and the quad drive at ss_cold is 0.3004 V. With resistance the phase at tt spans 82.6 to 96.9 degrees and the quadrature error at PTRIM 8 is 0.26 degree, against 80.3 to 98.8 degrees and 0.24 degree with capacitance only (rc_check bench). Note that the quad drive now clears 0.30 V by only 0.4 mV, so any further fF on an output must be paid for elsewhere.
