@@ -129,7 +129,6 @@ class Kit:
         if key not in self.cells:
             name = "_".join([kind] + [f"{k}{v}" for k, v in sorted(values.items())]).replace(".", "p")
             layout = self.db.Layout()
-            layout.dbu = 0.001
             top = layout.create_cell(name)
             pcell = layout.create_cell(kind, "SG13_dev", values)
             top.insert(self.db.CellInstArray(pcell.cell_index(), self.db.Trans()))
@@ -243,13 +242,10 @@ def draw_stage(pen, kit, axis, stage, ledger):
     for y_cap, top_side in ((0.8, -1), (15.285, 1)):
         pen.place(half, axis - 6.3625, y_cap)
         y0, y1 = y_cap + 3.2, y_cap + 9.5
-        near, far = axis + top_side * 6.1525, axis + top_side * 8.75
-        pen.box("tm1", near, y0, far, y1)
-        pen.stack("m3", "tm1", axis + top_side * 7.25, y0, far, y1)
-        pen.box("m3", axis + top_side * 6.3, y0, axis + top_side * 7.25, y1)
-        pen.box("m5", axis - top_side * 6.96, y0, axis - top_side * 8.75, y1)
-        pen.stack("m3", "m5", axis - top_side * 7.0, y0, axis - top_side * 8.75, y1)
-        pen.box("m3", axis - top_side * 6.3, y0, axis - top_side * 7.0, y1)
+        for metal, way, near, via in (("tm1", top_side, 6.1525, 7.25), ("m5", -top_side, 6.96, 7.0)):
+            pen.box(metal, axis + way * near, y0, axis + way * 8.75, y1)
+            pen.stack("m3", metal, axis + way * via, y0, axis + way * 8.75, y1)
+            pen.box("m3", axis + way * 6.3, y0, axis + way * via, y1)
 
     # common-mode cap over the pair and loads, ground plate down the right side
     pen.place(kit.device("cmim", w="18u", l="18u"), axis - 9.0, 29.6)
@@ -290,8 +286,7 @@ def draw_stage(pen, kit, axis, stage, ledger):
     pen.place(kit.device("rppd", w="2u", l=f"{rc}u", b="0"), axis - 1.0, y_t + 0.56)
     pen.stack("m1", "m2", axis - 0.98, y_t - 0.27, axis + 0.98, y_t + 0.43)
     y_top = y_t + 0.56 + rc
-    pen.box("m1", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)
-    head = pen.cuts("m1", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)
+    head = pen.stack("m1", "m2", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)["v1"]
     counts = pen.stack("m2", "tm2", axis - 2.0, y_top + 0.13, axis + 2.0, y_top + 4.13)
     supply = [ledger.cuts("vcc", f"{tag} stack", cut, counts[cut], STAGE_MA) for cut in ("tv2", "tv1", "v4", "v3", "v2")]
     supply += [ledger.cuts("vcc", f"{tag} common load head", "v1", head, STAGE_MA),
@@ -605,10 +600,9 @@ def draw_centre(top, kit, ledger):
 
     # gnd trunk on the left (I fixed unit off), vddl trunk on the right (Q fixed unit on)
     y_gnd, y_vddl = BANK_Y + YK + 0.15, BANK_Y + YV
-    pen.box("m2", -12.0, y_gnd - 0.2, 12.0, y_gnd + 0.2)
-    pen.box("m2", -12.0, y_vddl - 0.2, 12.0, y_vddl + 0.2)
     for sign, y_top, y_bottom, y_tie, x_tie in ((-1, y_gnd, -3.2, y0 - 0.9, -5.13), (1, y_vddl, 0.5, y0 + 4.1, 5.87)):
         x = sign * 11.6
+        pen.box("m2", -12.0, y_top - 0.2, 12.0, y_top + 0.2)
         pen.box("m4", x - 0.5, y_bottom, x + 0.5, y_top + 0.2)
         pen.stack("m2", "m4", x - 0.5, y_top - 0.2, x + 0.5, y_top + 0.2)
         pen.box("m2", sign * 12.0, rails["f"] - 0.15, x, rails["f"] + 0.15)
@@ -665,10 +659,9 @@ def build():
 
     # supply bands: VCC over the top with a strap down to each stage, gnd under the whole core
     pen = Pen(top)
-    pen.box("tm2", -EDGE, GND_BAND[0], EDGE, GND_BAND[1])
-    pen.box("tm2", -EDGE, VCC_BAND[0], EDGE, VCC_BAND[1])
-    pen.label("gnd", "tm2", 0.0, sum(GND_BAND) / 2)
-    pen.label("vcc", "tm2", 0.0, sum(VCC_BAND) / 2)
+    for net, (y0, y1) in (("gnd", GND_BAND), ("vcc", VCC_BAND)):
+        pen.box("tm2", -EDGE, y0, EDGE, y1)
+        pen.label(net, "tm2", 0.0, (y0 + y1) / 2)
     pen.label("vbn", "m3", 0.0, -0.4)
     pen.box("m3", -LIMITER_X, -0.55, LIMITER_X, -0.25)
     band = VCC_BAND[1] - VCC_BAND[0]
