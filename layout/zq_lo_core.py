@@ -439,8 +439,10 @@ def pad(pen, lanes, net, x0, drop=True):
     lanes.setdefault(net, []).append(tuple(sorted((pen.sign * x0, pen.sign * (x0 + 3.9)))))
 
 
-def landing(pen, lanes, net, x0, count=2):
-    """TopVia1 row from a Metal5 drop onto its output lane, cuts from x0 up; the lane covers them."""
+def landing(pen, lanes, net, x_pad, x0, count=2):
+    """A Metal5 drop onto its output lane: a pad from x_pad under TopMetal2, else TopVia1 cuts from x0 up."""
+    if LANE_METAL[net] == "tm2":
+        return pad(pen, lanes, net, x_pad)
     for index in range(count):
         left = x0 + 0.84 * index
         pen.box("tv1", left, LANE_Y[net] - 0.21, left + 0.42, LANE_Y[net] + 0.21)
@@ -458,18 +460,14 @@ def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
     pen.box("tm1", x_c - 1.1, y_r - 0.23 + side - 0.6, x_c + 1.1, island + 1.3)
     pen.stack("m3", "tm1", x_c - 1.1, island, x_c + 1.1, island + 1.3)
     r_top, c_top, bottom = nets or ("gnd", "gnd", "gnd")
-    if stage == 2 and nets:
-        pen.stack("m1", "m5", anchor - 2.58, y_r - 1.7, anchor - 0.62, y_r - 0.13)
+    if stage == 2:
+        pen.stack("m1", "m5", anchor - 2.58, y_r - (1.7 if nets else 0.83), anchor - 0.62, y_r - 0.13)
         pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
-        pen.box("m5", anchor - 2.58, LANE_Y[bottom] - 0.82, anchor - 0.62, y_r - 1.7)
-        if LANE_METAL[bottom] == "tm2":
-            pad(pen, lanes, bottom, anchor - 2.58)
+        if nets:
+            pen.box("m5", anchor - 2.58, LANE_Y[bottom] - 0.82, anchor - 0.62, y_r - 1.7)
+            landing(pen, lanes, bottom, anchor - 2.58, anchor - 2.48)
         else:
-            landing(pen, lanes, bottom, anchor - 2.48)
-    elif stage == 2:
-        pen.stack("m1", "m5", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
-        pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
-        riser(pen, reach, bottom, anchor - 1.6, y_r - 0.5)
+            riser(pen, reach, bottom, anchor - 1.6, y_r - 0.5)
     else:
         pen.stack("m1", "m3", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
         pen.stack("m3", "m5", anchor + 0.6, y_r - 0.83, anchor + 0.6 + side, y_r - 0.23)
@@ -510,10 +508,7 @@ def draw_filter(top, kit, n_drop):
         pen.stack("m4", "m5", n_drop - 0.73, BANK_Y + CAP_N + 0.35, n_drop + 0.73, BANK_Y + CAP_N + 1.95)
         for x in (n_drop - 0.63, n_drop + 0.21):
             pen.box("tv1", x, BANK_Y + CAP_N + 0.94, x + 0.42, BANK_Y + CAP_N + 1.36)
-        if LANE_METAL[n] == "tm2":
-            pad(pen, lanes, n, n_drop - 2.45)
-        else:
-            landing(pen, lanes, n, n_drop - 0.63)
+        landing(pen, lanes, n, n_drop - 2.45, n_drop - 0.63)
 
         # input coupling and bias
         pen.place(cin, 4.6, CIN_Y)
