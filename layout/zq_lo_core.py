@@ -263,8 +263,7 @@ def draw_stage(pen, kit, axis, stage, ledger):
         pen.place(kit.npn, x, NPN_Y)
         # The collector line is short and narrow, and the emitter's vias keep to the base side:
         # every fF on a stage 3 collector costs about 3 % of quad drive at ss_cold.
-        for offset in (-0.45, 0.0, 0.45):
-            pen.box("v1", x + offset - 0.095, NPN_Y + 1.035, x + offset + 0.095, NPN_Y + 1.225)
+        pen.grid("v1", 0.19, x - 0.545, NPN_Y + 1.035, x + 0.545, NPN_Y + 1.225, 3, 1, 0.45, 0.45)
         pen.box("m2", x - 0.7, NPN_Y + 1.03, x + 0.7, NPN_Y + 1.23)
         pen.box("m2", x - 0.3, NPN_Y + 1.03, x + 0.3, LOAD_Y - 0.13)
         pen.box("v1", x - 0.695, NPN_Y - 1.235, x - 0.505, NPN_Y - 1.045)
@@ -439,14 +438,12 @@ def pad(pen, lanes, net, x0, drop=True):
     lanes.setdefault(net, []).append(tuple(sorted((pen.sign * x0, pen.sign * (x0 + 3.9)))))
 
 
-def landing(pen, lanes, net, x_pad, x0, count=2):
-    """A Metal5 drop onto its output lane: a pad from x_pad under TopMetal2, else TopVia1 cuts from x0 up."""
+def landing(pen, lanes, net, x_pad, x0):
+    """A Metal5 drop onto its output lane: a pad from x_pad under TopMetal2, else two TopVia1 from x0 up."""
     if LANE_METAL[net] == "tm2":
         return pad(pen, lanes, net, x_pad)
-    for index in range(count):
-        left = x0 + 0.84 * index
-        pen.box("tv1", left, LANE_Y[net] - 0.21, left + 0.42, LANE_Y[net] + 0.21)
-    edges = sorted((pen.sign * x0, pen.sign * (x0 + 0.84 * count - 0.42)))
+    pen.grid("tv1", 0.42, x0, LANE_Y[net] - 0.21, x0 + 1.26, LANE_Y[net] + 0.21, 2, 1, 0.84, 0.84)
+    edges = sorted((pen.sign * x0, pen.sign * (x0 + 1.26)))
     lanes.setdefault(net, []).append((edges[0] - 0.42, edges[1] + 0.42))
 
 
@@ -506,8 +503,7 @@ def draw_filter(top, kit, n_drop):
         pen.stack("m4", "m5", n_drop - 0.73, N_TURN, n_drop + 0.73, N_TURN + 1.2)
         pen.box("m4", n_drop - 0.6, BANK_Y + CAP_N + 0.35, n_drop + 0.6, N_TURN)
         pen.stack("m4", "m5", n_drop - 0.73, BANK_Y + CAP_N + 0.35, n_drop + 0.73, BANK_Y + CAP_N + 1.95)
-        for x in (n_drop - 0.63, n_drop + 0.21):
-            pen.box("tv1", x, BANK_Y + CAP_N + 0.94, x + 0.42, BANK_Y + CAP_N + 1.36)
+        pen.grid("tv1", 0.42, n_drop - 0.63, BANK_Y + CAP_N + 0.94, n_drop + 0.63, BANK_Y + CAP_N + 1.36, 2, 1, 0.84, 0.84)
         landing(pen, lanes, n, n_drop - 2.45, n_drop - 0.63)
 
         # input coupling and bias
