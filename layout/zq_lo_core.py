@@ -268,8 +268,7 @@ def draw_stage(pen, kit, axis, stage, ledger):
         pen.box("m2", x - 0.3, NPN_Y + 1.03, x + 0.3, LOAD_Y - 0.13)
         pen.box("v1", x - 0.695, NPN_Y - 1.235, x - 0.505, NPN_Y - 1.045)
         pen.box("m2", x - 0.96, NPN_Y - 1.24, x - 0.24, NPN_Y - 1.04)
-        pen.cuts("m2", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
-        pen.box("m3", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
+        pen.stack("m2", "m3", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
         pen.box("m3", x - 0.6, finger - 0.5, x + 0.6, NPN_Y)
 
         # collector load, t bar at its top head
@@ -606,11 +605,10 @@ def draw_centre(top, kit, ledger):
     pen.stack("m2", "m3", -0.25, y_gnd - 0.2, 0.25, y_gnd + 0.2)
 
     # TopMetal1 ground between the banks and under each bank's n strip, fed from the band by a TopMetal2 finger
-    pen.box("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
     pen.box("tm1", -BANK_X - 72.2, BANK_Y + CAP_N - 3.0, BANK_X + 72.2, BANK_Y + CAP_N - 1.315)
     pen.stack("m3", "tm1", -1.2, 37.0, 1.2, 38.5)
     pen.box("tm2", -3.0, GND_BAND[1], 3.0, BANK_Y + 1.9)
-    finger = pen.cuts("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
+    finger = pen.stack("tm1", "tm2", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)["tv2"]
     ledger.wire("gnd", "trim banks' finger from the band", "tm2", 6.0, BANK_Y + 3.1, 0.0)
     ledger.cuts("gnd", "trim banks' finger to the strip", "tv2", finger, 0.0)
     ledger.wire("gnd", "trim banks' and inverters' trunk", "m4", 1.0, y_gnd + 3.2, 0.0)
