@@ -581,12 +581,11 @@ def draw_centre(top, kit, ledger):
         for sign, x_to, track, y_to in ((-1, gates[bit], track_p, y0 + 1.1), (1, outputs[bit], track_n, y0 + 1.63)):
             x_turn = sign * (8.2 + 0.8 * bit)
             pen.box("m2", sign * 12.0, rail - 0.15, x_turn, rail + 0.15)
-            pen.stack("m2", "m3", x_turn - 0.2, rail - 0.2, x_turn + 0.2, rail + 0.2)
             pen.box("m3", x_turn - 0.15, track, x_turn + 0.15, rail)
-            pen.stack("m2", "m3", x_turn - 0.2, track - 0.2, x_turn + 0.2, track + 0.2)
             pen.box("m2", x_turn, track - 0.15, x_to, track + 0.15)
-            pen.stack("m2", "m3", x_to - 0.2, track - 0.2, x_to + 0.2, track + 0.2)
             pen.box("m3", x_to - 0.15, y_to, x_to + 0.15, track)
+            for x, y in ((x_turn, rail), (x_turn, track), (x_to, track)):
+                pen.stack("m2", "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     # gnd trunk on the left (I fixed unit off), vddl trunk on the right (Q fixed unit on)
     y_gnd, y_vddl = BANK_Y + YK + 0.15, BANK_Y + YV
