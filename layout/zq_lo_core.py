@@ -201,13 +201,12 @@ class Pen:
 def draw_stage(pen, kit, axis, stage, ledger):
     rc, rl, re, tail = STAGES[stage]
     finger = tail / 5
-    hv = kit.device("nmosHV", w=f"{tail}u", l="0.5u", ng="5")
     tag = f"stage {stage + 1}"
 
     # split tail, sources on the ground bar, drains under a Metal3 plate per emitter
     for side in (-1, 1):
         x0 = axis - 6.3 if side < 0 else axis + 1.6
-        pen.place(hv, x0, 0)
+        pen.place(kit.device("nmosHV", w=f"{tail}u", l="0.5u", ng="5"), x0, 0)
         pen.box("tgo", x0 - 0.27, -0.9, x0 + 4.97, finger + 0.52)
         pen.box("poly", x0 + 0.34, -0.62, x0 + 4.36, -0.18)
         pen.box("m1", x0 + 0.34, -0.55, x0 + 4.36, -0.25)
@@ -238,9 +237,8 @@ def draw_stage(pen, kit, axis, stage, ledger):
         pen.box("m3", x_plate, y - 0.15, axis + (0.98 if x_plate < axis else -0.98), y + 0.15)
 
     # emitter bypass as two anti-parallel halves over the tails
-    half = kit.device("cmim", w="12.725u", l="12.725u")
     for y_cap, top_side in ((0.8, -1), (15.285, 1)):
-        pen.place(half, axis - 6.3625, y_cap)
+        pen.place(kit.device("cmim", w="12.725u", l="12.725u"), axis - 6.3625, y_cap)
         y0, y1 = y_cap + 3.2, y_cap + 9.5
         for metal, way, near, via in (("tm1", top_side, 6.1525, 7.25), ("m5", -top_side, 6.96, 7.0)):
             pen.box(metal, axis + way * near, y0, axis + way * 8.75, y1)
@@ -337,12 +335,8 @@ def draw_limiter(kit, ledger):
 
 def draw_column(pen, kit, x, bit):
     """One unit: cap p on top, keepers and floating switch, cap n below; a dummy ties every node to gnd."""
-    cap = kit.device("cmim", w="2.3u", l="2.3u")
-    keeper = kit.device("nmos", w="0.6u", l="0.13u", ng="1")
-    pen.place(cap, x + 0.12, 0)
-    pen.place(cap, x + 0.12, CAP_N)
-    pen.place(keeper, x + 0.2, YK)
-    pen.place(keeper, x + 1.53, YK)
+    for y in (0, CAP_N):
+        pen.place(kit.device("cmim", w="2.3u", l="2.3u"), x + 0.12, y)
     pen.place(kit.device("nmos", w="3.8u", l="0.13u", ng="1"), x + 0.865, YSW)
     dummy = bit == "D"
 
@@ -358,6 +352,7 @@ def draw_column(pen, kit, x, bit):
 
     # keeper gates up to vddl, sources down to gnd
     for left, pad in ((x + 0.2, x + 0.42), (x + 1.53, x + 2.12)):
+        pen.place(kit.device("nmos", w="0.6u", l="0.13u", ng="1"), left, YK)
         gate = left + 0.405
         pen.box("poly", min(gate, pad) - 0.15, YK + 0.77, max(gate, pad) + 0.15, YV + 0.15)
         pen.box("cont", pad - 0.08, YV - 0.08, pad + 0.08, YV + 0.08)
@@ -479,8 +474,6 @@ def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
 
 def draw_filter(top, kit, n_drop):
     reach, lanes = {}, {}
-    cin = kit.device("cmim", w="20u", l="20u")
-    bias = kit.device("rppd", w="1u", l="7.47u", b="0")
     for sign, net, pin, outputs in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
         pen = Pen(top, sign)
         for stage, units in ((1, STAGE1), (2, STAGE2)):
@@ -506,10 +499,10 @@ def draw_filter(top, kit, n_drop):
         landing(pen, lanes, n, n_drop - 2.45, n_drop - 0.63)
 
         # input coupling and bias
-        pen.place(cin, 4.6, CIN_Y)
+        pen.place(kit.device("cmim", w="20u", l="20u"), 4.6, CIN_Y)
         pen.stack("m3", "m5", 4.6, CIN_Y - 0.6, 24.6, CIN_Y)
         riser(pen, reach, net, 6.5, CIN_Y - 0.3)
-        pen.place(bias, 2.0, CIN_Y + 0.1)
+        pen.place(kit.device("rppd", w="1u", l="7.47u", b="0"), 2.0, CIN_Y + 0.1)
         pen.stack("m1", "m3", 2.02, CIN_Y - 0.43, 2.98, CIN_Y - 0.03)
         riser(pen, reach, "vlo", 2.5, CIN_Y - 0.2)
         pen.stack("m1", "m5", 2.02, CIN_Y + 7.7, 4.4, CIN_Y + 8.2)
@@ -539,13 +532,10 @@ def draw_filter(top, kit, n_drop):
 # trim word entry: resistors under the inverters, bit lines down from the banks' inner ends
 
 def draw_trim_word(pen, kit, x0, y0):
-    n = kit.device("nmos", w="0.5u", l="0.13u", ng="1")
-    p = kit.device("pmos", w="1u", l="0.13u", ng="1")
-    entry = kit.device("rppd", w="0.5u", l="6u", b="0")
     for bit in range(4):
         x = x0 + 3.0 * bit
-        pen.place(n, x, y0)
-        pen.place(p, x, y0 + 2.2)
+        pen.place(kit.device("nmos", w="0.5u", l="0.13u", ng="1"), x, y0)
+        pen.place(kit.device("pmos", w="1u", l="0.13u", ng="1"), x, y0 + 2.2)
         pen.box("poly", x + 0.34, y0 + 0.5, x + 0.47, y0 + 2.2)
         pen.box("poly", x - 0.1, y0 + 0.92, x + 0.47, y0 + 1.28)
         pen.box("cont", x + 0.05, y0 + 1.02, x + 0.21, y0 + 1.18)
@@ -558,7 +548,7 @@ def draw_trim_word(pen, kit, x0, y0):
 
         # entry resistor under the gate, PTRIM pin at its lower head
         g = x + 0.13
-        pen.place(entry, g - 0.25, 2.5)
+        pen.place(kit.device("rppd", w="0.5u", l="6u", b="0"), g - 0.25, 2.5)
         pen.stack("m1", "m3", g - 0.23, 8.63, g + 0.23, 9.03)
         pen.box("m3", g - 0.15, 8.83, g + 0.15, y0 + 1.1)
         pen.stack("m1", "m2", g - 0.23, 1.97, g + 0.23, 2.37)
