@@ -276,6 +276,7 @@ def draw_stage(pen, kit, axis, stage, ledger):
 
     # common load: t node to VCC, which comes down from the strap through one stack
     y_t = COMMON_Y + rl
+    pen.box("tm2", axis - 9.0, 49.5, axis + 9.0, VCC_BAND[0])
     pen.box("m2", axis - 4.93, LOAD_Y + rl - 0.27, axis + 4.93, LOAD_Y + rl + 0.83)
     pen.box("m2", axis - 0.98, LOAD_Y + rl, axis + 0.98, y_t + 0.43)
     pen.box("m2", axis - 11.2, 43.2, axis - 0.98, 43.9)
@@ -643,9 +644,6 @@ def build():
     pen.label("vbn", "m3", 0.0, -0.4)
     pen.box("m3", -LIMITER_X, -0.55, LIMITER_X, -0.25)
     band = VCC_BAND[1] - VCC_BAND[0]
-    for sign in (-1, 1):
-        for axis in AXES:
-            pen.box("tm2", sign * (LIMITER_X + axis) - 9.0, 49.5, sign * (LIMITER_X + axis) + 9.0, VCC_BAND[0])
     for net in ("vcc", "gnd"):
         pin = ledger.wire(net, "band at the pin", "tm2", band, band, 2 * 3 * STAGE_MA)
         runs = [ledger.wire(net, "band, pin to stage 1, each side", "tm2", band, LIMITER_X + AXES[0], 3 * STAGE_MA),
