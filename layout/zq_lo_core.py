@@ -425,11 +425,7 @@ def riser(pen, reach, net, x, y_from):
 def pad(pen, lanes, net, x0, drop=True):
     """TopMetal1 pad under a TopMetal2 lane with two TopVia2, and a TopVia1 row from a Metal5 drop."""
     y = LANE_Y[net]
-    pen.box("tm1", x0, y - 0.95, x0 + 3.9, y + 0.95)
-    if drop:
-        pen.box("m5", x0, y - 0.95, x0 + 3.9, y + 0.95)
-        pen.grid("tv1", 0.42, x0 + 0.42, y - 0.21, x0 + 3.48, y + 0.21, 4, 1, 0.84, 0.84)
-    pen.grid("tv2", 0.9, x0 + 0.5, y - 0.45, x0 + 3.4, y + 0.45, 2, 1, 1.96, 1.96)
+    pen.stack("m5" if drop else "tm1", "tm2", x0, y - 0.95, x0 + 3.9, y + 0.95)
     lanes.setdefault(net, []).append(tuple(sorted((pen.sign * x0, pen.sign * (x0 + 3.9)))))
 
 
