@@ -471,14 +471,13 @@ def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
 
 def draw_filter(top, kit, n_drop):
     reach, lanes = {}, {}
-    for sign, net, pin, outputs in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
+    for sign, net, pin, (p, n) in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
         pen = Pen(top, sign)
         for stage, units in ((1, STAGE1), (2, STAGE2)):
             for anchor, phase in zip(SLOTS, ORDERS[stage]):
                 draw_unit(pen, kit, anchor, stage, units.get(phase), reach, lanes)
 
         # p output: TopMetal1 up from its strip, onto the lowest lane or to the pad of its TopMetal2 lane
-        p, n = outputs
         if LANE_METAL[p] == "tm2":
             pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, LANE_Y[p])
             pad(pen, lanes, p, P_DROP - 1.95, drop=False)
