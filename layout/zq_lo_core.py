@@ -292,12 +292,14 @@ def draw_stage(pen, kit, axis, stage, ledger):
     return supply, ground + [bar, comb, strip]
 
 
-def link(pen, x_from, y_a, x_turn, y_b, x_to):
-    """Collector line out on Metal3 in channel A, down in the gap, into a base on Metal2 in channel B."""
-    pen.stack("m2", "m3", x_from - 0.3, y_a - 0.35, x_from + 0.3, y_a + 0.35)
-    pen.box("m3", x_from, y_a - 0.15, x_turn, y_a + 0.15)
-    pen.box("m3", x_turn - 0.15, y_b, x_turn + 0.15, y_a + 0.15)
-    pen.stack("m2", "m3", x_turn - 0.2, y_b - 0.15, x_turn + 0.2, y_b + 0.65)
+def link(pen, x_from, y_a, x_turn, y_b, x_to, half=0.15, collector=True):
+    """Metal3 along channel A from a collector or an input strip, across the gap, Metal2 into a base in channel B."""
+    if collector:
+        pen.stack("m2", "m3", x_from - 0.3, y_a - 0.35, x_from + 0.3, y_a + 0.35)
+    pen.box("m3", x_from, y_a - half, x_turn + 0.15, y_a + half)
+    pen.box("m3", x_turn - 0.15, min(y_a + 0.15, y_b), x_turn + 0.15, max(y_a + 0.15, y_b))
+    reach = 0.5 if y_a > y_b else -0.5
+    pen.stack("m2", "m3", x_turn - 0.2, y_b - 0.15 + min(reach, 0), x_turn + 0.2, y_b + 0.15 + max(reach, 0))
     pen.box("m2", x_turn, y_b - 0.15, x_to, y_b + 0.15)
     pen.box("m2", x_to - 0.15, y_b - 0.15, x_to + 0.15, NPN_Y - 1.04)
 
@@ -311,13 +313,8 @@ def draw_limiter(kit, ledger):
     for axis, nxt in zip(AXES[:-1], AXES[1:]):
         link(pen, axis + NPN_X, TRACK_A[0], axis + TURNS[0], TRACK_B[0], nxt - NPN_X - 0.6)
         link(pen, axis - NPN_X, TRACK_A[1], axis + TURNS[1], TRACK_B[1], nxt + NPN_X - 0.6)
-    x_in = AXES[0] - 12.5
-    for y, track, x_to in ((INPUT_Y[0], TRACK_B[0], AXES[0] - NPN_X - 0.6), (INPUT_Y[1], TRACK_B[1], AXES[0] + NPN_X - 0.6)):
-        pen.box("m3", 0, y - 0.25, x_in + 0.15, y + 0.25)
-        pen.box("m3", x_in - 0.15, min(y, track), x_in + 0.15, max(y, track))
-        pen.stack("m2", "m3", x_in - 0.2, track - 0.15 - (0 if y > track else 0.5), x_in + 0.2, track + 0.15 + (0.5 if y > track else 0))
-        pen.box("m2", x_in, track - 0.15, x_to, track + 0.15)
-        pen.box("m2", x_to - 0.15, track - 0.15, x_to + 0.15, NPN_Y - 1.04)
+    for y, track, x_to in zip(INPUT_Y, TRACK_B, (AXES[0] - NPN_X - 0.6, AXES[0] + NPN_X - 0.6)):
+        link(pen, 0, y, AXES[0] - 12.5, track, x_to, half=0.25, collector=False)
 
     # vbn along the gate bars, decoupled at the outer end
     x_cap = AXES[2] + 12.5
