@@ -628,7 +628,7 @@ def build():
     lengths = draw_filter(top, kit, BANK_X + lane)
     draw_centre(top, kit, ledger)
 
-    # supply bands: VCC over the top with a strap down to each stage, gnd under the whole core
+    # supply bands: VCC over the top, gnd under the whole core
     pen = Pen(top)
     for net, (y0, y1) in (("gnd", GND_BAND), ("vcc", VCC_BAND)):
         pen.box("tm2", -EDGE, y0, EDGE, y1)
