@@ -129,7 +129,6 @@ class Kit:
         if key not in self.cells:
             name = "_".join([kind] + [f"{k}{v}" for k, v in sorted(values.items())]).replace(".", "p")
             layout = self.db.Layout()
-            layout.dbu = 0.001
             top = layout.create_cell(name)
             pcell = layout.create_cell(kind, "SG13_dev", values)
             top.insert(self.db.CellInstArray(pcell.cell_index(), self.db.Trans()))
@@ -202,13 +201,12 @@ class Pen:
 def draw_stage(pen, kit, axis, stage, ledger):
     rc, rl, re, tail = STAGES[stage]
     finger = tail / 5
-    hv = kit.device("nmosHV", w=f"{tail}u", l="0.5u", ng="5")
     tag = f"stage {stage + 1}"
 
     # split tail, sources on the ground bar, drains under a Metal3 plate per emitter
     for side in (-1, 1):
         x0 = axis - 6.3 if side < 0 else axis + 1.6
-        pen.place(hv, x0, 0)
+        pen.place(kit.device("nmosHV", w=f"{tail}u", l="0.5u", ng="5"), x0, 0)
         pen.box("tgo", x0 - 0.27, -0.9, x0 + 4.97, finger + 0.52)
         pen.box("poly", x0 + 0.34, -0.62, x0 + 4.36, -0.18)
         pen.box("m1", x0 + 0.34, -0.55, x0 + 4.36, -0.25)
@@ -239,17 +237,13 @@ def draw_stage(pen, kit, axis, stage, ledger):
         pen.box("m3", x_plate, y - 0.15, axis + (0.98 if x_plate < axis else -0.98), y + 0.15)
 
     # emitter bypass as two anti-parallel halves over the tails
-    half = kit.device("cmim", w="12.725u", l="12.725u")
     for y_cap, top_side in ((0.8, -1), (15.285, 1)):
-        pen.place(half, axis - 6.3625, y_cap)
+        pen.place(kit.device("cmim", w="12.725u", l="12.725u"), axis - 6.3625, y_cap)
         y0, y1 = y_cap + 3.2, y_cap + 9.5
-        near, far = axis + top_side * 6.1525, axis + top_side * 8.75
-        pen.box("tm1", near, y0, far, y1)
-        pen.stack("m3", "tm1", axis + top_side * 7.25, y0, far, y1)
-        pen.box("m3", axis + top_side * 6.3, y0, axis + top_side * 7.25, y1)
-        pen.box("m5", axis - top_side * 6.96, y0, axis - top_side * 8.75, y1)
-        pen.stack("m3", "m5", axis - top_side * 7.0, y0, axis - top_side * 8.75, y1)
-        pen.box("m3", axis - top_side * 6.3, y0, axis - top_side * 7.0, y1)
+        for metal, way, near, via in (("tm1", top_side, 6.1525, 7.25), ("m5", -top_side, 6.96, 7.0)):
+            pen.box(metal, axis + way * near, y0, axis + way * 8.75, y1)
+            pen.stack("m3", metal, axis + way * via, y0, axis + way * 8.75, y1)
+            pen.box("m3", axis + way * 6.3, y0, axis + way * via, y1)
 
     # common-mode cap over the pair and loads, ground plate down the right side
     pen.place(kit.device("cmim", w="18u", l="18u"), axis - 9.0, 29.6)
@@ -267,14 +261,12 @@ def draw_stage(pen, kit, axis, stage, ledger):
         pen.place(kit.npn, x, NPN_Y)
         # The collector line is short and narrow, and the emitter's vias keep to the base side:
         # every fF on a stage 3 collector costs about 3 % of quad drive at ss_cold.
-        for offset in (-0.45, 0.0, 0.45):
-            pen.box("v1", x + offset - 0.095, NPN_Y + 1.035, x + offset + 0.095, NPN_Y + 1.225)
+        pen.grid("v1", 0.19, x - 0.545, NPN_Y + 1.035, x + 0.545, NPN_Y + 1.225, 3, 1, 0.45, 0.45)
         pen.box("m2", x - 0.7, NPN_Y + 1.03, x + 0.7, NPN_Y + 1.23)
         pen.box("m2", x - 0.3, NPN_Y + 1.03, x + 0.3, LOAD_Y - 0.13)
         pen.box("v1", x - 0.695, NPN_Y - 1.235, x - 0.505, NPN_Y - 1.045)
         pen.box("m2", x - 0.96, NPN_Y - 1.24, x - 0.24, NPN_Y - 1.04)
-        pen.cuts("m2", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
-        pen.box("m3", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
+        pen.stack("m2", "m3", x - 0.925, NPN_Y - 0.785, x + 0.925, NPN_Y + 0.2)
         pen.box("m3", x - 0.6, finger - 0.5, x + 0.6, NPN_Y)
 
         # collector load, t bar at its top head
@@ -284,14 +276,14 @@ def draw_stage(pen, kit, axis, stage, ledger):
 
     # common load: t node to VCC, which comes down from the strap through one stack
     y_t = COMMON_Y + rl
+    pen.box("tm2", axis - 9.0, 49.5, axis + 9.0, VCC_BAND[0])
     pen.box("m2", axis - 4.93, LOAD_Y + rl - 0.27, axis + 4.93, LOAD_Y + rl + 0.83)
     pen.box("m2", axis - 0.98, LOAD_Y + rl, axis + 0.98, y_t + 0.43)
     pen.box("m2", axis - 11.2, 43.2, axis - 0.98, 43.9)
     pen.place(kit.device("rppd", w="2u", l=f"{rc}u", b="0"), axis - 1.0, y_t + 0.56)
     pen.stack("m1", "m2", axis - 0.98, y_t - 0.27, axis + 0.98, y_t + 0.43)
     y_top = y_t + 0.56 + rc
-    pen.box("m1", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)
-    head = pen.cuts("m1", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)
+    head = pen.stack("m1", "m2", axis - 1.5, y_top + 0.13, axis + 1.5, y_top + 1.63)["v1"]
     counts = pen.stack("m2", "tm2", axis - 2.0, y_top + 0.13, axis + 2.0, y_top + 4.13)
     supply = [ledger.cuts("vcc", f"{tag} stack", cut, counts[cut], STAGE_MA) for cut in ("tv2", "tv1", "v4", "v3", "v2")]
     supply += [ledger.cuts("vcc", f"{tag} common load head", "v1", head, STAGE_MA),
@@ -300,12 +292,14 @@ def draw_stage(pen, kit, axis, stage, ledger):
     return supply, ground + [bar, comb, strip]
 
 
-def link(pen, x_from, y_a, x_turn, y_b, x_to):
-    """Collector line out on Metal3 in channel A, down in the gap, into a base on Metal2 in channel B."""
-    pen.stack("m2", "m3", x_from - 0.3, y_a - 0.35, x_from + 0.3, y_a + 0.35)
-    pen.box("m3", x_from, y_a - 0.15, x_turn, y_a + 0.15)
-    pen.box("m3", x_turn - 0.15, y_b, x_turn + 0.15, y_a + 0.15)
-    pen.stack("m2", "m3", x_turn - 0.2, y_b - 0.15, x_turn + 0.2, y_b + 0.65)
+def link(pen, x_from, y_a, x_turn, y_b, x_to, half=0.15, collector=True):
+    """Metal3 along channel A from a collector or an input strip, across the gap, Metal2 into a base in channel B."""
+    if collector:
+        pen.stack("m2", "m3", x_from - 0.3, y_a - 0.35, x_from + 0.3, y_a + 0.35)
+    pen.box("m3", x_from, y_a - half, x_turn + 0.15, y_a + half)
+    pen.box("m3", x_turn - 0.15, min(y_a + 0.15, y_b), x_turn + 0.15, max(y_a + 0.15, y_b))
+    reach = 0.5 if y_a > y_b else -0.5
+    pen.stack("m2", "m3", x_turn - 0.2, y_b - 0.15 + min(reach, 0), x_turn + 0.2, y_b + 0.15 + max(reach, 0))
     pen.box("m2", x_turn, y_b - 0.15, x_to, y_b + 0.15)
     pen.box("m2", x_to - 0.15, y_b - 0.15, x_to + 0.15, NPN_Y - 1.04)
 
@@ -319,13 +313,8 @@ def draw_limiter(kit, ledger):
     for axis, nxt in zip(AXES[:-1], AXES[1:]):
         link(pen, axis + NPN_X, TRACK_A[0], axis + TURNS[0], TRACK_B[0], nxt - NPN_X - 0.6)
         link(pen, axis - NPN_X, TRACK_A[1], axis + TURNS[1], TRACK_B[1], nxt + NPN_X - 0.6)
-    x_in = AXES[0] - 12.5
-    for y, track, x_to in ((INPUT_Y[0], TRACK_B[0], AXES[0] - NPN_X - 0.6), (INPUT_Y[1], TRACK_B[1], AXES[0] + NPN_X - 0.6)):
-        pen.box("m3", 0, y - 0.25, x_in + 0.15, y + 0.25)
-        pen.box("m3", x_in - 0.15, min(y, track), x_in + 0.15, max(y, track))
-        pen.stack("m2", "m3", x_in - 0.2, track - 0.15 - (0 if y > track else 0.5), x_in + 0.2, track + 0.15 + (0.5 if y > track else 0))
-        pen.box("m2", x_in, track - 0.15, x_to, track + 0.15)
-        pen.box("m2", x_to - 0.15, track - 0.15, x_to + 0.15, NPN_Y - 1.04)
+    for y, track, x_to in zip(INPUT_Y, TRACK_B, (AXES[0] - NPN_X - 0.6, AXES[0] + NPN_X - 0.6)):
+        link(pen, 0, y, AXES[0] - 12.5, track, x_to, half=0.25, collector=False)
 
     # vbn along the gate bars, decoupled at the outer end
     x_cap = AXES[2] + 12.5
@@ -344,12 +333,8 @@ def draw_limiter(kit, ledger):
 
 def draw_column(pen, kit, x, bit):
     """One unit: cap p on top, keepers and floating switch, cap n below; a dummy ties every node to gnd."""
-    cap = kit.device("cmim", w="2.3u", l="2.3u")
-    keeper = kit.device("nmos", w="0.6u", l="0.13u", ng="1")
-    pen.place(cap, x + 0.12, 0)
-    pen.place(cap, x + 0.12, CAP_N)
-    pen.place(keeper, x + 0.2, YK)
-    pen.place(keeper, x + 1.53, YK)
+    for y in (0, CAP_N):
+        pen.place(kit.device("cmim", w="2.3u", l="2.3u"), x + 0.12, y)
     pen.place(kit.device("nmos", w="3.8u", l="0.13u", ng="1"), x + 0.865, YSW)
     dummy = bit == "D"
 
@@ -365,6 +350,7 @@ def draw_column(pen, kit, x, bit):
 
     # keeper gates up to vddl, sources down to gnd
     for left, pad in ((x + 0.2, x + 0.42), (x + 1.53, x + 2.12)):
+        pen.place(kit.device("nmos", w="0.6u", l="0.13u", ng="1"), left, YK)
         gate = left + 0.405
         pen.box("poly", min(gate, pad) - 0.15, YK + 0.77, max(gate, pad) + 0.15, YV + 0.15)
         pen.box("cont", pad - 0.08, YV - 0.08, pad + 0.08, YV + 0.08)
@@ -436,20 +422,16 @@ def riser(pen, reach, net, x, y_from):
 def pad(pen, lanes, net, x0, drop=True):
     """TopMetal1 pad under a TopMetal2 lane with two TopVia2, and a TopVia1 row from a Metal5 drop."""
     y = LANE_Y[net]
-    pen.box("tm1", x0, y - 0.95, x0 + 3.9, y + 0.95)
-    if drop:
-        pen.box("m5", x0, y - 0.95, x0 + 3.9, y + 0.95)
-        pen.grid("tv1", 0.42, x0 + 0.42, y - 0.21, x0 + 3.48, y + 0.21, 4, 1, 0.84, 0.84)
-    pen.grid("tv2", 0.9, x0 + 0.5, y - 0.45, x0 + 3.4, y + 0.45, 2, 1, 1.96, 1.96)
+    pen.stack("m5" if drop else "tm1", "tm2", x0, y - 0.95, x0 + 3.9, y + 0.95)
     lanes.setdefault(net, []).append(tuple(sorted((pen.sign * x0, pen.sign * (x0 + 3.9)))))
 
 
-def landing(pen, lanes, net, x0, count=2):
-    """TopVia1 row from a Metal5 drop onto its output lane, cuts from x0 up; the lane covers them."""
-    for index in range(count):
-        left = x0 + 0.84 * index
-        pen.box("tv1", left, LANE_Y[net] - 0.21, left + 0.42, LANE_Y[net] + 0.21)
-    edges = sorted((pen.sign * x0, pen.sign * (x0 + 0.84 * count - 0.42)))
+def landing(pen, lanes, net, x_pad, x0):
+    """A Metal5 drop onto its output lane: a pad from x_pad under TopMetal2, else two TopVia1 from x0 up."""
+    if LANE_METAL[net] == "tm2":
+        return pad(pen, lanes, net, x_pad)
+    pen.grid("tv1", 0.42, x0, LANE_Y[net] - 0.21, x0 + 1.26, LANE_Y[net] + 0.21, 2, 1, 0.84, 0.84)
+    edges = sorted((pen.sign * x0, pen.sign * (x0 + 1.26)))
     lanes.setdefault(net, []).append((edges[0] - 0.42, edges[1] + 0.42))
 
 
@@ -463,18 +445,14 @@ def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
     pen.box("tm1", x_c - 1.1, y_r - 0.23 + side - 0.6, x_c + 1.1, island + 1.3)
     pen.stack("m3", "tm1", x_c - 1.1, island, x_c + 1.1, island + 1.3)
     r_top, c_top, bottom = nets or ("gnd", "gnd", "gnd")
-    if stage == 2 and nets:
-        pen.stack("m1", "m5", anchor - 2.58, y_r - 1.7, anchor - 0.62, y_r - 0.13)
+    if stage == 2:
+        pen.stack("m1", "m5", anchor - 2.58, y_r - (1.7 if nets else 0.83), anchor - 0.62, y_r - 0.13)
         pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
-        pen.box("m5", anchor - 2.58, LANE_Y[bottom] - 0.82, anchor - 0.62, y_r - 1.7)
-        if LANE_METAL[bottom] == "tm2":
-            pad(pen, lanes, bottom, anchor - 2.58)
+        if nets:
+            pen.box("m5", anchor - 2.58, LANE_Y[bottom] - 0.82, anchor - 0.62, y_r - 1.7)
+            landing(pen, lanes, bottom, anchor - 2.58, anchor - 2.48)
         else:
-            landing(pen, lanes, bottom, anchor - 2.48)
-    elif stage == 2:
-        pen.stack("m1", "m5", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
-        pen.box("m5", anchor - 0.62, y_r - 0.83, anchor, y_r - 0.13)
-        riser(pen, reach, bottom, anchor - 1.6, y_r - 0.5)
+            riser(pen, reach, bottom, anchor - 1.6, y_r - 0.5)
     else:
         pen.stack("m1", "m3", anchor - 2.58, y_r - 0.83, anchor - 0.62, y_r - 0.13)
         pen.stack("m3", "m5", anchor + 0.6, y_r - 0.83, anchor + 0.6 + side, y_r - 0.23)
@@ -490,16 +468,13 @@ def draw_unit(pen, kit, anchor, stage, nets, reach, lanes):
 
 def draw_filter(top, kit, n_drop):
     reach, lanes = {}, {}
-    cin = kit.device("cmim", w="20u", l="20u")
-    bias = kit.device("rppd", w="1u", l="7.47u", b="0")
-    for sign, net, pin, outputs in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
+    for sign, net, pin, (p, n) in ((-1, "ap", "lop", ("fip", "fin")), (1, "an", "lon", ("fqp", "fqn"))):
         pen = Pen(top, sign)
         for stage, units in ((1, STAGE1), (2, STAGE2)):
             for anchor, phase in zip(SLOTS, ORDERS[stage]):
                 draw_unit(pen, kit, anchor, stage, units.get(phase), reach, lanes)
 
         # p output: TopMetal1 up from its strip, onto the lowest lane or to the pad of its TopMetal2 lane
-        p, n = outputs
         if LANE_METAL[p] == "tm2":
             pen.box("tm1", P_DROP - 0.82, BANK_Y + 0.33, P_DROP + 0.82, LANE_Y[p])
             pad(pen, lanes, p, P_DROP - 1.95, drop=False)
@@ -513,18 +488,14 @@ def draw_filter(top, kit, n_drop):
         pen.stack("m4", "m5", n_drop - 0.73, N_TURN, n_drop + 0.73, N_TURN + 1.2)
         pen.box("m4", n_drop - 0.6, BANK_Y + CAP_N + 0.35, n_drop + 0.6, N_TURN)
         pen.stack("m4", "m5", n_drop - 0.73, BANK_Y + CAP_N + 0.35, n_drop + 0.73, BANK_Y + CAP_N + 1.95)
-        for x in (n_drop - 0.63, n_drop + 0.21):
-            pen.box("tv1", x, BANK_Y + CAP_N + 0.94, x + 0.42, BANK_Y + CAP_N + 1.36)
-        if LANE_METAL[n] == "tm2":
-            pad(pen, lanes, n, n_drop - 2.45)
-        else:
-            landing(pen, lanes, n, n_drop - 0.63)
+        pen.grid("tv1", 0.42, n_drop - 0.63, BANK_Y + CAP_N + 0.94, n_drop + 0.63, BANK_Y + CAP_N + 1.36, 2, 1, 0.84, 0.84)
+        landing(pen, lanes, n, n_drop - 2.45, n_drop - 0.63)
 
         # input coupling and bias
-        pen.place(cin, 4.6, CIN_Y)
+        pen.place(kit.device("cmim", w="20u", l="20u"), 4.6, CIN_Y)
         pen.stack("m3", "m5", 4.6, CIN_Y - 0.6, 24.6, CIN_Y)
         riser(pen, reach, net, 6.5, CIN_Y - 0.3)
-        pen.place(bias, 2.0, CIN_Y + 0.1)
+        pen.place(kit.device("rppd", w="1u", l="7.47u", b="0"), 2.0, CIN_Y + 0.1)
         pen.stack("m1", "m3", 2.02, CIN_Y - 0.43, 2.98, CIN_Y - 0.03)
         riser(pen, reach, "vlo", 2.5, CIN_Y - 0.2)
         pen.stack("m1", "m5", 2.02, CIN_Y + 7.7, 4.4, CIN_Y + 8.2)
@@ -554,13 +525,10 @@ def draw_filter(top, kit, n_drop):
 # trim word entry: resistors under the inverters, bit lines down from the banks' inner ends
 
 def draw_trim_word(pen, kit, x0, y0):
-    n = kit.device("nmos", w="0.5u", l="0.13u", ng="1")
-    p = kit.device("pmos", w="1u", l="0.13u", ng="1")
-    entry = kit.device("rppd", w="0.5u", l="6u", b="0")
     for bit in range(4):
         x = x0 + 3.0 * bit
-        pen.place(n, x, y0)
-        pen.place(p, x, y0 + 2.2)
+        pen.place(kit.device("nmos", w="0.5u", l="0.13u", ng="1"), x, y0)
+        pen.place(kit.device("pmos", w="1u", l="0.13u", ng="1"), x, y0 + 2.2)
         pen.box("poly", x + 0.34, y0 + 0.5, x + 0.47, y0 + 2.2)
         pen.box("poly", x - 0.1, y0 + 0.92, x + 0.47, y0 + 1.28)
         pen.box("cont", x + 0.05, y0 + 1.02, x + 0.21, y0 + 1.18)
@@ -573,7 +541,7 @@ def draw_trim_word(pen, kit, x0, y0):
 
         # entry resistor under the gate, PTRIM pin at its lower head
         g = x + 0.13
-        pen.place(entry, g - 0.25, 2.5)
+        pen.place(kit.device("rppd", w="0.5u", l="6u", b="0"), g - 0.25, 2.5)
         pen.stack("m1", "m3", g - 0.23, 8.63, g + 0.23, 9.03)
         pen.box("m3", g - 0.15, 8.83, g + 0.15, y0 + 1.1)
         pen.stack("m1", "m2", g - 0.23, 1.97, g + 0.23, 2.37)
@@ -596,19 +564,17 @@ def draw_centre(top, kit, ledger):
         for sign, x_to, track, y_to in ((-1, gates[bit], track_p, y0 + 1.1), (1, outputs[bit], track_n, y0 + 1.63)):
             x_turn = sign * (8.2 + 0.8 * bit)
             pen.box("m2", sign * 12.0, rail - 0.15, x_turn, rail + 0.15)
-            pen.stack("m2", "m3", x_turn - 0.2, rail - 0.2, x_turn + 0.2, rail + 0.2)
             pen.box("m3", x_turn - 0.15, track, x_turn + 0.15, rail)
-            pen.stack("m2", "m3", x_turn - 0.2, track - 0.2, x_turn + 0.2, track + 0.2)
             pen.box("m2", x_turn, track - 0.15, x_to, track + 0.15)
-            pen.stack("m2", "m3", x_to - 0.2, track - 0.2, x_to + 0.2, track + 0.2)
             pen.box("m3", x_to - 0.15, y_to, x_to + 0.15, track)
+            for x, y in ((x_turn, rail), (x_turn, track), (x_to, track)):
+                pen.stack("m2", "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     # gnd trunk on the left (I fixed unit off), vddl trunk on the right (Q fixed unit on)
     y_gnd, y_vddl = BANK_Y + YK + 0.15, BANK_Y + YV
-    pen.box("m2", -12.0, y_gnd - 0.2, 12.0, y_gnd + 0.2)
-    pen.box("m2", -12.0, y_vddl - 0.2, 12.0, y_vddl + 0.2)
     for sign, y_top, y_bottom, y_tie, x_tie in ((-1, y_gnd, -3.2, y0 - 0.9, -5.13), (1, y_vddl, 0.5, y0 + 4.1, 5.87)):
         x = sign * 11.6
+        pen.box("m2", -12.0, y_top - 0.2, 12.0, y_top + 0.2)
         pen.box("m4", x - 0.5, y_bottom, x + 0.5, y_top + 0.2)
         pen.stack("m2", "m4", x - 0.5, y_top - 0.2, x + 0.5, y_top + 0.2)
         pen.box("m2", sign * 12.0, rails["f"] - 0.15, x, rails["f"] + 0.15)
@@ -621,11 +587,10 @@ def draw_centre(top, kit, ledger):
     pen.stack("m2", "m3", -0.25, y_gnd - 0.2, 0.25, y_gnd + 0.2)
 
     # TopMetal1 ground between the banks and under each bank's n strip, fed from the band by a TopMetal2 finger
-    pen.box("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
     pen.box("tm1", -BANK_X - 72.2, BANK_Y + CAP_N - 3.0, BANK_X + 72.2, BANK_Y + CAP_N - 1.315)
     pen.stack("m3", "tm1", -1.2, 37.0, 1.2, 38.5)
     pen.box("tm2", -3.0, GND_BAND[1], 3.0, BANK_Y + 1.9)
-    finger = pen.cuts("tm1", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)
+    finger = pen.stack("tm1", "tm2", -1.2, BANK_Y + CAP_N - 3.0, 1.2, BANK_Y + 1.9)["tv2"]
     ledger.wire("gnd", "trim banks' finger from the band", "tm2", 6.0, BANK_Y + 3.1, 0.0)
     ledger.cuts("gnd", "trim banks' finger to the strip", "tv2", finger, 0.0)
     ledger.wire("gnd", "trim banks' and inverters' trunk", "m4", 1.0, y_gnd + 3.2, 0.0)
@@ -663,18 +628,14 @@ def build():
     lengths = draw_filter(top, kit, BANK_X + lane)
     draw_centre(top, kit, ledger)
 
-    # supply bands: VCC over the top with a strap down to each stage, gnd under the whole core
+    # supply bands: VCC over the top, gnd under the whole core
     pen = Pen(top)
-    pen.box("tm2", -EDGE, GND_BAND[0], EDGE, GND_BAND[1])
-    pen.box("tm2", -EDGE, VCC_BAND[0], EDGE, VCC_BAND[1])
-    pen.label("gnd", "tm2", 0.0, sum(GND_BAND) / 2)
-    pen.label("vcc", "tm2", 0.0, sum(VCC_BAND) / 2)
+    for net, (y0, y1) in (("gnd", GND_BAND), ("vcc", VCC_BAND)):
+        pen.box("tm2", -EDGE, y0, EDGE, y1)
+        pen.label(net, "tm2", 0.0, (y0 + y1) / 2)
     pen.label("vbn", "m3", 0.0, -0.4)
     pen.box("m3", -LIMITER_X, -0.55, LIMITER_X, -0.25)
     band = VCC_BAND[1] - VCC_BAND[0]
-    for sign in (-1, 1):
-        for axis in AXES:
-            pen.box("tm2", sign * (LIMITER_X + axis) - 9.0, 49.5, sign * (LIMITER_X + axis) + 9.0, VCC_BAND[0])
     for net in ("vcc", "gnd"):
         pin = ledger.wire(net, "band at the pin", "tm2", band, band, 2 * 3 * STAGE_MA)
         runs = [ledger.wire(net, "band, pin to stage 1, each side", "tm2", band, LIMITER_X + AXES[0], 3 * STAGE_MA),
