@@ -340,7 +340,7 @@ Extracted with resistance
 
 Sign-off extracts the core with capacitance only, so no bench sees the drop along the supply and ground wiring of the limiters. ``make rc-check`` runs one bench (``benches/rc_check.py`` through ``benches/rc_check.toml``) on the core extracted by signoff with ``parasitics = "rc"``, which runs Magic's extresist on every net, and on the capacitance-only extraction, at tt and ss_cold. The bench is the lo_core bench with the PTRIM word as a parameter. It gives the quad drive and quad_err_deg at PTRIM 8 and the I/Q drive phase at each of the 16 codes, with the lo_core settle check at every code. At PTRIM 8 it also reads the HBT collector currents of every stage and the mean voltage over the record at each tail finger's source and at each stage's load resistor head, against the GND and VCC pins. Those nodes are found in the very netlist that the run simulates, because two extractions of the same layout name the pieces of a net differently.
 
-On the redrawn core (``make rc-check`` at commit 3ae1054, both extractions run side by side on two cores each, about 16 minutes):
+On the redrawn core (``make rc-check`` on the drawing of commit 7f3beff, whose geometry the later script leaves unchanged; both extractions run side by side on two cores each, about 14 minutes):
 
 .. list-table::
    :header-rows: 1
@@ -366,24 +366,26 @@ On the redrawn core (``make rc-check`` at commit 3ae1054, both extractions run s
      - 2.93 mA (0.96/0.98/1.00)
      - 2.99 mA (0.98/0.99/1.02)
    * - quad drive I/Q at PTRIM 8
-     - 0.361/0.357 V
-     - 0.376/0.377 V
-     - 0.316/0.309 V
-     - 0.326/0.324 V
+     - 0.351/0.351 V
+     - 0.375/0.373 V
+     - 0.307/0.303 V
+     - 0.325/0.321 V
    * - quad_err_deg at PTRIM 8
-     - 2.33 deg
-     - 0.03 deg
-     - 2.05 deg
-     - 0.10 deg
+     - 0.26 deg
+     - 0.24 deg
+     - 0.69 deg
+     - 0.35 deg
    * - PTRIM span about code 8, largest step
-     - -1.28/+1.24 deg, 0.26 deg
-     - -10.11/+8.86 deg, 1.35 deg
-     - +1.37/-1.02 deg, 0.24 deg
-     - -8.58/+7.51 deg, 1.16 deg
+     - -7.61/+6.60 deg, 1.03 deg
+     - -9.91/+8.60 deg, 1.32 deg
+     - -5.67/+4.92 deg, 0.80 deg
+     - -8.37/+7.27 deg, 1.13 deg
 
-The supply now holds. Every stage's load sits 4.0 to 4.8 mV under the VCC pin and every tail 1.7 to 2.1 mV over the GND pin, the I and Q limiters read the same to the last digit, and each draws within 2 % of its current without resistance. The layout script's own estimate of the drops (2.1 to 2.2 mV on both rails) leaves out the resistor heads' contacts and the thin metal inside each stage, which the extraction includes.
+The supply now holds. Every stage's load sits 4.0 to 4.8 mV under the VCC pin and every tail 1.7 to 2.1 mV over the GND pin, the I and Q limiters read the same to the last digit, and each draws within 2.5 % of its current without resistance. The layout script's own estimate of the drops (2.1 to 2.2 mV on both rails) leaves out the resistor heads' contacts and the thin metal inside each stage, which the extraction includes.
 
-The phase trim does not hold. With resistance the drive phase moves 0.16 deg a code at tt against 1.25 deg without, and at ss_cold the two ends of the word even swap sides, while quad_err_deg at PTRIM 8 grows from 0.03 to 2.33 deg. Both miss the targets that this run was to show (quad_err_deg within 0.2 deg of the capacitance-only figure, and span and largest step within 5 %). To find the cause, the tt netlist with resistance was run at codes 0 and 15 with the extracted resistors of one group of nets set to 1 mohm at a time (ngspice on copies of the bench's deck). Shorting the four filter outputs (fip, fin, fqp, fqn) brought the span back to 80.5 to 98.4 deg against 79.9 to 98.9 deg with every resistor shorted, while the middle nodes, the inputs and vlo changed nothing and the trim units' own nodes little (85.7 to 89.4 deg). The output nets' pieces are joined by segments of 7 to 42 ohm, and the limiter inputs sit 8 ohm from the filter on the p outputs but 31 to 41 ohm on the n outputs, against a stage 2 resistor of about 133 ohm a phase. The earlier drawing shows the same loss of span with resistance (table below), so it was there before the redraw and only a capacitance-only extraction hid it.
+The phase trim holds only in part. With resistance the span is 77 % of its capacitance-only value at tt and 68 % at ss_cold, and the largest step 78 % and 71 %, against the 5 % that this run was to show. quad_err_deg at PTRIM 8 agrees within 0.02 deg at tt but not at ss_cold (0.69 against 0.35 deg, a 0.2 deg target). The drive phase is read at the quad bases, and the trim bench reads about 1.9 times that at the IF, so the ss_cold span with resistance comes to roughly -10.8/+9.3 deg at the IF against the 7.6 deg of offset plus four sigma that it must cover. This stays an open item in signoff/pending.
+
+The first extraction of the redrawn core (``make rc-check`` at commit 3ae1054) had the filter outputs on 0.3 um Metal2 buses of 72 um between ground lines. There the span with resistance was -1.28/+1.24 deg at tt against -10.11/+8.86 deg, and +1.37/-1.02 deg at ss_cold, where the two ends of the word even swapped sides, and quad_err_deg at PTRIM 8 was 2.33 deg against 0.03 deg. To find the cause, the tt netlist with resistance was run at codes 0 and 15 with the extracted resistors of one group of nets set to 1 mohm at a time (ngspice on copies of the bench's deck). Shorting the four filter outputs (fip, fin, fqp, fqn) brought the span back to 80.5 to 98.4 deg against 79.9 to 98.9 deg with every resistor shorted, while the middle nodes, the inputs and vlo changed nothing and the trim units' own nodes little (85.7 to 89.4 deg). The output nets' pieces were joined by segments of 7 to 42 ohm against a stage 2 resistor of about 133 ohm a phase. The outputs were then moved onto thick-metal lanes, first all on TopMetal1 (commit d9ade50: -7.3/+6.2 deg at tt with resistance, but 1.5 deg of quadrature error with capacitance only and 0.298 V of quad drive at ss_cold), then alternately on TopMetal1 and TopMetal2 so that no two overlap, which is the table above. What remains is most likely the limiter side of each output (a single TopVia1 at the strip's exit and 0.5 um Metal3 to the limiter) and the trim units' own nodes. The earlier drawing shows the same loss of span with resistance (table below), so it was there before the redraw and only a capacitance-only extraction hid it.
 
 Before the redraw (``make rc-check`` at commit 8cbfc78, on the drawing of commit 846ce48):
 
