@@ -301,15 +301,15 @@ On the redrawn core, where each limiter also has about 1 pF of its own on vbn:
      - ss_cold: ring, Q
      - ff_hot: ring, Q
    * - extracted
-     - STAB_TT
-     - STAB_SS
-     - STAB_FF
+     - 0.00010 mV, 0.66 (12.5 GHz)
+     - 0.00005 mV, 0.66 (12.0 GHz)
+     - 0.00009 mV, 0.68 (13.6 GHz)
    * - extracted, planted fault (common-load caps left out)
-     - 0.00024 mV, 2.35 (3.3 GHz)
-     - 0.00017 mV, 2.33 (2.9 GHz)
-     - 0.00008 mV, 2.65 (7.3 GHz)
+     - 0.00028 mV, 2.34 (6.4 GHz)
+     - 0.00023 mV, 2.34 (2.9 GHz)
+     - 0.00008 mV, 2.34 (7.7 GHz)
 
-STAB_RUN The planted fault's figures come from its own run in ``signoff run signoff/zarquad.toml`` at commit d0eb753, whose limiters are those of today. The crossings (``signoff sim benches/crossings.toml stability`` at commit 3ae1054) give 0.00005 to 0.00010 mV and a Q of 0.65 to 0.70 at ss_hot_low, ff_hot_low, ff_cold_high, passives_wcs and passives_bcs.
+The extracted figures come from the clean-clone CI run of commit fce5d68, 62 to 70 s a corner on one core. The planted fault's figures come from its own run in the same CI run. It clears the Q row's bound of 2 by only 0.34 at every corner (on the drawing of commit d0eb753, before the output lanes, it read 2.33 to 2.65). The crossings (``signoff sim benches/crossings.toml stability`` at commit 3ae1054) give 0.00005 to 0.00010 mV and a Q of 0.65 to 0.70 at ss_hot_low, ff_hot_low, ff_cold_high, passives_wcs and passives_bcs.
 
 Before the redraw, with vbn decoupled only in the bias block:
 

@@ -209,7 +209,7 @@ To load PTRIM = 3 and GTRIM = 12, send ``0011 1100`` on SDI over eight rising SC
 Specification
 -------------
 
-Every row of the specification is listed below with its limit. A row is judged at tt, ss_cold and ff_hot unless its corner is given as tt alone, and the rows with mismatch hold over eight fixed seeds at tt. The source says what was simulated. "Extracted core" means the drawn LO core from its extracted netlist (capacitance only) with every other block schematic. Stretch rows are printed and gate nothing. The worst figures and corners are those of the clean-clone CI run of commit 4ded097 (SIGNOFF OPEN for the models configuration with only the items of ``signoff/pending`` open, SIGNOFF PASS for the LO core), and the run of commit 0415d10 gave the same figures.
+Every row of the specification is listed below with its limit. A row is judged at tt, ss_cold and ff_hot unless its corner is given as tt alone, and the rows with mismatch hold over eight fixed seeds at tt. The source says what was simulated. "Extracted core" means the drawn LO core from its extracted netlist (capacitance only) with every other block schematic. Stretch rows are printed and gate nothing. The worst figures and corners are those of the clean-clone CI run of commit fce5d68 (SIGNOFF OPEN for the models configuration with only the items of ``signoff/pending`` open, SIGNOFF PASS for the LO core).
 
 .. list-table::
    :header-rows: 1
@@ -226,145 +226,157 @@ Every row of the specification is listed below with its limit. A row is judged a
      - 12.65 dB
      - ff_hot
      - extracted core (chain)
-     - 4ded097
+     - fce5d68
    * - ``conv_gain_q``, conversion gain of the Q channel
      - at least 8 dB
-     - 12.65 dB
+     - 12.64 dB
      - ff_hot
      - extracted core (chain)
-     - 4ded097
+     - fce5d68
    * - ``function_tt``, sideband selection of I + jQ at tt
      - at least 20 dB
-     - 58.0 dB
+     - 51.5 dB
      - tt
      - extracted core (chain)
-     - 4ded097
+     - fce5d68
    * - ``function``, sideband selection of I + jQ, codes 8
      - at least 20 dB
-     - 58.0 dB
+     - 51.5 dB
      - tt
      - extracted core (chain)
-     - 4ded097
+     - fce5d68
    * - ``power``, supply power with the LO running
      - at most 50 mW
      - 44.3 mW
      - tt
      - extracted core (chain)
-     - 4ded097
+     - fce5d68
    * - ``irr_trimmed``, image rejection after trim
      - at least 30 dB
-     - 53.0 dB
-     - ff_hot
+     - 63.5 dB
+     - tt
      - extracted core, codes searched on the model (trim)
-     - 4ded097
+     - fce5d68
    * - ``irr_trimmed_mismatch``, image rejection after trim, 8 mismatch samples
      - at least 30 dB
-     - 45.6 dB (sample 7)
+     - 39.0 dB (sample 4)
      - tt
      - extracted core, codes searched on the model (trim)
-     - 4ded097
+     - fce5d68
    * - ``phase_error``, I/Q phase error after trim, magnitude
      - at most 3 deg
-     - 0.14 deg
+     - 0.30 deg
      - tt
      - extracted core (trim)
-     - 4ded097
+     - fce5d68
    * - ``irr_untrimmed``, image rejection before trim (stretch)
      - at least 25 dB
-     - 53.0 dB; 30.5 dB in sample 7
-     - ff_hot
+     - 63.5 dB; 30.5 dB in sample 8
+     - tt
      - extracted core (trim)
-     - 4ded097
+     - fce5d68
    * - ``p1db``, input 1 dB compression, available power, worse channel
      - at least -18 dBm
      - -11.7 dBm
      - ss_cold
      - extracted core (p1db)
-     - 4ded097
+     - fce5d68
    * - ``psrr``, supply rejection, 10 mV at 100 MHz on VCC, 8 mismatch samples
      - at least 40 dB
-     - open: 58.3 dB in four samples, samples 2, 3, 5 and 6 refused by the record check
+     - open: 57.4 dB in six samples, samples 1 and 5 refused by the record check
      - tt
      - extracted core (psrr)
-     - 4ded097
+     - fce5d68
    * - ``vce_max``, largest HBT collector-emitter voltage
      - at most 1.5 V
      - 1.354 V
      - ss_cold
      - extracted core (headroom)
-     - 4ded097
+     - fce5d68
    * - ``vbc_max``, largest HBT forward base-collector voltage
      - at most 0.4 V
-     - 0.295 V
+     - 0.294 V
      - ss_cold
      - extracted core (headroom)
-     - 4ded097
+     - fce5d68
    * - ``mos_hv_stress``, largest terminal voltage of any sg13_hv device (project row)
      - at most 3.3 V
      - 3.24 V
      - ff_hot
      - extracted core (headroom)
-     - 4ded097
+     - fce5d68
    * - ``mos_lv_stress``, largest terminal voltage of any sg13_lv device (project row)
      - at most 1.5 V
      - 1.35 V
      - ff_hot
      - extracted core (headroom)
-     - 4ded097
+     - fce5d68
    * - ``lo_core_quadrature``, I/Q drive phase error at the quad bases, PTRIM 8
      - at most 5 deg
-     - 0.21 deg
-     - ff_hot
+     - 0.35 deg
+     - ss_cold
      - extracted core into its quads (lo_core, ``signoff/zq_lo_core.toml``)
-     - 4ded097
+     - fce5d68
+   * - ``stability_lo_off``, ring left at the quad bases 5 to 10 ns after a 50 mV VCC step, LO and RF off, settle fitted out
+     - at most 1 mV
+     - 0.00010 mV
+     - tt
+     - extracted core (stability)
+     - fce5d68
+   * - ``stability_q``, Q of the least damped mode above 1 GHz in the first 2 ns after the step (project row)
+     - at most 2
+     - 0.68
+     - ff_hot
+     - extracted core (stability)
+     - fce5d68
    * - ``model_gain``, Verilog-A model conversion gain against transistors, worse channel
      - at most 1 dB
      - 0.19 dB
      - ss_cold
      - model against the extracted core (model)
-     - 4ded097
+     - fce5d68
    * - ``nf_dsb``, double-sideband noise figure (stretch)
      - at most 12 dB
      - 13.7 dB, missed (estimate)
      - ss_cold
      - schematic, LO core left out and quads frozen, an estimate (noise)
-     - 4ded097
+     - fce5d68
    * - ``trimreg_failures``, trim register self-checking bench failures
      - at most 0
      - 0
      - tt
      - RTL in Icarus (trimreg)
-     - 4ded097
+     - fce5d68
    * - ``trimreg_reset_unknowns``, trim register outputs unknown after reset
      - at most 0
      - 0
      - tt
      - RTL in Icarus (trimreg)
-     - 4ded097
+     - fce5d68
    * - ``trimreg_violations``, trim register routing and DRC violations
      - at most 0
      - 0
      - tt
      - routed block, stock OpenROAD flow (trimreg_flow)
-     - 4ded097
+     - fce5d68
    * - ``trimreg_setup_slack``, trim register worst setup slack, 5 % derate
      - at least 0 ns
      - 9.20 ns
      - tt
      - routed block at its slow and fast Liberty corners (trimreg_flow)
-     - 4ded097
+     - fce5d68
    * - ``trimreg_hold_slack``, trim register worst hold slack, 5 % derate
      - at least 0 ns
      - 0.107 ns
      - tt
      - routed block at its slow and fast Liberty corners (trimreg_flow)
-     - 4ded097
+     - fce5d68
    * - ``trimreg_mixed_levels``, trim gates off their wanted level after reset and two frames (project row)
      - at most 0
      - 0
      - every corner
      - RTL in Icarus inside the extracted core's transient (trimreg_mixed)
-     - 4ded097
+     - fce5d68
 
 The trim register rows are logic simulation or the flow's own static timing, which no analog corner bears on, so they are judged once and their corner is given as tt.
 
@@ -522,7 +534,10 @@ The curves of the image rejection map, the IF response and the model line of the
 
 ``signoff/pending`` lists these open items, besides the CI run time.
 
-- The ``psrr`` row is open, because in four of the eight mismatch samples (2, 3, 5 and 6) the record check refuses the ripple record: one channel's ripple tone moves by 0.054 to 0.081 dB or 0.38 to 0.47 degree between the record's halves. The four other samples give 58.3 to 72.0 dB against the 40 dB limit (clean-clone CI run of commit 4ded097). Supply rejection is therefore not signed off.
+- The ``psrr`` row is open, because in two of the eight mismatch samples (1 and 5) the record check refuses the ripple record: one channel's ripple tone moves by 0.052 to 0.085 dB or up to 0.24 degree between the record's halves. The six other samples give 57.4 to 66.8 dB against the 40 dB limit (clean-clone CI run of commit fce5d68). Supply rejection is therefore not signed off.
 - Under ``gtrim_span``, the gain trim covers four sigma of the gain spread plus its offset at every corner (0.87 dB at ss_cold, ``make mismatch`` at commit 3d95fc0), but its largest step exceeds 0.16 dB at two crossings (0.167 dB at ff_cold_high and 0.172 dB at passives_wcs, ``make crossings`` at commit 0415d10) and in three of the eight mismatch samples (0.161 to 0.164 dB). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
+
+- Under ``rc_trim_span``, the LO core extracted with wire resistance (``make rc-check``, outside CI) keeps only 77 % of the phase trim's span at tt and 68 % at ss_cold, and its quadrature error at PTRIM 8 grows from 0.35 to 0.69 degree at ss_cold. The supply holds in the same run: no stage's load sits more than 4.8 mV under VCC, no tail more than 2.1 mV over ground, and both limiters draw within 2.5 % of their current without resistance (``doc/corners.rst``).
+- Three findings of the design review of the built macro on the trim procedure are open: pairs are still ranked by the rejection that the wanted record predicts, the part is still trimmed again at every corner with a model fitted from its own block runs, and the records are still short, noiseless and without a header. Until they are closed, the image rejection after trim in this table is what the present procedure gives on transistors, not what a tester would get.
 
 The other blocks of the macro are still schematic, and only the LO core is simulated from its extracted netlist. Every figure here holds for that netlist.

@@ -40,7 +40,7 @@ Limiter offset drifting after the LO starts
    On the extracted core about a third of the mismatch samples gave records that drifted past the settling bound, with a time constant near 10 ns. A probe of sample 5 at tt found the cause. The extracted HBTs carry the kit's self-heating (rth times cth is about 5 ns for Nx=1), which the schematic had switched off, and the DC-coupled limiter had a DC gain near 70. Before the LO started, a few mV of offset steered stages 2 and 3 to one side, so one HBT of a pair ran hot and the other cold, and once the LO evened out the power the Vbe moved the Q drive's average by 12 mV over 25 ns. With self-heating off the same netlist settled within 5 ns but still carried a 113 mV average offset on the Q drive. Each stage now has its tail split under the two emitters with a resistor between them, bypassed at 24 GHz by a MIM cap, which holds the DC gain per stage near 1. Over 30 samples at tt (one limiter, schematic, self-heating on) the offset before the LO starts fell from 190 to 9.4 mV sigma, the drift between 5-10 and 10-15 ns from 4.0 to 0.03 mV worst, and the phase spread from 1.15 to 0.99 degrees. Self-heating is on in every limiter HBT, as in the extracted netlist.
 
 Common-mode oscillation of the split stages
-   The split tails left a common-mode loop through the tails and vbn that oscillated near 8.5 GHz with the LO off. The first cut's limiter shows the same loop at 8.8 GHz once vbn has no decoupling. A MIM cap from each stage's common load node to ground drops the common-mode load at that frequency to the stage's own load resistor and removes it. In the whole macro, where vbn carries the cap of zq_bias and every tail gate, the loop no longer oscillates without the caps, but it still rings. On the schematic core without them the quad bases ring in common mode after the stability bench's VCC step, at 4.0 GHz with a Q of 4.4 at tt (4.7 at ss_cold, 3.6 at ff_hot), and the ring is gone long before 5 ns, so the stability_lo_off row alone would not see it. The stability_q row does. The limiter alone on a bare reference diode, with the LO off and the same step, still oscillates at 8.6 GHz without the caps, and with 6 pF on vbn it only rings, with a Q of 2.7 at 7.4 GHz. vbn is part of the loop. With the caps out, feeding the limiters' vbn from an ideal source brings the Q from 4.4 to 1.0, and 100 ohm between vbn and the limiters makes the macro oscillate. The redrawn core gives each limiter about 1 pF of its own on vbn, and without the caps the extracted core now rings with a Q of 2.35 at tt, 2.33 at ss_cold and 2.65 at ff_hot (the fault's own run of signoff/zarquad.toml at commit d0eb753), still not long enough for the ring row. The planted fault ``limiter_cm_caps_left_out`` therefore aims at stability_q. Four single slips were tried on the schematic core at tt (stability bench at commit 5edd4e9, before the core's own vbn caps) in search of one that the ring row would catch: the caps' lower plates on vbn, one cap left out, a bypass cap's plate on ground, and a stage 3 base on the wrong collector. None oscillated after the step except the last, which oscillates from the start and leaves no settled record before the step. Only two slips together (the caps left out and the stage 3 bypass cap's plate on vbn) made the schematic core oscillate after the step, at 8 to 12 GHz with about 1.8 V peak-to-peak at every corner. That is not planted, since a fault is one slip.
+   The split tails left a common-mode loop through the tails and vbn that oscillated near 8.5 GHz with the LO off. The first cut's limiter shows the same loop at 8.8 GHz once vbn has no decoupling. A MIM cap from each stage's common load node to ground drops the common-mode load at that frequency to the stage's own load resistor and removes it. In the whole macro, where vbn carries the cap of zq_bias and every tail gate, the loop no longer oscillates without the caps, but it still rings. On the schematic core without them the quad bases ring in common mode after the stability bench's VCC step, at 4.0 GHz with a Q of 4.4 at tt (4.7 at ss_cold, 3.6 at ff_hot), and the ring is gone long before 5 ns, so the stability_lo_off row alone would not see it. The stability_q row does. The limiter alone on a bare reference diode, with the LO off and the same step, still oscillates at 8.6 GHz without the caps, and with 6 pF on vbn it only rings, with a Q of 2.7 at 7.4 GHz. vbn is part of the loop. With the caps out, feeding the limiters' vbn from an ideal source brings the Q from 4.4 to 1.0, and 100 ohm between vbn and the limiters makes the macro oscillate. The redrawn core gives each limiter about 1 pF of its own on vbn, and without the caps the extracted core now rings with a Q of 2.34 at every corner (the fault's own run in the clean-clone CI run of commit fce5d68), still not long enough for the ring row. The planted fault ``limiter_cm_caps_left_out`` therefore aims at stability_q. Four single slips were tried on the schematic core at tt (stability bench at commit 5edd4e9, before the core's own vbn caps) in search of one that the ring row would catch: the caps' lower plates on vbn, one cap left out, a bypass cap's plate on ground, and a stage 3 base on the wrong collector. None oscillated after the step except the last, which oscillates from the start and leaves no settled record before the step. Only two slips together (the caps left out and the stage 3 bypass cap's plate on vbn) made the schematic core oscillate after the step, at 8 to 12 GHz with about 1.8 V peak-to-peak at every corner. That is not planted, since a fault is one slip.
 
 PTRIM table read at the quad bases
    The trim bench took each PTRIM code's phase step from the LO drive at the quad bases, and in mismatch samples 1 and 5 at tt the first search overshot by a factor of two (2.72 deg before trim, -2.64 deg after). The quads are not fully switched, so a code that moves the drive amplitude also moves their switching instant, and at the IF each code moved the I/Q phase 1.9 times the drive phase (sample 1, 0.85 deg a code against 0.45). PTRIM barely moves the IF gain (0.003 dB over the word). The sweep now drives an RF tone at 27 GHz, which puts the IF at 3 GHz, and fits the IF of each code over two IF periods with the record check, so the table holds what the code does at the IF.
@@ -151,7 +151,7 @@ Trim units merged through their cap plates
    With the keepers shortened to 0.13 um the column pitch followed the keeper width down to 3.05 um, and the Metal5 bottom plates of neighbouring units' caps, which reach 0.6 um past the MIM, touched. LVS saw every bottom plate of a bank on one net and VDDL shorted to ground. The pitch now has a floor of the cap's Metal5 plate plus a lane for an output drop's via pad, the keeper gate pads sit off the plate lines, and the bank's supply rails join the spines at the bank's own edge rather than at a distance from its first cap. The narrower columns also put each substrate tie's pSD 0.175 um from its switch's active (0.18 um needed) and left the new gate pads at 0.075 um2 of Metal1 (0.09 needed), so the tie moves with the switch and the pads are 0.36 um wide.
 
 Supply drop under the limiter tails
-   In the first drawing each limiter's VCC, GND and vbn ran on 0.3 um Metal3 spines fed from 1 um Metal4 straps through single vias, so a 3.6 mA limiter pushed each spine and via past its current rule. An extraction with resistance gave the Q limiter, 174 um further from the pins, 249 to 292 mV of VCC drop and 260 to 310 mV of ground rise under its tails, and since vbn carries no current every tail lost that rise in Vgs. The core is now redrawn around two TopMetal2 bands, VCC along the top with an 18 um strap down to each stage and GND under the whole core, and the I and Q limiters are mirror images fed from pins at the centre. Each stage takes VCC and GND through one via stack with an array at every level, and the tail sources reach the ground bar through Via1 along every source strip. ``make layout`` prints each supply segment with its current against the kit's rule and the static drop from the pins to every tail and common load, and stops if a segment exceeds half its rule or a drop reaches 5 mV. The worst segment is the Metal1 head of each common load at 0.40 of its rule, and the drops are 2.1 to 2.2 mV.
+   In the first drawing each limiter's VCC, GND and vbn ran on 0.3 um Metal3 spines fed from 1 um Metal4 straps through single vias, so a 3.6 mA limiter pushed each spine and via past its current rule. An extraction with resistance gave the Q limiter, 174 um further from the pins, 249 to 292 mV of VCC drop and 260 to 310 mV of ground rise under its tails, and since vbn carries no current every tail lost that rise in Vgs. The core is now redrawn around two TopMetal2 bands, VCC along the top with an 18 um strap down to each stage and GND under the whole core, and the I and Q limiters are mirror images fed from pins at the centre. Each stage takes VCC and GND through one via stack with an array at every level, and the tail sources reach the ground bar through Via1 along every source strip. ``make layout`` prints each supply segment with its current against the kit's rule and the static drop from the pins to every tail and common load, and stops if a segment exceeds half its rule or a drop reaches 5 mV. The worst segment is the Metal1 head of each common load at 0.40 of its rule, and the drops are 2.1 to 2.2 mV. The extraction with resistance (``make rc-check`` on the drawing of commit 7f3beff) reads 4.0 to 4.8 mV at the loads and 1.7 to 2.1 mV at the tails, because it also counts the resistor heads' contacts and the thin metal inside each stage, and both limiters draw within 2.5 % of their current without resistance, against 60 % (I) and 40 % (Q) on the first drawing (``make rc-check`` at commit 8cbfc78).
 
 Filter no longer common-centroid
    The first cut of the redraw placed each phase's R and C once, in half-rows of a dummy, two units and a dummy mirrored about the centre, so each phase sat at a place of its own and a gradient across the row would have moved the phases against each other. Every filter R and C is now split into two halves again, each half-row holds one half of every phase between dummies, and the four phases share one centroid in both stages. Putting the stage 2 output partners side by side brought the quad error at tt from 0.17 to 0.03 degree (five orders tried, lo_core bench).

@@ -14,37 +14,41 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from the clean-clone runs of `.ci/run` on commits 4ded097 and 0415d10 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), which gave the same figures to the last digit, with every whole-circuit bench on the extracted LO core and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. Both ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1947 s and 2229 s. Every record behind a figure was settled by the record check, except four psrr ripple records, which were refused and are listed in `signoff/pending`. All four planted faults were caught. The trim bench's records of that run were also read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: between windows the gain error moved by 0.003 dB at most and the phase error by 0.025 deg at most, with no trend. Commits after 0415d10 changed documents and `signoff/pending` only.
+The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as redrawn with its TopMetal2 supply bands and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1939 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught.
 
 | Row | Limit | Worst figure (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
-| conv_gain_i, conv_gain_q | at least 8 dB | 12.65 / 12.65 dB (ff_hot) | 13.08 / 13.08 dB | extracted core | met |
-| function_tt, function (sideband of I + jQ) | at least 20 dB | 58.0 dB (tt) | 58.0 dB | extracted core | met |
+| conv_gain_i, conv_gain_q | at least 8 dB | 12.65 / 12.64 dB (ff_hot) | 13.07 / 13.07 dB | extracted core | met |
+| function_tt, function (sideband of I + jQ) | at least 20 dB | 51.5 dB (tt) | 51.5 dB | extracted core | met |
 | power | at most 50 mW at tt | 44.3 mW (tt) | 44.3 mW | extracted core | met |
-| irr_trimmed | at least 30 dB | 53.0 dB (ff_hot) | 62.2 dB | extracted core | met |
-| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 45.6 dB (sample 7), 45.6 to 55.3 dB | | extracted core | met |
-| phase_error | at most 3 deg | 0.14 deg (tt); 0.65 deg at most in the samples | 0.14 deg | extracted core | met |
+| irr_trimmed | at least 30 dB | 63.5 dB (tt) | 63.5 dB | extracted core | met |
+| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 39.0 dB (sample 4), 39.0 to 62.5 dB | | extracted core | met |
+| phase_error | at most 3 deg | 0.30 deg (tt); 0.61 deg at most in the samples | 0.30 deg | extracted core | met |
 | p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -11.1 dBm | extracted core | met |
-| psrr, 8 samples at tt | at least 40 dB | 58.3 dB (sample 1) in four samples; samples 2, 3, 5 and 6 refused | | extracted core | open |
-| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.354 V / 0.295 V (ss_cold) | 1.322 V / 0.275 V | extracted core | met |
-| model_gain (Verilog-A model against transistors, worse channel) | at most 1 dB | 0.19 dB (ss_cold) | 0.15 dB | model and extracted core | met |
+| psrr, 8 samples at tt | at least 40 dB | 57.4 dB (sample 2) in six samples; samples 1 and 5 refused | | extracted core | open |
+| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.354 V / 0.294 V (ss_cold) | 1.322 V / 0.272 V | extracted core | met |
+| stability_lo_off (LO and RF off, 50 mV VCC step) | at most 1 mV | 0.00010 mV (tt) | 0.00010 mV | extracted core | met |
+| model_gain (Verilog-A model against transistors, worse channel) | at most 1 dB | 0.19 dB (ss_cold) | 0.16 dB | model and extracted core | met |
 | trimreg_failures, trimreg_reset_unknowns | at most 0 | 0, 0 | | RTL in Icarus | met |
 | trimreg_violations | at most 0 | 0 | | stock OpenROAD flow | met |
 | trimreg_setup_slack, trimreg_hold_slack | at least 0 ns | 9.20 / 0.107 ns | | stock OpenROAD flow, slow and fast with a 5 % derate | met |
-| mos_hv_stress (project row) | at most 3.3 V | 3.24 V (ff_hot) | | extracted core | met |
+| mos_hv_stress (project row) | at most 3.3 V | 3.24 V (ff_hot) | 2.96 V | extracted core | met |
 | mos_lv_stress (project row) | at most 1.5 V | 1.35 V (ff_hot) | 1.23 V | extracted core | met |
+| stability_q (project row, Q of the least damped mode above 1 GHz after the step) | at most 2 | 0.68 (ff_hot) | 0.66 | extracted core | met |
 | trimreg_mixed_levels (project row) | at most 0 | 0 at every corner | 0 | RTL in Icarus through d_cosim, extracted core | met |
-| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.21 deg (ff_hot) | 0.09 deg | extracted core | met |
-| irr_untrimmed (stretch) | at least 25 dB | 53.0 dB (ff_hot); 30.5 dB in sample 7 | 62.2 dB | extracted core | printed only |
+| lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.35 deg (ss_cold) | 0.24 deg | extracted core | met |
+| irr_untrimmed (stretch) | at least 25 dB | 63.5 dB (tt); 30.5 dB in sample 8 | 63.5 dB | extracted core | printed only |
 | nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold) | 13.3 dB | extracted core | missed, printed only |
 
-On the mismatch samples the trim moved the codes in six of the eight parts (for example sample 7 from 30.5 dB at codes 8 to 45.6 dB at PTRIM 10 and GTRIM 7). The model's fits put the phase trim span at the IF at -12.5/+10.8 deg at ss_cold, -13.7/+11.8 deg at tt and -12.4/+10.8 deg at ff_hot, in steps of at most 1.8 deg, which covers the offset plus four sigma of the measured spread (7.6 deg at ss_cold) at every corner, and the gain trim span at -1.08/+1.24 dB at ss_cold in steps of at most 0.158 dB (0.164 dB at most in the samples). The quad drive read 0.30 to 0.34 V at ss_cold, 0.36 to 0.39 V at tt and 0.40 to 0.43 V at ff_hot over the trim codes (headroom bench).
+On the mismatch samples the trim moved the codes in all eight parts (for example sample 8 from 30.5 dB at codes 8 to 56.0 dB at PTRIM 6 and GTRIM 9). The model's fits put the phase trim span at the IF at -11.3/+9.9 deg at ss_cold, -12.5/+10.9 deg at tt and -11.4/+9.9 deg at ff_hot, in steps of at most 1.7 deg, which covers the offset plus four sigma of the measured spread (7.6 deg at ss_cold) at every corner, and the gain trim span at -1.08/+1.24 dB at ss_cold in steps of at most 0.158 dB (0.164 dB at most in the samples). The quad drive read 0.300 to 0.319 V at ss_cold, 0.353 to 0.372 V at tt and 0.397 to 0.416 V at ff_hot over the trim codes (headroom bench), so at ss_cold it clears the plan's 0.3 V by less than a mV.
+
+Capacitance-only extraction cannot show wire resistance, so the core was also extracted once with resistance (`make rc-check`, outside CI, on the drawing of commit 7f3beff, whose geometry is that of fce5d68). Every limiter stage's load sits 4.0 to 4.8 mV under the VCC pin and every tail 1.7 to 2.1 mV over the GND pin, and both limiters draw within 2.5 % of their current without resistance. The phase trim keeps only 68 to 77 % of its span with resistance, which is open (`rc_trim_span`, `doc/corners.rst`).
 
 ### Run time
 
-The whole `.ci/run` took 1947 s on 8 cores at commit 4ded097 and 2229 s at commit 0415d10, over the 30 minutes it aims at (open item `ci_time`). Every bench ran 10 to 30 % slower in the second run, the benches that did not change as well, so the machine's own speed moves the figure by minutes. In the first run a trim run took 412 to 518 s at the corners and 469 to 715 s on a mismatch sample, a psrr run about 5 minutes, a p1db run 8 to 9 minutes, a model run 3 to 5 minutes and the register's flow run 115 s, and the three faults of the models configuration took 175 s after the rows. Every bench run's wall time is printed in the CI log.
+The whole `.ci/run` took 1939 s on 8 cores at commit fce5d68, over the 30 minutes it aims at (open item `ci_time`); the runs of commits 4ded097 and 0415d10, before the stability bench, took 1947 and 2229 s, so the machine's own speed moves the figure by minutes. A trim run took 436 to 544 s at the corners and 465 to 728 s on a mismatch sample, a psrr run 4 to 6 minutes, a p1db run 6 to 9 minutes, a model run 3 to 5 minutes, a stability run 62 to 70 s and the register's flow run 123 s, and the four faults of the models configuration took 185 s after the rows. Every bench run's wall time is printed in the CI log.
 
-`signoff/pending` lists what is open: the psrr records refused in four samples, the gain trim steps in three samples and at two crossings, the CI time, and three findings of the design review of the built macro on the trim procedure (ranking by the image's own rejection, a trim done once at test, and captures as a tester takes them).
+`signoff/pending` lists what is open: the psrr records refused in two samples, the phase trim's span with wire resistance, the gain trim steps in three samples and at two crossings, the CI time, and three findings of the design review of the built macro on the trim procedure (ranking by the image's own rejection, a trim done once at test, and captures as a tester takes them).
 
 | Drawn LO core | Image rejection over the trim codes, model |
 |---|---|
