@@ -14,7 +14,7 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as redrawn with its TopMetal2 supply bands and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1939 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught. The trim bench's records of that run were also read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: the image rejection after trim moved by 0.05 dB at most in the worst sample (39.00 to 39.05 dB in sample 4) and by up to 1.6 dB only where it is above 55 dB, with no trend, and the stability bench's quad bases held still before the step and settled smoothly after it (their spread within each ns falling from 1.3 mV to 0.4 mV between 2 and 11 ns at tt). Commits after fce5d68 changed documents, `signoff/pending` and the unit tests of `make rc-check` only.
+The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as redrawn with its TopMetal2 supply bands and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1939 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught. The trim bench's records of that run were also read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: the image rejection moved by 0.05 dB in the worst sample (39.00 to 39.05 dB in sample 4), by 0.09 to 0.34 dB in the samples between 41 and 50 dB and by up to 1.6 dB above 55 dB, with no trend, and the stability bench's quad bases held still before the step and settled smoothly after it (their spread within each ns falling from 1.3 mV to 0.4 mV between 2 and 11 ns at tt). Commits after fce5d68 changed documents, `signoff/pending` and the unit tests of `make rc-check` only.
 
 | Row | Limit | Worst figure (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
