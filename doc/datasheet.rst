@@ -168,13 +168,13 @@ Using the macro
 
 **LO.** Drive LOP and LON differentially at 24.0 GHz with 0 dBm available from 100 ohm. The pins are AC-coupled on chip, so no DC path is needed. Only 0 dBm has been simulated.
 
-**RF.** RFP and RFN are AC-coupled and terminated in 100 ohm differential. The wanted tone lies 200 MHz above the LO and the image 200 MHz below it. Conversion gain is quoted as the differential IF voltage over the differential RF voltage at the pins.
+**RF.** RFP and RFN are AC-coupled and terminated in 100 ohm differential. The wanted tone lies 200 MHz above the LO and the image 200 MHz below it. Conversion gain is quoted as the differential IF voltage over the differential RF voltage at the pins. The headroom rows hold at -18 dBm. At -6 dBm, the top of the RF range, the output followers' sg13_hv terminals exceed 3.3 V at ff_hot, and the quads' forward Vbc exceeds 0.4 V at ss_cold without saturating them.
 
 **IF.** Each IF pin is a source follower at about VCC - 1.7 V (1.40 V at 3.0 V, 1.63 V at 3.3 V and 1.87 V at 3.6 V in the tt runs of this datasheet). Every figure here was taken with 1 pF in parallel with 10 kohm from each IF pin to GND, and heavier loads cut the gain at 200 MHz through the followers' output resistance of about 150 ohm. The wanted tone comes out on the upper side of I + jQ, with Q lagging I by 90 degrees, and the image on the lower side. Image rejection is the ratio of the wanted tone's upper-side component to the image's, so the receiver that follows must form I + jQ with the same sign.
 
 **IBIAS.** Sink 100 uA into IBIAS from a reference current source. The pin sits at 0.88 to 0.91 V at tt over temperature, and every bench feeds it from a 100 uA source from VCC with 1 Mohm in parallel. All tail currents and bias levels are copied from it in ``zq_bias``.
 
-**Trim words.** PTRIM and GTRIM are static VDDL CMOS levels. Code 8 is the midpoint of each word, where the I and Q banks are equal, and it is the reset value of the trim register. A higher PTRIM adds Q lag behind I at the IF, and a higher GTRIM lowers the Q channel's gain against I. In the tt trim run of this datasheet (commit 80d42aa) PTRIM spans -11.1 to +9.6 degrees of Q lag in steps of at most 1.47 degrees, and GTRIM +1.24 to -1.08 dB of Q over I gain in steps of at most 0.158 dB. PTRIM can be changed with the LO running without overstressing the trim switches (``make trim-step``, ``doc/failures.rst``), and the gain trim's level shifters settle within 112 ns of a code change.
+**Trim words.** PTRIM and GTRIM are static VDDL CMOS levels. Code 8 is the midpoint of each word, where the I and Q banks are equal, and it is the reset value of the trim register. A higher PTRIM adds Q lag behind I at the IF, and a higher GTRIM lowers the Q channel's gain against I. In the model's fits of the clean-clone CI run of commit fce5d68, PTRIM spans -12.5 to +10.9 degrees of Q lag at tt in steps of at most 1.7 degrees. In the tt trim run of commit 80d42aa, GTRIM spans +1.24 to -1.08 dB of Q over I gain in steps of at most 0.158 dB. PTRIM can be changed with the LO running without overstressing the trim switches (``make trim-step``, ``doc/failures.rst``), and the gain trim's level shifters settle within 112 ns of a code change.
 
 **Trim register.** ``zq_trim_reg`` is a small standard-cell block (``rtl/zq_trim_reg.sv``) that holds both words and drives the macro's trim pins at VDDL levels. It is loaded through a serial frame of 8 bits, PTRIM first and each word most significant bit first, and its latched words follow the shift register while SLE is high.
 
@@ -287,25 +287,25 @@ Every row of the specification is listed below with its limit. A row is judged a
      - tt
      - extracted core (psrr)
      - fce5d68
-   * - ``vce_max``, largest HBT collector-emitter voltage
+   * - ``vce_max``, largest HBT collector-emitter voltage, RF -18 dBm, each trim word at 0, 8 and 15
      - at most 1.5 V
      - 1.354 V
      - ss_cold
      - extracted core (headroom)
      - fce5d68
-   * - ``vbc_max``, largest HBT forward base-collector voltage
+   * - ``vbc_max``, largest HBT forward base-collector voltage, RF -18 dBm, each trim word at 0, 8 and 15
      - at most 0.4 V
      - 0.294 V
      - ss_cold
      - extracted core (headroom)
      - fce5d68
-   * - ``mos_hv_stress``, largest terminal voltage of any sg13_hv device (project row)
+   * - ``mos_hv_stress``, largest terminal voltage of any sg13_hv device, RF -18 dBm, each trim word at 0, 8 and 15 (project row)
      - at most 3.3 V
      - 3.24 V
      - ff_hot
      - extracted core (headroom)
      - fce5d68
-   * - ``mos_lv_stress``, largest terminal voltage of any sg13_lv device (project row)
+   * - ``mos_lv_stress``, largest terminal voltage of any sg13_lv device, RF -18 dBm, each trim word at 0, 8 and 15 (project row)
      - at most 1.5 V
      - 1.35 V
      - ff_hot

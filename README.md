@@ -26,14 +26,14 @@ The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (
 | phase_error | at most 3 deg | 0.30 deg (tt); 0.61 deg at most in the samples | 0.30 deg | extracted core | met |
 | p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -11.1 dBm | extracted core | met |
 | psrr, 8 samples at tt | at least 40 dB | 57.4 dB (sample 2) in six samples; samples 1 and 5 refused | | extracted core | open |
-| vce_max, vbc_max | at most 1.5 V, 0.4 V | 1.354 V / 0.294 V (ss_cold) | 1.322 V / 0.272 V | extracted core | met |
+| vce_max, vbc_max (RF -18 dBm, each trim word at 0, 8 and 15) | at most 1.5 V, 0.4 V | 1.354 V / 0.294 V (ss_cold) | 1.322 V / 0.272 V | extracted core | met |
 | stability_lo_off (LO and RF off, 50 mV VCC step) | at most 1 mV | 0.00010 mV (tt) | 0.00010 mV | extracted core | met |
 | model_gain (Verilog-A model against transistors, worse channel) | at most 1 dB | 0.19 dB (ss_cold) | 0.16 dB | model and extracted core | met |
 | trimreg_failures, trimreg_reset_unknowns | at most 0 | 0, 0 | | RTL in Icarus | met |
 | trimreg_violations | at most 0 | 0 | | stock OpenROAD flow | met |
 | trimreg_setup_slack, trimreg_hold_slack | at least 0 ns | 9.20 / 0.107 ns | | stock OpenROAD flow, slow and fast with a 5 % derate | met |
-| mos_hv_stress (project row) | at most 3.3 V | 3.24 V (ff_hot) | 2.96 V | extracted core | met |
-| mos_lv_stress (project row) | at most 1.5 V | 1.35 V (ff_hot) | 1.23 V | extracted core | met |
+| mos_hv_stress (project row, RF -18 dBm, each trim word at 0, 8 and 15) | at most 3.3 V | 3.24 V (ff_hot) | 2.96 V | extracted core | met |
+| mos_lv_stress (project row, RF -18 dBm, each trim word at 0, 8 and 15) | at most 1.5 V | 1.35 V (ff_hot) | 1.23 V | extracted core | met |
 | stability_q (project row, Q of the least damped mode above 1 GHz after the step) | at most 2 | 0.68 (ff_hot) | 0.66 | extracted core | met |
 | trimreg_mixed_levels (project row) | at most 0 | 0 at every corner | 0 | RTL in Icarus through d_cosim, extracted core | met |
 | lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.35 deg (ss_cold) | 0.24 deg | extracted core | met |
