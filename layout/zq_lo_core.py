@@ -40,7 +40,9 @@ LIMITER_X = 87.0
 # trim bank: column order from the inner end (D dummy), lanes before columns 3 and 17
 TRIM_ORDER = "D3231323" + "0f" + "3231323D"
 TRIM_PITCH, BANK_X, BANK_Y = 3.8, 13.0, 36.85
-LANES = {3: 1.6, 17: 2.2}
+# The lane before column 3 carries the n output's Metal5 landing, 1.46 um wide for two TopVia1: 1.65 um
+# of lane leaves 0.245 um to the caps' Metal5 plates each side, over the 0.24 um beside lines wider than 0.39 um.
+LANES = {3: 1.65, 17: 2.2}
 COLUMNS = [(index * TRIM_PITCH + sum(width for before, width in LANES.items() if before <= index), bit)
            for index, bit in enumerate(TRIM_ORDER)]
 BITS = {"0": -8.13, "1": -8.73, "2": -9.33, "3": -9.93, "f": -10.53}
@@ -236,8 +238,9 @@ def draw_stage(pen, kit, axis, stage, ledger):
         pen.stack("m1", "m3", axis - 0.98, y - 0.15, axis + 0.98, y + 0.15)
         pen.box("m3", x_plate, y - 0.15, axis + (0.98 if x_plate < axis else -0.98), y + 0.15)
 
-    # emitter bypass as two anti-parallel halves over the tails
-    for y_cap, top_side in ((0.8, -1), (15.285, 1)):
+    # emitter bypass as two anti-parallel halves over the tails; a cmim's Metal5 plate reaches 0.6 um past
+    # its MIM, and plates wider than 10 um keep more than 0.6 um apart, so each cap starts 12.725 + 1.805 um on
+    for y_cap, top_side in ((0.8, -1), (15.33, 1)):
         pen.place(kit.device("cmim", w="12.725u", l="12.725u"), axis - 6.3625, y_cap)
         y0, y1 = y_cap + 3.2, y_cap + 9.5
         for metal, way, near, via in (("tm1", top_side, 6.1525, 7.25), ("m5", -top_side, 6.96, 7.0)):
@@ -245,8 +248,9 @@ def draw_stage(pen, kit, axis, stage, ledger):
             pen.stack("m3", metal, axis + way * via, y0, axis + way * 8.75, y1)
             pen.box("m3", axis + way * 6.3, y0, axis + way * via, y1)
 
-    # common-mode cap over the pair and loads, ground plate down the right side
-    pen.place(kit.device("cmim", w="18u", l="18u"), axis - 9.0, 29.6)
+    # common-mode cap over the pair and loads, its plate 0.605 um above the upper bypass plate,
+    # ground plate down the right side and into it
+    pen.place(kit.device("cmim", w="18u", l="18u"), axis - 9.0, 29.86)
     pen.box("m5", axis + 9.0, -3.2, axis + 10.5, 29.4)
     pen.box("tm1", axis - 8.79, 43.0, axis - 11.2, 46.5)
     pen.stack("m2", "tm1", axis - 11.2, 43.0, axis - 9.85, 46.5)
@@ -406,7 +410,8 @@ def draw_bank(kit):
     for y in (1.15, CAP_N + 1.15):
         pen.box("tm1", first + 0.33, y - 0.82, exit_lane + 0.63, y + 0.82)
         pen.stack("m3", "tm1", exit_lane - 0.63, y - 0.82, exit_lane + 0.63, y + 0.82)
-    return cell, exit_lane, COLUMNS[3][0] - 1.43
+    # the n output lands midway between the caps of columns 2 and 3
+    return cell, exit_lane, (COLUMNS[2][0] + COLUMNS[3][0]) / 2 + 0.12 + 2.3 / 2
 
 
 # polyphase filter: inputs above, middle-node buses between the stages, output lanes above the banks
@@ -483,7 +488,7 @@ def draw_filter(top, kit, n_drop):
             lanes.setdefault(p, []).append(tuple(sorted((pen.sign * (P_DROP - 0.82), pen.sign * (P_DROP + 0.82)))))
 
         # n output: Metal5 down to the bank, Metal4 down its lane under the p strip, onto the n strip
-        # Inside the bank the drop stays on Metal4, because Metal5 there runs 0.22 um from the trim caps' plates.
+        # Inside the bank the drop stays on Metal4, because Metal5 there runs 0.245 um from the trim caps' plates.
         pen.box("m5", n_drop - 0.73, N_TURN, n_drop + 0.73, LANE_Y[n] + 0.82)
         pen.stack("m4", "m5", n_drop - 0.73, N_TURN, n_drop + 0.73, N_TURN + 1.2)
         pen.box("m4", n_drop - 0.6, BANK_Y + CAP_N + 0.35, n_drop + 0.6, N_TURN)

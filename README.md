@@ -86,7 +86,7 @@ Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corn
 
 ## How it is checked
 
-Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` from typed tables of sizes and places and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. VCC and GND reach every limiter stage on 8 um TopMetal2 bands with via arrays, and `make layout` prints each supply segment's current against the kit's rule and the static drop to every stage, and stops when a segment carries more than half its rule or a drop reaches 5 mV. Sign-off extracts the core with capacitance only, and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. `make rc-check` extracts it once with resistance, outside CI (`doc/corners.rst`). The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
+Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` from typed tables of sizes and places and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. It keeps 0.24 um beside Metal5 wider than 0.39 um and 0.6 um beside Metal5 wider than 10 um (the kit's M5.e and M5.f), spaces that the kit's deck as sign-off runs it does not report: the n output's landings sit 0.245 um from the trim caps' plates, and the limiters' MIM plates 0.605 um apart. VCC and GND reach every limiter stage on 8 um TopMetal2 bands with via arrays, and `make layout` prints each supply segment's current against the kit's rule and the static drop to every stage, and stops when a segment carries more than half its rule or a drop reaches 5 mV. Sign-off extracts the core with capacitance only, and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. `make rc-check` extracts it once with resistance, outside CI (`doc/corners.rst`). The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
 
 | Bench | What it measures |
 |---|---|
