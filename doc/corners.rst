@@ -340,7 +340,7 @@ Extracted with resistance
 
 Sign-off extracts the core with capacitance only, so no bench sees the drop along the supply and ground wiring of the limiters. ``make rc-check`` runs one bench (``benches/rc_check.py`` through ``benches/rc_check.toml``) on the core extracted by signoff with ``parasitics = "rc"``, which runs Magic's extresist on every net, and on the capacitance-only extraction, at tt and ss_cold. The bench is the lo_core bench with the PTRIM word as a parameter. It gives the quad drive and quad_err_deg at PTRIM 8 and the I/Q drive phase at each of the 16 codes, with the lo_core settle check at every code. At PTRIM 8 it also reads the HBT collector currents of every stage and the mean voltage over the record at each tail finger's source and at each stage's load resistor head, against the GND and VCC pins. Those nodes are found in the very netlist that the run simulates, because two extractions of the same layout name the pieces of a net differently.
 
-On the redrawn core (``make rc-check`` on the drawing of commit 7f3beff, whose geometry the later script leaves unchanged; both extractions run side by side on two cores each, about 14 minutes):
+On the redrawn core (``make rc-check`` on the drawing of commit 7f3beff; the current drawing differs from it only in that the lane before trim column 3 is 0.05 um wider, which moves the bank's later columns, its exits and the output landings by 0.05 um or less, and that each limiter stage's upper emitter bypass cap and common-mode cap sit 0.045 and 0.26 um higher, and it has not been extracted with resistance; both extractions run side by side on two cores each, about 14 minutes):
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (
 
 On the mismatch samples the trim moved the codes in all eight parts (for example sample 8 from 30.5 dB at codes 8 to 56.0 dB at PTRIM 6 and GTRIM 9). The model's fits put the phase trim span at the IF at -11.3/+9.9 deg at ss_cold, -12.5/+10.9 deg at tt and -11.4/+9.9 deg at ff_hot, in steps of at most 1.7 deg, which covers the offset plus four sigma of the measured spread (7.6 deg at ss_cold) at every corner, and the gain trim span at -1.08/+1.24 dB at ss_cold in steps of at most 0.158 dB (0.164 dB at most in the samples). The quad drive read 0.300 to 0.319 V at ss_cold, 0.353 to 0.372 V at tt and 0.397 to 0.416 V at ff_hot over the trim codes (headroom bench), so at ss_cold it clears the plan's 0.3 V by less than a mV.
 
-Capacitance-only extraction cannot show wire resistance, so the core was also extracted once with resistance (`make rc-check`, outside CI, on the drawing of commit 7f3beff, whose geometry is that of fce5d68). Every limiter stage's load sits 4.0 to 4.8 mV under the VCC pin and every tail 1.7 to 2.1 mV over the GND pin, and both limiters draw within 2.5 % of their current without resistance. The phase trim keeps only 68 to 77 % of its span with resistance, which is open (`rc_trim_span`, `doc/corners.rst`).
+Capacitance-only extraction cannot show wire resistance, so the core was also extracted once with resistance (`make rc-check`, outside CI, on the drawing of commit 7f3beff; the current drawing differs from it only in that the lane before trim column 3 is 0.05 um wider, which moves the bank's later columns, its exits and the output landings by 0.05 um or less, and that each limiter stage's upper emitter bypass cap and common-mode cap sit 0.045 and 0.26 um higher, and it has not been extracted with resistance). Every limiter stage's load sits 4.0 to 4.8 mV under the VCC pin and every tail 1.7 to 2.1 mV over the GND pin, and both limiters draw within 2.5 % of their current without resistance. The phase trim keeps only 68 to 77 % of its span with resistance, which is open (`rc_trim_span`, `doc/corners.rst`).
 
 ### Run time
 
