@@ -303,13 +303,13 @@ On the redrawn core, where each limiter also has about 1 pF of its own on vbn:
    * - extracted
      - 0.00010 mV, 0.66 (12.5 GHz)
      - 0.00005 mV, 0.66 (12.0 GHz)
-     - 0.00009 mV, 0.68 (13.6 GHz)
+     - 0.00009 mV, 0.68 (13.8 GHz)
    * - extracted, planted fault (common-load caps left out)
-     - 0.00028 mV, 2.34 (6.4 GHz)
-     - 0.00023 mV, 2.34 (2.9 GHz)
+     - 0.00025 mV, 2.35 (6.4 GHz)
+     - 0.00024 mV, 2.34 (2.9 GHz)
      - 0.00008 mV, 2.34 (7.7 GHz)
 
-The extracted figures come from the clean-clone CI run of commit fce5d68, 62 to 70 s a corner on one core. The planted fault's figures come from its own run in the same CI run. It clears the Q row's bound of 2 by only 0.34 at every corner (on the drawing of commit d0eb753, before the output lanes, it read 2.33 to 2.65). The crossings (``signoff sim benches/crossings.toml stability`` at commit 3ae1054) give 0.00005 to 0.00010 mV and a Q of 0.65 to 0.70 at ss_hot_low, ff_hot_low, ff_cold_high, passives_wcs and passives_bcs.
+The extracted figures come from the clean-clone CI run of commit 46e7ac2, 23 to 24 s a corner on one core. The planted fault's figures come from its own run in the same CI run. It clears the Q row's bound of 2 by only 0.34 to 0.35 at every corner (on the drawing of commit d0eb753, before the output lanes, it read 2.33 to 2.65). The crossings (``signoff sim benches/crossings.toml stability`` at commit 3ae1054) give 0.00005 to 0.00010 mV and a Q of 0.65 to 0.70 at ss_hot_low, ff_hot_low, ff_cold_high, passives_wcs and passives_bcs.
 
 Before the redraw, with vbn decoupled only in the bias block:
 

@@ -174,7 +174,7 @@ Using the macro
 
 **IBIAS.** Sink 100 uA into IBIAS from a reference current source. The pin sits at 0.88 to 0.91 V at tt over temperature, and every bench feeds it from a 100 uA source from VCC with 1 Mohm in parallel. All tail currents and bias levels are copied from it in ``zq_bias``.
 
-**Trim words.** PTRIM and GTRIM are static VDDL CMOS levels. Code 8 is the midpoint of each word, where the I and Q banks are equal, and it is the reset value of the trim register. A higher PTRIM adds Q lag behind I at the IF, and a higher GTRIM lowers the Q channel's gain against I. In the model's fits of the clean-clone CI run of commit fce5d68, PTRIM spans -12.5 to +10.9 degrees of Q lag at tt in steps of at most 1.7 degrees. In the tt trim run of commit 80d42aa, GTRIM spans +1.24 to -1.08 dB of Q over I gain in steps of at most 0.158 dB. PTRIM can be changed with the LO running without overstressing the trim switches (``make trim-step``, ``doc/failures.rst``), and the gain trim's level shifters settle within 112 ns of a code change.
+**Trim words.** PTRIM and GTRIM are static VDDL CMOS levels. Code 8 is the midpoint of each word, where the I and Q banks are equal, and it is the reset value of the trim register. A higher PTRIM adds Q lag behind I at the IF, and a higher GTRIM lowers the Q channel's gain against I. In the model's fits of the clean-clone CI run of commit 46e7ac2, PTRIM spans -12.5 to +10.9 degrees of Q lag at tt in steps of at most 1.7 degrees. In the tt trim run of commit 80d42aa, GTRIM spans +1.24 to -1.08 dB of Q over I gain in steps of at most 0.158 dB. PTRIM can be changed with the LO running without overstressing the trim switches (``make trim-step``, ``doc/failures.rst``), and the gain trim's level shifters settle within 112 ns of a code change.
 
 **Trim register.** ``zq_trim_reg`` is a small standard-cell block (``rtl/zq_trim_reg.sv``) that holds both words and drives the macro's trim pins at VDDL levels. It is loaded through a serial frame of 8 bits, PTRIM first and each word most significant bit first, and its latched words follow the shift register while SLE is high.
 
@@ -209,7 +209,7 @@ To load PTRIM = 3 and GTRIM = 12, send ``0011 1100`` on SDI over eight rising SC
 Specification
 -------------
 
-Every row of the specification is listed below with its limit. A row is judged at tt, ss_cold and ff_hot unless its corner is given as tt alone, and the rows with mismatch hold over eight fixed seeds at tt. The source says what was simulated. "Extracted core" means the drawn LO core from its extracted netlist (capacitance only) with every other block schematic. Stretch rows are printed and gate nothing. The worst figures and corners are those of the clean-clone CI run of commit fce5d68 (SIGNOFF OPEN for the models configuration with only the items of ``signoff/pending`` open, SIGNOFF PASS for the LO core).
+Every row of the specification is listed below with its limit. A row is judged at tt, ss_cold and ff_hot unless its corner is given as tt alone, and the rows with mismatch hold over eight fixed seeds at tt. The source says what was simulated. "Extracted core" means the drawn LO core from its extracted netlist (capacitance only) with every other block schematic. Stretch rows are printed and gate nothing. The worst figures and corners are those of the clean-clone CI run of commit 46e7ac2 (SIGNOFF OPEN for the models configuration with only the items of ``signoff/pending`` open, SIGNOFF PASS for the LO core).
 
 .. list-table::
    :header-rows: 1
@@ -226,157 +226,157 @@ Every row of the specification is listed below with its limit. A row is judged a
      - 12.65 dB
      - ff_hot
      - extracted core (chain)
-     - fce5d68
+     - 46e7ac2
    * - ``conv_gain_q``, conversion gain of the Q channel
      - at least 8 dB
      - 12.64 dB
      - ff_hot
      - extracted core (chain)
-     - fce5d68
+     - 46e7ac2
    * - ``function_tt``, sideband selection of I + jQ at tt
      - at least 20 dB
-     - 51.5 dB
+     - 51.4 dB
      - tt
      - extracted core (chain)
-     - fce5d68
+     - 46e7ac2
    * - ``function``, sideband selection of I + jQ, codes 8
      - at least 20 dB
-     - 51.5 dB
+     - 51.4 dB
      - tt
      - extracted core (chain)
-     - fce5d68
+     - 46e7ac2
    * - ``power``, supply power with the LO running
      - at most 50 mW
      - 44.3 mW
      - tt
      - extracted core (chain)
-     - fce5d68
+     - 46e7ac2
    * - ``irr_trimmed``, image rejection after trim
      - at least 30 dB
-     - 63.5 dB
+     - 62.9 dB
      - tt
      - extracted core, codes searched on the model (trim)
-     - fce5d68
+     - 46e7ac2
    * - ``irr_trimmed_mismatch``, image rejection after trim, 8 mismatch samples
      - at least 30 dB
-     - 39.0 dB (sample 4)
+     - 40.3 dB (sample 4)
      - tt
      - extracted core, codes searched on the model (trim)
-     - fce5d68
+     - 46e7ac2
    * - ``phase_error``, I/Q phase error after trim, magnitude
      - at most 3 deg
-     - 0.30 deg
+     - 0.31 deg
      - tt
      - extracted core (trim)
-     - fce5d68
+     - 46e7ac2
    * - ``irr_untrimmed``, image rejection before trim (stretch)
      - at least 25 dB
-     - 63.5 dB; 30.5 dB in sample 8
+     - 62.9 dB; 30.0 dB in sample 8
      - tt
      - extracted core (trim)
-     - fce5d68
+     - 46e7ac2
    * - ``p1db``, input 1 dB compression, available power, worse channel
      - at least -18 dBm
      - -11.7 dBm
      - ss_cold
      - extracted core (p1db)
-     - fce5d68
+     - 46e7ac2
    * - ``psrr``, supply rejection, 10 mV at 100 MHz on VCC, 8 mismatch samples
      - at least 40 dB
-     - open: 57.4 dB in six samples, samples 1 and 5 refused by the record check
+     - open: 57.3 dB in six samples, samples 1 and 5 refused by the record check
      - tt
      - extracted core (psrr)
-     - fce5d68
+     - 46e7ac2
    * - ``vce_max``, largest HBT collector-emitter voltage, RF -18 dBm, each trim word at 0, 8 and 15
      - at most 1.5 V
      - 1.354 V
      - ss_cold
      - extracted core (headroom)
-     - fce5d68
+     - 46e7ac2
    * - ``vbc_max``, largest HBT forward base-collector voltage, RF -18 dBm, each trim word at 0, 8 and 15
      - at most 0.4 V
      - 0.294 V
      - ss_cold
      - extracted core (headroom)
-     - fce5d68
+     - 46e7ac2
    * - ``mos_hv_stress``, largest terminal voltage of any sg13_hv device, RF -18 dBm, each trim word at 0, 8 and 15 (project row)
      - at most 3.3 V
      - 3.24 V
      - ff_hot
      - extracted core (headroom)
-     - fce5d68
+     - 46e7ac2
    * - ``mos_lv_stress``, largest terminal voltage of any sg13_lv device, RF -18 dBm, each trim word at 0, 8 and 15 (project row)
      - at most 1.5 V
      - 1.35 V
      - ff_hot
      - extracted core (headroom)
-     - fce5d68
+     - 46e7ac2
    * - ``lo_core_quadrature``, I/Q drive phase error at the quad bases, PTRIM 8
      - at most 5 deg
      - 0.35 deg
      - ss_cold
      - extracted core into its quads (lo_core, ``signoff/zq_lo_core.toml``)
-     - fce5d68
+     - 46e7ac2
    * - ``stability_lo_off``, ring left at the quad bases 5 to 10 ns after a 50 mV VCC step, LO and RF off, settle fitted out
      - at most 1 mV
      - 0.00010 mV
      - tt
      - extracted core (stability)
-     - fce5d68
+     - 46e7ac2
    * - ``stability_q``, Q of the least damped mode above 1 GHz in the first 2 ns after the step (project row)
      - at most 2
      - 0.68
      - ff_hot
      - extracted core (stability)
-     - fce5d68
+     - 46e7ac2
    * - ``model_gain``, Verilog-A model conversion gain against transistors, worse channel
      - at most 1 dB
      - 0.19 dB
      - ss_cold
      - model against the extracted core (model)
-     - fce5d68
+     - 46e7ac2
    * - ``nf_dsb``, double-sideband noise figure (stretch)
      - at most 12 dB
      - 13.7 dB, missed (estimate)
      - ss_cold
      - schematic, LO core left out and quads frozen, an estimate (noise)
-     - fce5d68
+     - 46e7ac2
    * - ``trimreg_failures``, trim register self-checking bench failures
      - at most 0
      - 0
      - tt
      - RTL in Icarus (trimreg)
-     - fce5d68
+     - 46e7ac2
    * - ``trimreg_reset_unknowns``, trim register outputs unknown after reset
      - at most 0
      - 0
      - tt
      - RTL in Icarus (trimreg)
-     - fce5d68
+     - 46e7ac2
    * - ``trimreg_violations``, trim register routing and DRC violations
      - at most 0
      - 0
      - tt
      - routed block, stock OpenROAD flow (trimreg_flow)
-     - fce5d68
+     - 46e7ac2
    * - ``trimreg_setup_slack``, trim register worst setup slack, 5 % derate
      - at least 0 ns
      - 9.20 ns
      - tt
      - routed block at its slow and fast Liberty corners (trimreg_flow)
-     - fce5d68
+     - 46e7ac2
    * - ``trimreg_hold_slack``, trim register worst hold slack, 5 % derate
      - at least 0 ns
      - 0.107 ns
      - tt
      - routed block at its slow and fast Liberty corners (trimreg_flow)
-     - fce5d68
+     - 46e7ac2
    * - ``trimreg_mixed_levels``, trim gates off their wanted level after reset and two frames (project row)
      - at most 0
      - 0
      - every corner
      - RTL in Icarus inside the extracted core's transient (trimreg_mixed)
-     - fce5d68
+     - 46e7ac2
 
 The trim register rows are logic simulation or the flow's own static timing, which no analog corner bears on, so they are judged once and their corner is given as tt.
 
@@ -534,7 +534,7 @@ The curves of the image rejection map, the IF response and the model line of the
 
 ``signoff/pending`` lists these open items, besides the CI run time.
 
-- The ``psrr`` row is open, because in two of the eight mismatch samples (1 and 5) the record check refuses the ripple record: one channel's ripple tone moves by 0.052 to 0.085 dB or up to 0.24 degree between the record's halves. The six other samples give 57.4 to 66.8 dB against the 40 dB limit (clean-clone CI run of commit fce5d68). Supply rejection is therefore not signed off.
+- The ``psrr`` row is open, because in two of the eight mismatch samples (1 and 5) the record check refuses the ripple record: one channel's ripple tone moves by 0.052 to 0.088 dB or up to 0.26 degree between the record's halves. The six other samples give 57.3 to 67.0 dB against the 40 dB limit (clean-clone CI run of commit 46e7ac2). Supply rejection is therefore not signed off.
 - Under ``gtrim_span``, the gain trim covers four sigma of the gain spread plus its offset at every corner (0.87 dB at ss_cold, ``make mismatch`` at commit 3d95fc0), but its largest step exceeds 0.16 dB at two crossings (0.167 dB at ff_cold_high and 0.172 dB at passives_wcs, ``make crossings`` at commit 0415d10) and in three of the eight mismatch samples (0.161 to 0.164 dB). The tt trim run of this datasheet reads -1.08/+1.24 dB in steps of at most 0.158 dB.
 
 - Under ``rc_trim_span``, the LO core extracted with wire resistance (``make rc-check``, outside CI) keeps only 77 % of the phase trim's span at tt and 68 % at ss_cold, and its quadrature error at PTRIM 8 grows from 0.35 to 0.69 degree at ss_cold. The supply holds in the same run: no stage's load sits more than 4.8 mV under VCC, no tail more than 2.1 mV over ground, and both limiters draw within 2.5 % of their current without resistance (``doc/corners.rst``).

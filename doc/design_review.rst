@@ -186,7 +186,7 @@ The macro as it stood at commit 846ce48 was reviewed from its files, its GDS and
      - Stability with the LO off. The limiters' common-mode loop once oscillated near 8.5 GHz with the LO off, and every bench ran with the LO on.
      - medium
      - A stability bench with the LO and RF off steps VCC by 50 mV in 20 ps and reads the ring at the quad bases once the settle is fitted out. The loop turned out stable in the macro even without the common-load caps, because vbn carries several pF there, so the planted fault that leaves the caps out is caught by the Q row and not by the ring row.
-     - ``stability_lo_off`` and ``stability_q`` at every corner and once at the crossings; the fault ``limiter_cm_caps_left_out`` (Q of 2.34 at each of the three corners in the clean-clone CI run of commit fce5d68).
+     - ``stability_lo_off`` and ``stability_q`` at every corner and once at the crossings; the fault ``limiter_cm_caps_left_out`` (Q of 2.34 to 2.35 at the three corners in the clean-clone CI run of commit 46e7ac2).
    * - X8
      - The layout script was 892 lines that parsed the cell files and inferred placement and lanes from instance names.
      - low

@@ -40,7 +40,7 @@ Limiter offset drifting after the LO starts
    On the extracted core about a third of the mismatch samples gave records that drifted past the settling bound, with a time constant near 10 ns. A probe of sample 5 at tt found the cause. The extracted HBTs carry the kit's self-heating (rth times cth is about 5 ns for Nx=1), which the schematic had switched off, and the DC-coupled limiter had a DC gain near 70. Before the LO started, a few mV of offset steered stages 2 and 3 to one side, so one HBT of a pair ran hot and the other cold, and once the LO evened out the power the Vbe moved the Q drive's average by 12 mV over 25 ns. With self-heating off the same netlist settled within 5 ns but still carried a 113 mV average offset on the Q drive. Each stage now has its tail split under the two emitters with a resistor between them, bypassed at 24 GHz by a MIM cap, which holds the DC gain per stage near 1. Over 30 samples at tt (one limiter, schematic, self-heating on) the offset before the LO starts fell from 190 to 9.4 mV sigma, the drift between 5-10 and 10-15 ns from 4.0 to 0.03 mV worst, and the phase spread from 1.15 to 0.99 degrees. Self-heating is on in every limiter HBT, as in the extracted netlist.
 
 Common-mode oscillation of the split stages
-   The split tails left a common-mode loop through the tails and vbn that oscillated near 8.5 GHz with the LO off. The first cut's limiter shows the same loop at 8.8 GHz once vbn has no decoupling. A MIM cap from each stage's common load node to ground drops the common-mode load at that frequency to the stage's own load resistor and removes it. In the whole macro, where vbn carries the cap of zq_bias and every tail gate, the loop no longer oscillates without the caps, but it still rings. On the schematic core without them the quad bases ring in common mode after the stability bench's VCC step, at 4.0 GHz with a Q of 4.4 at tt (4.7 at ss_cold, 3.6 at ff_hot), and the ring is gone long before 5 ns, so the stability_lo_off row alone would not see it. The stability_q row does. The limiter alone on a bare reference diode, with the LO off and the same step, still oscillates at 8.6 GHz without the caps, and with 6 pF on vbn it only rings, with a Q of 2.7 at 7.4 GHz. vbn is part of the loop. With the caps out, feeding the limiters' vbn from an ideal source brings the Q from 4.4 to 1.0, and 100 ohm between vbn and the limiters makes the macro oscillate. The redrawn core gives each limiter about 1 pF of its own on vbn, and without the caps the extracted core now rings with a Q of 2.34 at every corner (the fault's own run in the clean-clone CI run of commit fce5d68), still not long enough for the ring row. The planted fault ``limiter_cm_caps_left_out`` therefore aims at stability_q. Four single slips were tried on the schematic core at tt (stability bench at commit 5edd4e9, before the core's own vbn caps) in search of one that the ring row would catch: the caps' lower plates on vbn, one cap left out, a bypass cap's plate on ground, and a stage 3 base on the wrong collector. None oscillated after the step except the last, which oscillates from the start and leaves no settled record before the step. Only two slips together (the caps left out and the stage 3 bypass cap's plate on vbn) made the schematic core oscillate after the step, at 8 to 12 GHz with about 1.8 V peak-to-peak at every corner. That is not planted, since a fault is one slip.
+   The split tails left a common-mode loop through the tails and vbn that oscillated near 8.5 GHz with the LO off. The first cut's limiter shows the same loop at 8.8 GHz once vbn has no decoupling. A MIM cap from each stage's common load node to ground drops the common-mode load at that frequency to the stage's own load resistor and removes it. In the whole macro, where vbn carries the cap of zq_bias and every tail gate, the loop no longer oscillates without the caps, but it still rings. On the schematic core without them the quad bases ring in common mode after the stability bench's VCC step, at 4.0 GHz with a Q of 4.4 at tt (4.7 at ss_cold, 3.6 at ff_hot), and the ring is gone long before 5 ns, so the stability_lo_off row alone would not see it. The stability_q row does. The limiter alone on a bare reference diode, with the LO off and the same step, still oscillates at 8.6 GHz without the caps, and with 6 pF on vbn it only rings, with a Q of 2.7 at 7.4 GHz. vbn is part of the loop. With the caps out, feeding the limiters' vbn from an ideal source brings the Q from 4.4 to 1.0, and 100 ohm between vbn and the limiters makes the macro oscillate. The redrawn core gives each limiter about 1 pF of its own on vbn, and without the caps the extracted core now rings with a Q of 2.34 to 2.35 at every corner (the fault's own run in the clean-clone CI run of commit 46e7ac2), still not long enough for the ring row. The planted fault ``limiter_cm_caps_left_out`` therefore aims at stability_q. Four single slips were tried on the schematic core at tt (stability bench at commit 5edd4e9, before the core's own vbn caps) in search of one that the ring row would catch: the caps' lower plates on vbn, one cap left out, a bypass cap's plate on ground, and a stage 3 base on the wrong collector. None oscillated after the step except the last, which oscillates from the start and leaves no settled record before the step. Only two slips together (the caps left out and the stage 3 bypass cap's plate on vbn) made the schematic core oscillate after the step, at 8 to 12 GHz with about 1.8 V peak-to-peak at every corner. That is not planted, since a fault is one slip.
 
 PTRIM table read at the quad bases
    The trim bench took each PTRIM code's phase step from the LO drive at the quad bases, and in mismatch samples 1 and 5 at tt the first search overshot by a factor of two (2.72 deg before trim, -2.64 deg after). The quads are not fully switched, so a code that moves the drive amplitude also moves their switching instant, and at the IF each code moved the I/Q phase 1.9 times the drive phase (sample 1, 0.85 deg a code against 0.45). PTRIM barely moves the IF gain (0.003 dB over the word). The sweep now drives an RF tone at 27 GHz, which puts the IF at 3 GHz, and fits the IF of each code over two IF periods with the record check, so the table holds what the code does at the IF.

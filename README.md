@@ -14,18 +14,18 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (2026-12-21, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as redrawn with its TopMetal2 supply bands and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1939 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught. The trim bench's records of that run were also read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: the image rejection moved by 0.05 dB in the worst sample (39.00 to 39.05 dB in sample 4), by 0.09 to 0.34 dB in the samples between 41 and 50 dB and by up to 1.6 dB above 55 dB, with no trend, and the stability bench's quad bases held still before the step and settled smoothly after it (their spread within each ns falling from 1.3 mV to 0.4 mV between 2 and 11 ns at tt). Commits after fce5d68 changed documents, `signoff/pending` and the unit tests of `make rc-check` only.
+The figures below come from the clean-clone run of `.ci/run` on commit 46e7ac2 (2026-12-24, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as drawn now, with its TopMetal2 supply bands and its Metal5 spaces beside wide plates, and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1003 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught. The trim bench's records of the clean-clone run of commit fce5d68, on the drawing before the Metal5 spaces were widened and with other mismatch draws, were read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: the image rejection moved by 0.05 dB in the worst sample (39.00 to 39.05 dB in sample 4), by 0.09 to 0.34 dB in the samples between 41 and 50 dB and by up to 1.6 dB above 55 dB, with no trend, and the stability bench's quad bases held still before the step and settled smoothly after it (their spread within each ns falling from 1.3 mV to 0.4 mV between 2 and 11 ns at tt). Commits after 46e7ac2 changed documents and `signoff/pending` only.
 
 | Row | Limit | Worst figure (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
 | conv_gain_i, conv_gain_q | at least 8 dB | 12.65 / 12.64 dB (ff_hot) | 13.07 / 13.07 dB | extracted core | met |
-| function_tt, function (sideband of I + jQ) | at least 20 dB | 51.5 dB (tt) | 51.5 dB | extracted core | met |
+| function_tt, function (sideband of I + jQ) | at least 20 dB | 51.4 dB (tt) | 51.4 dB | extracted core | met |
 | power | at most 50 mW at tt | 44.3 mW (tt) | 44.3 mW | extracted core | met |
-| irr_trimmed | at least 30 dB | 63.5 dB (tt) | 63.5 dB | extracted core | met |
-| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 39.0 dB (sample 4), 39.0 to 62.5 dB | | extracted core | met |
-| phase_error | at most 3 deg | 0.30 deg (tt); 0.61 deg at most in the samples | 0.30 deg | extracted core | met |
+| irr_trimmed | at least 30 dB | 62.9 dB (tt) | 62.9 dB | extracted core | met |
+| irr_trimmed_mismatch, 8 samples at tt | at least 30 dB | 40.3 dB (sample 4), 40.3 to 58.3 dB | | extracted core | met |
+| phase_error | at most 3 deg | 0.31 deg (tt); 0.70 deg at most in the samples | 0.31 deg | extracted core | met |
 | p1db | at least -18 dBm | -11.7 dBm (ss_cold) | -11.1 dBm | extracted core | met |
-| psrr, 8 samples at tt | at least 40 dB | 57.4 dB (sample 2) in six samples; samples 1 and 5 refused | | extracted core | open |
+| psrr, 8 samples at tt | at least 40 dB | 57.3 dB (sample 2) in six samples; samples 1 and 5 refused | | extracted core | open |
 | vce_max, vbc_max (RF -18 dBm, each trim word at 0, 8 and 15) | at most 1.5 V, 0.4 V | 1.354 V / 0.294 V (ss_cold) | 1.322 V / 0.272 V | extracted core | met |
 | stability_lo_off (LO and RF off, 50 mV VCC step) | at most 1 mV | 0.00010 mV (tt) | 0.00010 mV | extracted core | met |
 | model_gain (Verilog-A model against transistors, worse channel) | at most 1 dB | 0.19 dB (ss_cold) | 0.16 dB | model and extracted core | met |
@@ -37,16 +37,16 @@ The figures below come from the clean-clone run of `.ci/run` on commit fce5d68 (
 | stability_q (project row, Q of the least damped mode above 1 GHz after the step) | at most 2 | 0.68 (ff_hot) | 0.66 | extracted core | met |
 | trimreg_mixed_levels (project row) | at most 0 | 0 at every corner | 0 | RTL in Icarus through d_cosim, extracted core | met |
 | lo_core_quadrature (zq_lo_core) | at most 5 deg | 0.35 deg (ss_cold) | 0.24 deg | extracted core | met |
-| irr_untrimmed (stretch) | at least 25 dB | 63.5 dB (tt); 30.5 dB in sample 8 | 63.5 dB | extracted core | printed only |
+| irr_untrimmed (stretch) | at least 25 dB | 62.9 dB (tt); 30.0 dB in sample 8 | 62.9 dB | extracted core | printed only |
 | nf_dsb (stretch, an estimate from .noise with frozen quads) | at most 12 dB | 13.7 dB (ss_cold) | 13.3 dB | extracted core | missed, printed only |
 
-On the mismatch samples the trim moved the codes in all eight parts (for example sample 8 from 30.5 dB at codes 8 to 56.0 dB at PTRIM 6 and GTRIM 9). The model's fits put the phase trim span at the IF at -11.3/+9.9 deg at ss_cold, -12.5/+10.9 deg at tt and -11.4/+9.9 deg at ff_hot, in steps of at most 1.7 deg, which covers the offset plus four sigma of the measured spread (7.6 deg at ss_cold) at every corner, and the gain trim span at -1.08/+1.24 dB at ss_cold in steps of at most 0.158 dB (0.164 dB at most in the samples). The quad drive read 0.300 to 0.319 V at ss_cold, 0.353 to 0.372 V at tt and 0.397 to 0.416 V at ff_hot over the trim codes (headroom bench), so at ss_cold it clears the plan's 0.3 V by less than a mV.
+On the mismatch samples the trim moved the codes in all eight parts (for example sample 8 from 30.0 dB at codes 8 to 49.0 dB at PTRIM 6 and GTRIM 9). The model's fits put the phase trim span at the IF at -11.3/+9.9 deg at ss_cold, -12.5/+10.9 deg at tt and -11.4/+9.9 deg at ff_hot, in steps of at most 1.7 deg, which covers the offset plus four sigma of the measured spread (7.6 deg at ss_cold) at every corner, and the gain trim span at -1.08/+1.24 dB at ss_cold in steps of at most 0.158 dB (0.164 dB at most in the samples). The quad drive read 0.300 to 0.319 V at ss_cold, 0.353 to 0.372 V at tt and 0.397 to 0.416 V at ff_hot over the trim codes (headroom bench), so at ss_cold it clears the plan's 0.3 V by less than a mV.
 
 Capacitance-only extraction cannot show wire resistance, so the core was also extracted once with resistance (`make rc-check`, outside CI, on the drawing of commit 7f3beff; the current drawing differs from it only in that the lane before trim column 3 is 0.05 um wider, which moves the bank's later columns, its exits and the output landings by 0.05 um or less, and that each limiter stage's upper emitter bypass cap and common-mode cap sit 0.045 and 0.26 um higher, and it has not been extracted with resistance). Every limiter stage's load sits 4.0 to 4.8 mV under the VCC pin and every tail 1.7 to 2.1 mV over the GND pin, and both limiters draw within 2.5 % of their current without resistance. The phase trim keeps only 68 to 77 % of its span with resistance, which is open (`rc_trim_span`, `doc/corners.rst`).
 
 ### Run time
 
-The whole `.ci/run` took 1939 s on 8 cores at commit fce5d68, over the 30 minutes it aims at (open item `ci_time`); the runs of commits 4ded097 and 0415d10, before the stability bench, took 1947 and 2229 s, so the machine's own speed moves the figure by minutes. A trim run took 436 to 544 s at the corners and 465 to 728 s on a mismatch sample, a psrr run 4 to 6 minutes, a p1db run 6 to 9 minutes, a model run 3 to 5 minutes, a stability run 62 to 70 s and the register's flow run 123 s, and the four faults of the models configuration took 185 s after the rows. Every bench run's wall time is printed in the CI log.
+The whole `.ci/run` took 1003 s on 8 cores at commit 46e7ac2, inside the 30 minutes it aims at, but the clean-clone runs of commits fce5d68 and e408320, with the same benches, took 1939 and 2127 s, so the machine's own speed moves the figure by more than the aim's margin (open item `ci_time`). In the run of 46e7ac2 a trim run took 237 to 278 s at the corners and 264 to 372 s on a mismatch sample, a psrr run 126 to 166 s, a p1db run 201 to 276 s, a model run 134 to 159 s, a headroom run 148 to 189 s, a stability run 23 to 24 s and the register's flow run 100 s, and the four faults of the models configuration took 84 s after the rows. Every bench run's wall time is printed in the CI log.
 
 `signoff/pending` lists what is open: the psrr records refused in two samples, the phase trim's span with wire resistance, the gain trim steps in three samples and at two crossings, the CI time, and three findings of the design review of the built macro on the trim procedure (ranking by the image's own rejection, a trim done once at test, and captures as a tester takes them).
 
