@@ -160,7 +160,7 @@ Quad drive lost on the stage 3 collectors
    The first cut of the redraw gave 0.318 V of quad drive at ss_cold and code 8 against 0.325 V before (lo_core bench), although each filter output carried 8 fF less wiring. The drive rides above the pole of the stage 3 load and the quad bases, and 1 fF added to each stage 3 collector cut it by 3.2 %, against 0.5 % for 1 fF on each stage 2 collector and 0.15 % for 1 fF on each filter output (lo_core bench at ss_cold with the capacitors added to the extracted netlist). The first cut carried 2.0 fF on each stage 3 collector against 1.35 fF before, and 1.27 fF between the two link tracks of each stage. The collector loads now sit just above their HBTs on 0.6 um lines 3.5 um long, the emitter vias keep to the base side of the emitter pad, and the link tracks are 2 um apart. Each stage 3 collector carries 1.46 fF and the drive is 0.327 V at ss_cold.
 
 Metal5 too close beside wide plates
-   The drawing held Metal5 to its plain 0.21 um space (M5.b) beside the caps' plates, which reach 0.6 um past each MIM. The n output's Metal5 landing, 1.46 um wide for two TopVia1, sat 0.22 um from the trim caps' plates on both sides, and in each limiter stage the two emitter bypass caps' plates sat 0.56 um apart and the upper one 0.39 um below the common-mode cap's plate. The kit requires 0.24 um beside Metal5 wider than 0.39 um over a run of more than 1 um (M5.e) and 0.6 um beside Metal5 wider than 10 um over a run of more than 10 um (M5.f). The kit's KLayout deck that sign-off runs gave no marker for these spaces, and neither did its metaln table run alone through the kit's run_drc.py, in deep or flat mode. The lane before trim column 3 is now 1.65 um wide, which leaves 0.245 um each side of the landing, and the upper bypass cap and the common-mode cap moved up by 0.045 and 0.26 um, which leaves 0.605 um between plates. A KLayout space check with a projection limit on merged Metal1 to Metal5, run once outside the project's scripts on the new drawing, found no space under either rule, and the lo_core row at tt read 0.24 deg before and after the move (``signoff sim``).
+   The drawing held Metal5 to its plain 0.21 um space (M5.b) beside the caps' plates, which reach 0.6 um past each MIM. The n output's Metal5 landing, 1.46 um wide for two TopVia1, sat 0.22 um from the trim caps' plates on both sides, and in each limiter stage the two emitter bypass caps' plates sat 0.56 um apart and the upper one 0.39 um below the common-mode cap's plate. The kit requires 0.24 um beside Metal5 wider than 0.39 um over a run of more than 1 um (M5.e) and 0.6 um beside Metal5 wider than 10 um over a run of more than 10 um (M5.f). The kit's KLayout deck that sign-off runs gave no marker for these spaces, and neither did its metaln table run alone through the kit's run_drc.py, in deep or flat mode. The lane before trim column 3 is now 1.65 um wide, which leaves 0.245 um each side of the landing, and the upper bypass cap and the common-mode cap moved up by 0.045 and 0.26 um, which leaves 0.605 um between plates. A KLayout space check with a projection limit on merged Metal1 to Metal5, run once outside the project's scripts on the new drawing, found no space under either rule, and the lo_core row at tt reads 0.24 deg on the new drawing (``signoff sim`` at tt on the drawing of commit 895e6df) as on the old one (clean-clone CI run of commit fce5d68).
 
 Benches
 -------
@@ -202,6 +202,9 @@ IF load runs of the model without a start
 
 Model and trim benches importing each other
    Once the trim bench fitted the model with the model bench's block runs, each file imported the other at the top, and the model bench stopped at its start with "partially initialized module 'trim' has no attribute 'BenchError'" (``signoff sim`` at ss_cold, commit 6814d6c). The trim bench now imports the model bench inside its functions.
+
+Fault patch out of step with the layout script
+   A planted fault's patch carries the lines around its change as context. Moving the common-mode cap changed those lines of the layout script, ``patch`` refused the hunk of ``limiter_cm_caps_left_out``, and the faults check failed in the clean-clone CI run of commit 895e6df. The hunk now removes the cap at its new place, and the run of commit 46e7ac2 caught the fault.
 
 Limits not yet met
 ------------------

@@ -47,6 +47,7 @@ COLUMNS = [(index * TRIM_PITCH + sum(width for before, width in LANES.items() if
            for index, bit in enumerate(TRIM_ORDER)]
 BITS = {"0": -8.13, "1": -8.73, "2": -9.33, "3": -9.93, "f": -10.53}
 CAP_N = -14.385
+CAP_CENTRE = 1.27                      # a trim cap's centre from its column's edge (MIM 2.3 um square at 0.12)
 YK, YV, YSW = -2.63, -1.68, -7.03
 
 # filter: half-row slots from the centre out (D dummy), each half-row mirrored about the centre
@@ -59,7 +60,7 @@ SIDES = {1: 4.205, 2: 3.505}           # half the area of 5.95 and 4.96 um squar
 STAGE1 = {"a": ("ap", "vlo", "m0"), "b": ("vlo", "ap", "m1"), "c": ("an", "vlo", "m2"), "d": ("vlo", "an", "m3")}
 STAGE2 = {"a": ("m0", "m3", "fip"), "b": ("m1", "m0", "fqp"), "c": ("m2", "m1", "fin"), "d": ("m3", "m2", "fqn")}
 ROW1, ROW2, CIN_Y = 65.8, 54.0, 76.15
-P_DROP = BANK_X + COLUMNS[4][0] + 1.27  # centred on a trim cap: TopMetal1 keeps 0.6 um off a MIM's edge
+P_DROP = BANK_X + COLUMNS[4][0] + CAP_CENTRE  # centred on a trim cap: TopMetal1 keeps 0.6 um off a MIM's edge
 BUS_Y = {"m3": 57.5, "m1": 59.2, "gnd": 60.9, "m2": 62.6, "m0": 64.3, "ap": 72.4, "vlo": 73.7, "an": 75.0}
 # Outputs run on lanes between the bank's p strips and stage 2, under 1 ohm end to end, alternately on
 # TopMetal1 (1.64 um) and TopMetal2 (2 um). Side by side on one metal their coupling cost 1.8 % of quad drive
@@ -411,7 +412,7 @@ def draw_bank(kit):
         pen.box("tm1", first + 0.33, y - 0.82, exit_lane + 0.63, y + 0.82)
         pen.stack("m3", "tm1", exit_lane - 0.63, y - 0.82, exit_lane + 0.63, y + 0.82)
     # the n output lands midway between the caps of columns 2 and 3
-    return cell, exit_lane, (COLUMNS[2][0] + COLUMNS[3][0]) / 2 + 0.12 + 2.3 / 2
+    return cell, exit_lane, (COLUMNS[2][0] + COLUMNS[3][0]) / 2 + CAP_CENTRE
 
 
 # polyphase filter: inputs above, middle-node buses between the stages, output lanes above the banks

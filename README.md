@@ -14,7 +14,7 @@ IBIAS ─ zq_bias ─ tail currents and VCC-referenced bias levels to every bloc
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 46e7ac2 (2026-12-24, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as drawn now, with its TopMetal2 supply bands and its Metal5 spaces beside wide plates, and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1003 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught. The trim bench's records of the clean-clone run of commit fce5d68, on the drawing before the Metal5 spaces were widened and with other mismatch draws, were read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: the image rejection moved by 0.05 dB in the worst sample (39.00 to 39.05 dB in sample 4), by 0.09 to 0.34 dB in the samples between 41 and 50 dB and by up to 1.6 dB above 55 dB, with no trend, and the stability bench's quad bases held still before the step and settled smoothly after it (their spread within each ns falling from 1.3 mV to 0.4 mV between 2 and 11 ns at tt). Commits after 46e7ac2 changed documents and `signoff/pending` only.
+The figures below come from the clean-clone run of `.ci/run` on commit 46e7ac2 (2026-12-24, an empty HOME and a PATH of /usr/local/bin, /usr/bin and /bin, nothing else run on the machine), with every whole-circuit bench on the extracted LO core as drawn now, with its TopMetal2 supply bands and its Metal5 spaces beside wide plates, and the other blocks schematic. Sign-off words these as "on the schematic", because some blocks are. It ended in SIGNOFF OPEN for the models configuration and SIGNOFF PASS for the core (DRC, LVS, extraction, its row and the layout fault), exit 0, in 1003 s. Every record behind a figure was settled by the record check, except two psrr ripple records, which were refused and are listed in `signoff/pending`. All five planted faults were caught. The trim bench's records of that run (the records at the chosen codes, at three corners and in eight samples) were also read in one-IF-period windows sliding by 1 ns from 3 to 13 ns: the image rejection moved by 0.08 dB in the worst sample (40.27 to 40.35 dB in sample 4), by 0.10 to 0.51 dB in the samples between 42 and 50 dB and by up to 1.8 dB above 55 dB, with no trend, and the phase error by 0.02 deg at most. The stability bench's records were read in windows in the clean-clone run of commit fce5d68 only, on the drawing before the Metal5 spaces were widened: the quad bases held still before the step and settled smoothly after it (their spread within each ns falling from 1.3 mV to 0.4 mV between 2 and 11 ns at tt). Commits after 46e7ac2 changed documents and `signoff/pending`, named the trim cap's centre in the layout script once for both output landings, which draws the same GDS (a KLayout XOR of every layer is empty), and moved the hunks of the two planted faults that patch it to the script's present line numbers.
 
 | Row | Limit | Worst figure (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Other targets: `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corn
 
 ## How it is checked
 
-Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` from typed tables of sizes and places and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. It keeps 0.24 um beside Metal5 wider than 0.39 um and 0.6 um beside Metal5 wider than 10 um (the kit's M5.e and M5.f), spaces that the kit's deck as sign-off runs it does not report: the n output's landings sit 0.245 um from the trim caps' plates, and the limiters' MIM plates 0.605 um apart. VCC and GND reach every limiter stage on 8 um TopMetal2 bands with via arrays, and `make layout` prints each supply segment's current against the kit's rule and the static drop to every stage, and stops when a segment carries more than half its rule or a drop reaches 5 mV. Sign-off extracts the core with capacitance only, and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. `make rc-check` extracts it once with resistance, outside CI (`doc/corners.rst`). The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
+Every block is one SPICE subcircuit in `cells/`, and the sizes are taken from the ngspice sweeps in `doc/tables.md`. The LO core (`zq_lo_core` with `zq_ppf`, two `zq_ptrim` and two `zq_lobuf`) is drawn by `layout/zq_lo_core.py` from typed tables of sizes and places and passes the kit's KLayout DRC and LVS in `signoff/zq_lo_core.toml`. It keeps 0.24 um beside Metal5 wider than 0.39 um and 0.6 um beside Metal5 wider than 10 um (the kit's M5.e and M5.f), spaces that the kit's deck, as sign-off runs it, did not report on the earlier drawing, where they were 0.22, 0.56 and 0.39 um: the n output's landings sit 0.245 um from the trim caps' plates, and the limiters' MIM plates 0.605 um apart. VCC and GND reach every limiter stage on 8 um TopMetal2 bands with via arrays, and `make layout` prints each supply segment's current against the kit's rule and the static drop to every stage, and stops when a segment carries more than half its rule or a drop reaches 5 mV. Sign-off extracts the core with capacitance only, and every whole-circuit bench simulates that extracted netlist with the other blocks schematic. `make rc-check` extracts it once with resistance, outside CI (`doc/corners.rst`). The benches in `benches/` are plain ngspice decks, except the trim bench, which runs the trim procedure on transistors, and the model bench. Each bench drives the macro through `benches/harness.inc`: LO and RF from 100 ohm differential sources, IBIAS from a current source with 1 Mohm behind it, trim words as static VDDL levels applied from t = 0, and 1 pF with 10 kohm on every IF pin.
 
 | Bench | What it measures |
 |---|---|
